@@ -1,0 +1,47 @@
+* whole scanner in one window run: clock, tone, tap writes, two settled windows
+* included by becora/window.py after the kit header, the cells, the top level and the run's
+* parameters (ftone, tphase, amp, tstop) and its port waveforms (writes.spice)
+
+* supplies
+vsupa vdda 0 {vdd}
+vsupd vddd 0 {vddd}
+
+* 200 MHz clock from a 50 ohm generator, 0.9 V common mode, 400 mVpp differential
+vclkp clkp_src 0 pulse(0.8 1.0 0 100p 100p 2.4n 5n)
+vclkn clkn_src 0 pulse(1.0 0.8 0 100p 100p 2.4n 5n)
+rclkp clkp_src clkp 50
+rclkn clkn_src clkn 50
+
+* tone from a 50 ohm source per side, amp differential peak, cosine phase tphase at t = 0
+vinp srcp 0 sin(0.55 {amp/2} {ftone} 0 0 {tphase + 90})
+vinn srcn 0 sin(0.55 {-amp/2} {ftone} 0 0 {tphase + 90})
+rsrcp srcp inp 50
+rsrcn srcn inn 50
+
+* references
+vref vcm_src 0 0.55
+rvcm vcm_src vcm 10
+ibias vdda ibias 20u
+
+* scanner with its 1 pF ADC load
+xdut inp inn outp outn out_valid clkp clkn vcm ibias rst_n run tap_we
++ tap_addr0 tap_addr1 tap_addr2 tap_addr3 tap_addr4
++ tap_data0 tap_data1 tap_data2 tap_data3 tap_data4 tap_data5 tap_data6 vdda vddd 0 becora
+cadcp outp 0 1p
+cadcn outn 0 1p
+
+* klu with device bypass, and the kit's default truncation tolerance back for the analog part:
+* ngspice cuts trtol to 1 whenever xspice devices are present, which tripled the cpu time
+* of a window run for no change in the held samples (see doc/notes/simulation-time.md)
+.options klu bypass=1 xtrtol=7
+
+.control
+set num_threads=1
+set wr_singlescale
+save v(outp) v(outn) v(out_valid) vsupa#branch vsupd#branch
+tran 100p $&tstop
+wrdata window.dat v(outp) v(outn) v(out_valid)
+meas tran idda avg vsupa#branch from=$&tpower_from to=$&tstop
+meas tran iddd avg vsupd#branch from=$&tpower_from to=$&tstop
+print idda iddd
+.endc

@@ -1,0 +1,137 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was designed, and a second reading of the plan
+followed. Each finding below names the case that fails, its severity, the change that was made
+(or the reason for none) and the test or run that now covers it. Figures quoted for a run are in
+the datasheet table of the README, with the run that made them.
+
+Findings on the architecture
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A 0.5 pF hold capacitor keeps its own kT/C_H, 141 uV differential at 85 C, so the noise
+       row (80 uV) fails at every corner while a bench using kT/(C + C_H) passes.
+     - high
+     - No hold capacitor. The sampler connects the resting 4 pF cap set straight to the
+       follower gates, and the set is reset after read-out.
+     - ``tests/test_measure.py`` (kT/C_H of 0.5 pF gives 141 uV, the cap set 50 uV and 43 uV
+       through the follower), and the ``noise`` bench on the read-out path.
+   * - DR2
+     - A 0.42 um unit switch at mid-supply varies the unit conductance by 2.5 % or more, and
+       the DNL of 30 samples reaches 0.5 to 0.9 LSB.
+     - high
+     - Unit transmission gate of a 1.3 um low-threshold NMOS and a 0.65 um low-threshold PMOS.
+       The 3 % bound holds at typical only. At the slow corner (ss, 1.62 V, -40 C) no
+       1.8 V switch of sensible size reaches it at mid-supply, which is recorded in the notes.
+     - ``rdac_dnl`` with 30 samples prints ``switch_ohm`` and ``g_full_source_us``;
+       ``make dnl-slow`` repeats it at the slow corner.
+   * - DR3
+     - 224 memory bits and 40 control flops clocked at 200 MHz take about 2.9 mW with the
+       clock tree, against 1.0 mW in the budget.
+     - medium
+     - The memories' clock is gated by a latch-based gate, so the storage registers clock
+       only on writes, and writes are taken only while ``run`` is low.
+     - The ``power`` bench prints ``sequencer_mw`` from the synthesized netlist with the
+       activity of the same write-then-run workload, as its own term.
+   * - DR4
+     - At the slow corner C1 is 4 to 5 fF, R_unit C1 reaches 0.6 ns and C1 adds 20 to 30 %
+       to g_LSB, so the tap mapping and the recharge budget were wrong.
+     - medium
+     - The mapping takes the simulated unit conductance with C1, and the codes are searched
+       over g_LSB from -30 % to +42 %.
+     - ``c1_charge`` prints C1 per unit and per branch and the charge per pulse against
+       code at every corner.
+   * - DR5
+     - Wire on a branch's C1 net that does not scale with its units makes the weight depend
+       on the code, which neither the schematic nor the DC DNL shows.
+     - medium
+     - Each C1 net carries a wire estimate proportional to its unit count in the schematic.
+       The drawn half comes with the layout.
+     - ``c1_charge`` per-branch C1 on the schematic. The extracted half is on the pending
+       list.
+   * - DR6
+     - At slow and -40 C a full-scale tone leaves 0.06 to 0.16 V across the follower's
+       current source and compresses the output.
+     - medium
+     - The follower runs near weak inversion with a large W/L.
+     - Every whole-circuit bench prints ``buffer_vsd_min_v``.
+   * - DR7
+     - With fixed co-simulation delays a code bit can reach its gate before its own phase
+       has fallen, which fires a runt pulse on the next tap's branch.
+     - medium
+     - Each ``rz_driver`` latches its code and its select only while the other DAC's phase is
+       high.
+     - ``pulse_gap`` counts ``stray_pulses`` at every corner at -40 and 85 C, held to zero by
+       the project row ``pulse_stray``.
+   * - DR8
+     - Plainly rounded codes give 32 to 38 dB at 60 MHz over the RC spread.
+     - medium
+     - The codes are searched one step around the rounded values for the best worst case
+       over the spread.
+     - ``tests/test_taps.py`` prints the ideal worst-case rejection of every committed table.
+   * - DR9
+     - A 50.2 % clock gives pulse widths 20 ps apart and an image near 200 MHz at -47 dB.
+     - low
+     - ``clk`` and ``clk_b`` come from two equal converters on the two sides of the CML
+       output, so the widths depend on the crossing points, not on edge rates.
+     - ``pulse_gap`` prints ``width_a_ps``, ``width_b_ps`` and ``width_diff_ps``.
+   * - DR10
+     - A 50 ohm source and a 50 ohm select switch exceed 6 % of R_unit/63.
+     - low
+     - Select switch below 40 ohm at the slow corner.
+     - ``rdac_dnl`` prints ``g_full_source_us``, the full code with the source in series.
+
+Findings of the second reading
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At slow, routed logic can move DAC A's select 0.3 ns into tap 0, and a late code is
+       missed by its latch, while every bench uses the co-simulation's fixed delays.
+     - medium
+     - The selects are relatched in transistors with the codes, so both now move only while
+       the other DAC's phase is high. The flow's output constraints against the latch
+       closing edges come with the flow.
+     - ``pulse_gap`` (latch timing). The flow constraint is on the pending list.
+   * - R2
+     - 100 MHz images onto itself, so no rejection row sees a pulse-width mismatch between
+       the DACs, while the 140 MHz image of a 60 MHz setting can fall to 30 dB.
+     - medium
+     - The ``bandpass60`` bench adds a 140 MHz tone.
+     - Project row ``bandpass60_image`` (at least 35 dB) at every corner. The extracted RDAC
+       half is on the pending list.
+   * - R3
+     - Each bench read one window, so one cap set was never measured, and a set with swapped
+       outputs or a dead reset passed every row.
+     - medium
+     - Every rejection bench reads two consecutive windows, reports the worse set, and
+       compares the passband phasors of the two sets after the tone's 80 ns advance.
+     - ``rejection_set0_db``, ``rejection_set1_db``, and the project rows ``lowpass_sets``
+       and ``scan_sets`` on ``set_mismatch_pct``.
+   * - R4
+     - Tap writes while running mix two settings in one window, and the first window after
+       ``run`` rises reads a cap set that integrated nothing, with ``out_valid`` high.
+     - medium
+     - Writes are taken only while ``run`` is low. Both cap sets are held in reset while
+       ``run`` is low, one lead-in cycle precedes tap 0, and ``out_valid`` rises only for a
+       set that has integrated a complete window.
+     - The window benches fail unless exactly two held samples appear, the first at its
+       expected time.
