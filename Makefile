@@ -2,9 +2,12 @@ PYTHON ?= python3
 CONFIG := signoff/becora.toml
 CORNER ?= tt
 
-.PHONY: all rtl taps test scan signoff sim dnl-slow clean
+.PHONY: all setup rtl taps test scan signoff sim dnl-slow clean
 
 all: rtl
+
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
 
 rtl: build/rtl/sequencer.vvp
 
@@ -19,7 +22,7 @@ test:
 	$(PYTHON) -m pytest
 
 # the whole scanner at typical, tuned to 150 MHz
-scan: rtl
+scan: setup rtl
 	signoff sim $(CONFIG) scan150 --corner $(CORNER)
 
 # one bench at one corner: make sim BENCH=lowpass CORNER=slow
