@@ -92,6 +92,23 @@ def held_samples(time, valid, differential, threshold, guard_s=0.2e-9):
     return samples
 
 
+def value_at(time, values, moment):
+    """Linear interpolation of a waveform at one moment inside it."""
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"{moment:.4e} s lies outside the waveform ({time[0]:.4e} to {time[-1]:.4e} s)")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= moment:
+            low = middle
+        else:
+            high = middle
+    if time[high] == time[low]:
+        return values[low]
+    share = (moment - time[low]) / (time[high] - time[low])
+    return values[low] + share * (values[high] - values[low])
+
+
 def read_columns(path, count):
     """Rows of floats from a whitespace table, each with exactly count columns."""
     path = Path(path)

@@ -43,7 +43,9 @@ def schedule():
     return {
         "run_cycle": run_cycle,
         "window0": window0,
-        "stop": (window0 + 32 + 11) * PERIOD,
+        # each cap set's reset ends with cycle 14 of windows 1 and 2, before any select reaches it
+        "reset_checks": [(window0 + 16 + 15.3) * PERIOD, (window0 + 32 + 15.3) * PERIOD],
+        "stop": (window0 + 32 + 16) * PERIOD,
         "power_from": window0 * PERIOD,
     }
 
@@ -135,19 +137,22 @@ def sequencer_power(folder):
 
 
 def read_window(folder, vdd):
-    rows = measure.read_columns(folder / "window.dat", 4)
+    """Held samples of both cap sets, the least V_SD of the follower sources and each set's reset residue."""
+    rows = measure.read_columns(folder / "window.dat", 8)
     time_s = [row[0] for row in rows]
     valid = [row[3] for row in rows]
     differential = [row[1] - row[2] for row in rows]
     samples = measure.held_samples(time_s, valid, differential, vdd / 2)
     plan = schedule()
+    residue = [abs(measure.value_at(time_s, [row[4 + 2 * index] - row[5 + 2 * index] for row in rows], moment))
+               for index, moment in enumerate(plan["reset_checks"])]
     if len(samples) != 2:
         raise BenchError(f"{folder}: out_valid marked {len(samples)} held samples, expected 2 (one for each cap set)")
     first_expected = (plan["window0"] + 16 + 6) * PERIOD
     if abs(samples[0][0] - first_expected) > PERIOD / 2 + 1e-9:
         raise BenchError(f"{folder}: first held sample at {samples[0][0]*1e9:.1f} ns, expected near {first_expected*1e9:.1f} ns")
     vsd = vdd - max(max(row[1], row[2]) for row in rows if row[0] > plan["power_from"])
-    return [value for _, _, value in samples], vsd
+    return [value for _, _, value in samples], vsd, max(residue)
 
 
 def main(argv):
@@ -193,13 +198,14 @@ def main(argv):
         print(f"tran_cpu_s = {cpu_max:.1f}")
         return
 
-    phasors, least_vsd = {}, []
+    phasors, least_vsd, residues = {}, [], []
     for label in tones:
         windows = {}
         for phase in (0, 90):
-            held, vsd = read_window(runs[(label, phase)].parent, vdd)
+            held, vsd, residue = read_window(runs[(label, phase)].parent, vdd)
             windows[phase] = held
             least_vsd.append(vsd)
+            residues.append(residue)
         phasors[label] = [measure.tone_phasor(windows[0][index], windows[90][index]) for index in range(2)]
 
     per_set = [measure.rejection_db([phasors["pass"][index]], [phasors["stop"][index]]) for index in range(2)]
@@ -214,6 +220,7 @@ def main(argv):
     mismatch = measure.set_mismatch(phasors["pass"][0], phasors["pass"][1], passband)
     print(f"set_mismatch_pct = {100 * mismatch:.2f}")
     print(f"buffer_vsd_min_v = {min(least_vsd):.4f}")
+    print(f"reset_residue_mv = {1e3 * max(residues):.4f}")
     print(f"tran_cpu_s = {cpu_max:.1f}")
 
 

@@ -1,4 +1,5 @@
-* whole scanner in one window run: clock, tone, tap writes, two settled windows
+* whole scanner in one window run: clock, tone, tap writes, two settled windows and both
+* cap sets' resets while running
 * included by becora/window.py after the kit header, the cells, the top level and the run's
 * parameters (ftone, tphase, amp, tstop) and its port waveforms (writes.spice)
 
@@ -38,9 +39,9 @@ cadcn outn 0 1p
 .control
 set num_threads=1
 set wr_singlescale
-save v(outp) v(outn) v(out_valid) vsupa#branch vsupd#branch
+save v(outp) v(outn) v(out_valid) v(xdut.c0p) v(xdut.c0n) v(xdut.c1p) v(xdut.c1n) vsupa#branch vsupd#branch
 tran 100p $&tstop
-wrdata window.dat v(outp) v(outn) v(out_valid)
+wrdata window.dat v(outp) v(outn) v(out_valid) v(xdut.c0p) v(xdut.c0n) v(xdut.c1p) v(xdut.c1n)
 meas tran idda avg vsupa#branch from=$&tpower_from to=$&tstop
 meas tran iddd avg vsupd#branch from=$&tpower_from to=$&tstop
 print idda iddd

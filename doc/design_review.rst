@@ -122,10 +122,12 @@ Findings of the second reading
      - Each bench read one window, so one cap set was never measured, and a set with swapped
        outputs or a dead reset passed every row.
      - medium
-     - Every rejection bench reads two consecutive windows, reports the worse set, and
-       compares the passband phasors of the two sets after the tone's 80 ns advance.
-     - ``rejection_set0_db``, ``rejection_set1_db``, and the project rows ``lowpass_sets``
-       and ``scan_sets`` on ``set_mismatch_pct``.
+     - Every rejection bench reads two consecutive windows, one from each set, reports the
+       worse set, and compares the passband phasors of the two sets after the tone's 80 ns
+       advance. It also reads each set's differential voltage after its reset while running.
+     - ``rejection_set0_db``, ``rejection_set1_db``, the project rows ``lowpass_sets`` and
+       ``scan_sets`` on ``set_mismatch_pct`` (a set with swapped outputs reads 200 %), and
+       ``lowpass_reset`` and ``scan_reset`` on ``reset_residue_mv``.
    * - R4
      - Tap writes while running mix two settings in one window, and the first window after
        ``run`` rises reads a cap set that integrated nothing, with ``out_valid`` high.

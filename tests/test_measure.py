@@ -80,6 +80,16 @@ def test_held_samples_refuses_garbled_waveform():
         measure.held_samples([0, 2e-9, 1e-9], [0, 1, 1], [0, 0, 0], 0.5)
 
 
+def test_value_at_interpolates_and_refuses_outside():
+    time = [0.0, 1e-9, 3e-9]
+    values = [0.0, 1.0, -1.0]
+    assert measure.value_at(time, values, 0.5e-9) == pytest.approx(0.5)
+    assert measure.value_at(time, values, 2e-9) == pytest.approx(0.0)
+    assert measure.value_at(time, values, 3e-9) == pytest.approx(-1.0)
+    with pytest.raises(MeasureError):
+        measure.value_at(time, values, 4e-9)
+
+
 # conductance DNL
 
 def dnl_file(tmp_path, table):
