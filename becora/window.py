@@ -181,7 +181,9 @@ def main(argv):
             for phase in (0, 90):
                 runs[(label, phase)] = write_run(folder / f"{label}_{phase}", header, netlist, frequency, phase, codes, vddd)
 
-    workers = int(os.environ.get("BECORA_JOBS", "2"))
+    # one ngspice at a time by default, because the sign-off command already runs a bench and
+    # corner on every core
+    workers = int(os.environ.get("BECORA_JOBS", "1"))
     with ThreadPoolExecutor(workers) as pool:
         results = dict(zip(runs, pool.map(simulate, runs.values())))
     cpu_max = max(cpu for _, cpu in results.values())

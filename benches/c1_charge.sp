@@ -132,6 +132,8 @@ echo "c1_branch2_ff = $&c1_branch2_ff"
 echo "c1_branch3_ff = $&c1_branch3_ff"
 echo "c1_branch4_ff = $&c1_branch4_ff"
 echo "c1_branch5_ff = $&c1_branch5_ff"
+let c1_branch_ratio = c1_branch5_ff / (32 * c1_branch0_ff)
+echo "c1_branch_ratio = $&c1_branch_ratio"
 echo "r_unit_ohm = $&r_unit_ohm"
 echo "rc_unit_ns = $&rc_unit_ns"
 

@@ -42,7 +42,8 @@ Findings on the architecture
      - The memories' clock is gated by a latch-based gate, so the storage registers clock
        only on writes, and writes are taken only while ``run`` is low.
      - The ``power`` bench prints ``sequencer_mw`` from the synthesized netlist with the
-       activity of the same write-then-run workload, as its own term.
+       activity of the same write-then-run workload, as its own term. The clock tree is not
+       in it until the flow is built.
    * - DR4
      - At the slow corner C1 is 4 to 5 fF, R_unit C1 reaches 0.6 ns and C1 adds 20 to 30 %
        to g_LSB, so the tap mapping and the recharge budget were wrong.
@@ -50,15 +51,15 @@ Findings on the architecture
      - The mapping takes the simulated unit conductance with C1, and the codes are searched
        over g_LSB from -30 % to +42 %.
      - ``c1_charge`` prints C1 per unit and per branch and the charge per pulse against
-       code at every corner.
+       code at every corner, and the project row ``c1_recharge`` holds R_unit C1 to 0.6 ns.
    * - DR5
      - Wire on a branch's C1 net that does not scale with its units makes the weight depend
        on the code, which neither the schematic nor the DC DNL shows.
      - medium
      - Each C1 net carries a wire estimate proportional to its unit count in the schematic.
        The drawn half comes with the layout.
-     - ``c1_charge`` per-branch C1 on the schematic. The extracted half is on the pending
-       list.
+     - ``c1_charge`` per-branch C1 on the schematic, held to 1 +- 0.1 of the unit count by
+       the project row ``c1_branch_scaling``. The extracted half is on the pending list.
    * - DR6
      - At slow and -40 C a full-scale tone leaves 0.06 to 0.16 V across the follower's
        current source and compresses the output.

@@ -26,24 +26,31 @@ Periodically Time Varying Circuit" (J. Yang, M.S. thesis, UCLA, 2018), chapters 
 
 ## Results
 
-Every figure below is from the schematic (transistor level with junction areas and estimated
-wire loads, no layout yet) and was printed by `signoff sim signoff/becora.toml BENCH --corner CORNER`
-for the bench named. Rejection figures are the worse of the two cap sets.
+Every figure below is from the schematic: transistors with junction areas and estimated wire
+loads, the sequencer co-simulated behind kit standard cells, and no layout yet. They were printed
+by `signoff run signoff/becora.toml` (the run of `.ci/run` on this revision), where each bench
+runs at tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low
+R and C). Rejection figures are the worse of the two cap sets. No figure comes from the model or
+an extracted layout yet.
 
-| figure | value | limit | corner | bench |
-|---|---|---|---|---|
-| 150 MHz setting, 150 MHz against 100 MHz | 48.4 dB | >= 35 dB | tt | `scan150` |
-| lowpass, 2 MHz against 100 MHz | 64.7 dB | >= 35 dB | tt | `lowpass` |
-| 60 MHz setting, 60 MHz against 100 MHz | 51.5 dB | >= 30 dB | tt | `bandpass60` |
-| 60 MHz setting, 60 MHz against its 140 MHz image | 44.2 dB | >= 35 dB | tt | `bandpass60` |
-| conductance DNL, worst of 30 mismatch samples | 0.056 LSB | <= 0.5 LSB | tt | `rdac_dnl` |
-| output noise at 85 C (estimate, .noise plus kT/C) | 62.1 uV | <= 80 uV | tt | `noise` |
-| power at 400 MS/s, sequencer from its synthesized netlist | 3.27 mW | <= 10 mW | tt | `power` |
-| pulse gap at the switch gates | see `pulse_gap` | >= 150 ps | all | `pulse_gap` |
+| figure | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| lowpass, 2 MHz against 100 MHz | >= 35 dB | 64.7 dB | 61.4 dB | 51.5 dB | `lowpass` |
+| 60 MHz setting, 60 MHz against 100 MHz | >= 30 dB | 51.5 dB | 48.2 dB | 46.8 dB | `bandpass60` |
+| 60 MHz setting, 60 MHz against its 140 MHz image | >= 35 dB | 44.2 dB | 48.0 dB | 39.5 dB | `bandpass60` |
+| 150 MHz setting, 150 MHz against 100 MHz | >= 35 dB | 48.4 dB | 44.8 dB | 43.3 dB | `scan150` |
+| pulse gap at the switch gates, -40 C / 85 C | >= 150 ps | 285 / 330 ps | 446 / 489 ps | 191 / 226 ps | `pulse_gap` |
+| output noise at 85 C, estimate from .noise plus kT/C | <= 80 uV | 62.1 uV | 59.0 uV | 65.4 uV | `noise` |
+| conductance DNL, worst of 30 mismatch samples | <= 0.5 LSB | 0.056 LSB | | | `rdac_dnl` |
+| power at 400 MS/s | <= 10 mW | 3.23 mW | | | `power` |
+| least V_SD of the follower current sources, full-scale tone | >= 0.2 V | 0.59 V | 0.24 V | 1.18 V | `lowpass` |
 
-The slow and fast corners are run by `signoff run signoff/becora.toml`; what is still open at any
-corner stands in `signoff/pending`, which CI prints. No figure comes from the model or an extracted
-layout yet.
+The power figure holds 1.43 mW from `vdda`, 1.13 mW from `vddd` (clock converters, drivers and
+standard cells) and 0.71 mW for the sequencer, estimated by OpenSTA from its synthesized netlist
+and the activity of the same workload, without a clock tree. The DNL at the slow corner, run by
+`make dnl-slow`, is 0.46 LSB worst of 30 samples. The 140 MHz image, the two cap sets' agreement
+and the reset of each set while running are rows of the project's own, beside the
+specification's. Open items, at any corner, stand in `signoff/pending`, which CI prints.
 
 ## Ports
 
