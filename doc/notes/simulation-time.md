@@ -16,7 +16,15 @@ Causes, from ngspice's own accounting on a 10 ns and a 30 ns slice of the same d
 
 Fix: the window bench sets `.options klu bypass=1 xtrtol=7` and `tran 100p`. The same run then
 took 210 CPU-seconds alone on the machine (3.5 CPU-minutes, of which 37 s is netlist expansion)
-and 270 to 315 CPU-seconds with 15 runs sharing 8 cores.
+and 270 to 315 CPU-seconds with 15 runs sharing 8 cores. The window runs now last 425 ns, to
+read each cap set after its reset while running. One of them (lowpass, 100 MHz at 0 degrees,
+typical) took 184 CPU-seconds with one other run beside it. In the CI run, where the sign-off
+command keeps eight runs going on the eight hardware threads, each took 245 to 261
+CPU-seconds as the kernel counts it, so a run is within 4 CPU-minutes on an unloaded core and
+up to 4.4 CPU-minutes on a loaded one.
+
+A looser `reltol=2e-3` cut the time points by a quarter but moved the held stopband samples of
+the check below from -18 and -24 uV to -47 and -85 uV, so it was not taken.
 
 Check of accuracy, on the lowpass bench's 100 MHz run at 0 degrees at typical (schematic):
 the held stopband samples of the two cap sets were -18.2 and -24.1 uV with the fast options and
