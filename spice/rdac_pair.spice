@@ -10,7 +10,7 @@
 * dac a branch 0
 xrap0_0 inp a_c1p0 vss sky130_fd_pr__res_high_po_0p35 l=100  $ 100 um for 100 kohm, own instance per unit for independent mismatch
 xran0_0 inn a_c1n0 vss sky130_fd_pr__res_high_po_0p35 l=100
-xmnsap0 a_c1p0 a_s0 dap vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=1 mult=1  $ interface unit size, m = 2^k keeps c1 proportional to the units
+xmnsap0 a_c1p0 a_s0 dap vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=1 mult=1  $ least unit width for switch matching, m = 2^k keeps c1 proportional to the units
 xmpsap0 a_c1p0 a_s0_b dap vdda sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=1 mult=1  $ parallel pmos holds the on resistance near 2.6 % of r_unit at mid-supply
 xmnxap0 a_c1p0 a_x0 dan vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=1 mult=1
 xmpxap0 a_c1p0 a_x0_b dan vdda sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=1 mult=1
