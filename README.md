@@ -45,7 +45,7 @@ an extracted layout yet.
 | power at 400 MS/s | <= 10 mW | 3.23 mW | | | `power` |
 | least V_SD of the follower current sources, full-scale tone | >= 0.2 V | 0.59 V | 0.24 V | 1.18 V | `lowpass` |
 
-The power figure holds 1.43 mW from `vdda`, 1.13 mW from `vddd` (clock converters, drivers and
+The power figure holds 1.43 mW from `vdda`, 1.09 mW from `vddd` (clock converters, drivers and
 standard cells) and 0.71 mW for the sequencer, estimated by OpenSTA from its synthesized netlist
 and the activity of the same workload, without a clock tree. The DNL at the slow corner, run by
 `make dnl-slow`, is 0.46 LSB worst of 30 samples. The 140 MHz image, the two cap sets' agreement

@@ -19,9 +19,9 @@ took 210 CPU-seconds alone on the machine (3.5 CPU-minutes, of which 37 s is net
 and 270 to 315 CPU-seconds with 15 runs sharing 8 cores. The window runs now last 425 ns, to
 read each cap set after its reset while running. One of them (lowpass, 100 MHz at 0 degrees,
 typical) took 184 CPU-seconds with one other run beside it. In the CI run, where the sign-off
-command keeps eight runs going on the eight hardware threads, each took 245 to 261
+command keeps eight runs going on the eight hardware threads, each took 235 to 281
 CPU-seconds as the kernel counts it, so a run is within 4 CPU-minutes on an unloaded core and
-up to 4.4 CPU-minutes on a loaded one.
+up to 4.7 CPU-minutes on a loaded one.
 
 A looser `reltol=2e-3` cut the time points by a quarter but moved the held stopband samples of
 the check below from -18 and -24 uV to -47 and -85 uV, so it was not taken.
