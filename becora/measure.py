@@ -1,5 +1,6 @@
 """Figures computed from simulation output: tone rejection, conductance DNL and the noise estimate."""
 
+import bisect
 import cmath
 import math
 import re
@@ -96,15 +97,10 @@ def value_at(time, values, moment):
     """Linear interpolation of a waveform at one moment inside it."""
     if not time[0] <= moment <= time[-1]:
         raise MeasureError(f"{moment:.4e} s lies outside the waveform ({time[0]:.4e} to {time[-1]:.4e} s)")
-    low, high = 0, len(time) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if time[middle] <= moment:
-            low = middle
-        else:
-            high = middle
+    high = min(bisect.bisect_left(time, moment), len(time) - 1)
+    low = max(high - 1, 0)
     if time[high] == time[low]:
-        return values[low]
+        return values[high]
     share = (moment - time[low]) / (time[high] - time[low])
     return values[low] + share * (values[high] - values[low])
 

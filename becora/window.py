@@ -4,7 +4,6 @@ Run by the sign-off command as `python3 -m becora.window BENCH` in the project r
 SIGNOFF_* variables of one corner set. Prints its figures as 'name = number'.
 """
 
-import math
 import os
 import subprocess
 import sys
