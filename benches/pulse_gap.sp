@@ -1,10 +1,4 @@
 pulse_gap: clock path to switch gates, gap, pulse widths and stray pulses
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../spice/cml_buffer.spice
-.include ../spice/nonoverlap.spice
-.include ../spice/rz_driver.spice
-.include ../spice/rdac_pair.spice
 
 * supplies, one per block for the current figures
 vvdda_clock vdda_clock 0 {vdd}

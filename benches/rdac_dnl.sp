@@ -105,8 +105,8 @@ while code < 64
 
 * unit resistor and switch from the one-unit branch
   if code = 1
-    let r_unit_ohm = (v(inp) - v(xdut.a_c1p0)) / i(vap)
-    let switch_ohm = (v(xdut.a_c1p0) - v(dap)) / i(vap)
+    let r_unit_ohm = (v(inp) - v(xdut.xap0_0.c1)) / i(vap)
+    let switch_ohm = (v(xdut.xap0_0.c1) - v(dap)) / i(vap)
     echo "r_unit_ohm = $&r_unit_ohm"
     echo "switch_ohm = $&switch_ohm"
   end
