@@ -2,9 +2,9 @@ PYTHON ?= python3
 CONFIG := signoff/becora.toml
 CORNER ?= tt
 
-.PHONY: all setup rtl taps test scan signoff sim dnl-slow clean
+.PHONY: all setup rtl layout taps test scan signoff sim dnl-slow bandpass60-mismatch clean
 
-all: rtl
+all: rtl layout
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
@@ -15,6 +15,16 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s sequencer_cosim -o $@ rtl/sequencer_cosim.sv rtl/sequencer.sv
 
+# rdac_pair GDS from its Magic script, built here and never committed
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/rdac_pair.gds
+
+build/layout/rdac_pair.gds: layout/rdac_pair.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/rdac_pair.tcl > build/layout/rdac_pair.log 2>&1 </dev/null
+	test -s $@
+
 taps:
 	$(PYTHON) -m taps.design
 
@@ -22,19 +32,25 @@ test:
 	$(PYTHON) -m pytest
 
 # the whole scanner at typical, tuned to 150 MHz
-scan: setup rtl
+scan: setup rtl layout
 	signoff sim $(CONFIG) scan150 --corner $(CORNER)
 
 # one bench at one corner: make sim BENCH=lowpass CORNER=slow
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
+	signoff run signoff/rdac_pair.toml
 
 # switch mismatch at the slow corner, recorded in doc/notes
 dnl-slow:
 	signoff sim $(CONFIG) rdac_dnl --corner slow --samples 30
+
+# the whole scanner at the 60 MHz setting with three mismatch samples, typical and fast
+bandpass60-mismatch: rtl layout
+	signoff sim $(CONFIG) bandpass60 --corner tt --samples 3
+	signoff sim $(CONFIG) bandpass60 --corner fast --samples 3
 
 clean:
 	rm -rf build

@@ -1,12 +1,15 @@
-"""Whole-scanner benches: tap writes, two settled windows for each tone at 0 and 90 degrees.
+"""Whole-scanner benches: two settled windows, one from each cap set, for each tone at 0 and 90 degrees.
 
 Run by the sign-off command as `python3 -m becora.window BENCH` in the project root, with the
 SIGNOFF_* variables of one corner set. Prints its figures as 'name = number'.
 """
 
+import contextlib
+import fcntl
 import os
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -23,36 +26,43 @@ EDGE = 100e-12
 PORT_OHM = 50
 
 BENCHES = {
-    # name: (tap setting, passband tone, stopband tone, extra tones)
-    "lowpass": ("lowpass", 2e6, 100e6, {}),
-    "bandpass60": ("bp60", 60e6, 100e6, {"image": 140e6}),
-    "scan150": ("bp150", 150e6, 100e6, {}),
-    "power": ("bp150", 150e6, None, {}),
+    # name: (tap setting, passband tone, stopband tone, extra tones, first run writes through the port)
+    "lowpass": ("lowpass", 2e6, 100e6, {}, False),
+    "bandpass60": ("bp60", 60e6, 100e6, {"image": 140e6}, False),
+    "scan150": ("bp150", 150e6, 100e6, {}, True),
+    "power": ("bp150", 150e6, None, {}, False),
 }
+
+# g_lsb search range of the tap model when it is fitted to a measured pass gain
+G_LSB_RANGE = (1e-3, 1.5e-2)
 
 
 class BenchError(Exception):
     pass
 
 
-def schedule():
-    """Cycle numbers of the run: writes, run rising, the windows and the end of the last read-out."""
-    run_cycle = WRITE_START + 32
+def schedule(writes=True, reset_checks=True):
+    """Cycle numbers of a run: writes (or a preloaded memory), run rising, the windows and the end.
+
+    A run that checks both cap sets' resets while running lasts until set 1's reset has ended; the
+    others stop once set 1 has been read out.
+    """
+    run_cycle = WRITE_START + 32 if writes else RESET_CYCLES
     window0 = run_cycle + 2          # run is sampled at run_cycle + 1, one lead-in cycle follows
     return {
+        "writes": writes,
         "run_cycle": run_cycle,
         "window0": window0,
         # each cap set's reset ends with cycle 14 of windows 1 and 2, before any select reaches it
-        "reset_checks": [(window0 + 16 + 15.3) * PERIOD, (window0 + 32 + 15.3) * PERIOD],
-        "stop": (window0 + 32 + 16) * PERIOD,
+        "reset_checks": [(window0 + 16 + 15.3) * PERIOD, (window0 + 32 + 15.3) * PERIOD] if reset_checks else [],
+        "stop": (window0 + 32 + (16 if reset_checks else 10.5)) * PERIOD,
         "power_from": window0 * PERIOD,
     }
 
 
-def port_waveforms(codes, vddd):
+def port_waveforms(codes, vddd, plan):
     """PWL sources for rst_n, run and the write port, each through its own 50 ohm source resistance."""
-    plan = schedule()
-    words = tables.write_words(codes)
+    words = tables.write_words(codes) if plan["writes"] else []
     levels = {name: [] for name in ["rst_n", "run", "tap_we"] + [f"tap_addr{i}" for i in range(5)] + [f"tap_data{i}" for i in range(7)]}
 
     def change(name, cycle, value):
@@ -64,6 +74,10 @@ def port_waveforms(codes, vddd):
     change("run", 0, 0)
     change("run", plan["run_cycle"], 1)
     change("tap_we", 0, 0)
+    for bit in range(5):
+        change(f"tap_addr{bit}", 0, 0)
+    for bit in range(7):
+        change(f"tap_data{bit}", 0, 0)
     for index, (address, data) in enumerate(words):
         cycle = WRITE_START - 1 + index
         if index == 0:
@@ -72,7 +86,8 @@ def port_waveforms(codes, vddd):
             change(f"tap_addr{bit}", cycle, (address >> bit) & 1)
         for bit in range(7):
             change(f"tap_data{bit}", cycle, (data >> bit) & 1)
-    change("tap_we", WRITE_START - 1 + len(words), 0)
+    if words:
+        change("tap_we", WRITE_START - 1 + len(words), 0)
 
     lines = []
     for name, steps in levels.items():
@@ -87,13 +102,25 @@ def port_waveforms(codes, vddd):
     return "\n".join(lines) + "\n"
 
 
-def write_run(folder, header, netlist, frequency, phase_deg, codes, vddd, amplitude=AMPLITUDE):
+def memory_images(codes):
+    """Hex images of memories A and B for the co-simulation wrapper: even taps in A, odd taps in B."""
+    words = [data for _, data in tables.write_words(codes)]
+    return ("\n".join(f"{word:02x}" for word in words[0::2]) + "\n",
+            "\n".join(f"{word:02x}" for word in words[1::2]) + "\n")
+
+
+def write_run(folder, header, netlist, frequency, phase_deg, codes, vddd, plan, amplitude=AMPLITUDE):
     folder.mkdir(parents=True, exist_ok=True)
-    plan = schedule()
     link = folder / "sequencer.vvp"
     if not link.exists():
         link.symlink_to(ROOT / "build" / "rtl" / "sequencer.vvp")
-    (folder / "writes.spice").write_text(port_waveforms(codes, vddd))
+    for image in ("memory_a.hex", "memory_b.hex"):
+        (folder / image).unlink(missing_ok=True)
+    if not plan["writes"]:
+        memory_a, memory_b = memory_images(codes)
+        (folder / "memory_a.hex").write_text(memory_a)
+        (folder / "memory_b.hex").write_text(memory_b)
+    (folder / "writes.spice").write_text(port_waveforms(codes, vddd, plan))
     deck = f"""* becora window run, tone {frequency:g} Hz at {phase_deg:g} degrees
 .include {header}
 .include {netlist}
@@ -107,12 +134,40 @@ def write_run(folder, header, netlist, frequency, phase_deg, codes, vddd, amplit
 .end
 """
     (folder / "run.sp").write_text(deck)
+    (folder / "plan.txt").write_text(" ".join(f"{key}={value}" for key, value in plan.items()) + "\n")
     return folder / "run.sp"
+
+
+@contextlib.contextmanager
+def ngspice_slot():
+    """One of the machine's cores for one window transient, shared by every bench that runs at once.
+
+    The sign-off command runs several benches side by side, and each starts all its transients, so
+    the transients wait here for a free slot instead of sharing cores and memory beyond the machine.
+    """
+    folder = Path(os.environ.get("TMPDIR", "/tmp")) / "becora-ngspice-slots"
+    folder.mkdir(parents=True, exist_ok=True)
+    count = int(os.environ.get("BECORA_SLOTS", os.cpu_count() or 1))
+    while True:
+        for index in range(count):
+            handle = open(folder / f"slot{index}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(1.0)
 
 
 def simulate(deck):
     folder = deck.parent
-    with open(folder / "ngspice.log", "w") as log:
+    with ngspice_slot(), open(folder / "ngspice.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
@@ -135,14 +190,13 @@ def sequencer_power(folder):
     return measure.printed_figures(done.stdout, ["sequencer_mw"])["sequencer_mw"]
 
 
-def read_window(folder, vdd):
+def read_window(folder, vdd, plan):
     """Held samples of both cap sets, the least V_SD of the follower sources and each set's reset residue."""
     rows = measure.read_columns(folder / "window.dat", 8)
     time_s = [row[0] for row in rows]
     valid = [row[3] for row in rows]
     differential = [row[1] - row[2] for row in rows]
     samples = measure.held_samples(time_s, valid, differential, vdd / 2)
-    plan = schedule()
     residue = [abs(measure.value_at(time_s, [row[4 + 2 * index] - row[5 + 2 * index] for row in rows], moment))
                for index, moment in enumerate(plan["reset_checks"])]
     if len(samples) != 2:
@@ -151,14 +205,34 @@ def read_window(folder, vdd):
     if abs(samples[0][0] - first_expected) > PERIOD / 2 + 1e-9:
         raise BenchError(f"{folder}: first held sample at {samples[0][0]*1e9:.1f} ns, expected near {first_expected*1e9:.1f} ns")
     vsd = vdd - max(max(row[1], row[2]) for row in rows if row[0] > plan["power_from"])
-    return [value for _, _, value in samples], vsd, max(residue)
+    return [value for _, _, value in samples], vsd, max(residue, default=None)
+
+
+def g_lsb_from_gain(codes, frequency, gain):
+    """g_LSB at which the ideal tap model's passband gain equals a measured one.
+
+    The measured gain also holds the follower's and the read-out's loss, so this is the in-circuit
+    unit conductance as the taps see it, not the unit's alone.
+    """
+    from taps import design
+
+    def model(g_lsb):
+        return design.response(design.taps_from_codes(codes, g_lsb), frequency)[0]
+
+    low, high = G_LSB_RANGE
+    if not model(low) < gain < model(high):
+        raise BenchError(f"pass gain {gain:.4f} lies outside the tap model's {model(low):.4f} to {model(high):.4f}")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if model(middle) < gain else (low, middle)
+    return 0.5 * (low + high)
 
 
 def main(argv):
     if len(argv) != 1 or argv[0] not in BENCHES:
         raise BenchError(f"usage: python3 -m becora.window {'|'.join(BENCHES)}")
     name = argv[0]
-    setting, passband, stopband, extra = BENCHES[name]
+    setting, passband, stopband, extra, port_writes = BENCHES[name]
     try:
         header, netlist, folder = (Path(os.environ[key]) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
         vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
@@ -172,18 +246,17 @@ def main(argv):
     if stopband:
         tones["stop"] = stopband
     tones.update(extra)
-    runs = {}
-    if name == "power":
-        runs[("pass", 0)] = write_run(folder / "pass_0", header, netlist, passband, 0, codes, vddd)
-    else:
-        for label, frequency in tones.items():
-            for phase in (0, 90):
-                runs[(label, phase)] = write_run(folder / f"{label}_{phase}", header, netlist, frequency, phase, codes, vddd)
 
-    # one ngspice at a time by default, because the sign-off command already runs a bench and
-    # corner on every core
-    workers = int(os.environ.get("BECORA_JOBS", "1"))
-    with ThreadPoolExecutor(workers) as pool:
+    # the first run writes the table through the port where the bench asks for it and checks
+    # both resets while running; the others start with the memories loaded
+    runs, plans = {}, {}
+    labels = [("pass", 0)] if name == "power" else [(label, phase) for label in tones for phase in (0, 90)]
+    for index, (label, phase) in enumerate(labels):
+        plan = schedule(writes=port_writes and index == 0, reset_checks=index == 0)
+        plans[(label, phase)] = plan
+        runs[(label, phase)] = write_run(folder / f"{label}_{phase}", header, netlist, tones[label], phase, codes, vddd, plan)
+
+    with ThreadPoolExecutor(len(runs)) as pool:
         results = dict(zip(runs, pool.map(simulate, runs.values())))
     cpu_max = max(cpu for _, cpu in results.values())
 
@@ -203,10 +276,11 @@ def main(argv):
     for label in tones:
         windows = {}
         for phase in (0, 90):
-            held, vsd, residue = read_window(runs[(label, phase)].parent, vdd)
+            held, vsd, residue = read_window(runs[(label, phase)].parent, vdd, plans[(label, phase)])
             windows[phase] = held
             least_vsd.append(vsd)
-            residues.append(residue)
+            if residue is not None:
+                residues.append(residue)
         phasors[label] = [measure.tone_phasor(windows[0][index], windows[90][index]) for index in range(2)]
 
     per_set = [measure.rejection_db([phasors["pass"][index]], [phasors["stop"][index]]) for index in range(2)]
@@ -218,6 +292,10 @@ def main(argv):
         print(f"image_rejection_db = {image:.2f}")
     gain = abs(phasors["pass"][0]) / AMPLITUDE
     print(f"pass_gain = {gain:.4f}")
+    if passband < 10e6:
+        # the pulse's sinc and the tap spacing leave a 2 MHz tone alone, so only there does
+        # the pass gain follow from g_lsb without them
+        print(f"g_lsb_from_gain = {g_lsb_from_gain(codes, passband, gain):.4e}")
     mismatch = measure.set_mismatch(phasors["pass"][0], phasors["pass"][1], passband)
     print(f"set_mismatch_pct = {100 * mismatch:.2f}")
     print(f"buffer_vsd_min_v = {min(least_vsd):.4f}")

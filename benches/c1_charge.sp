@@ -46,6 +46,7 @@ let vh = op1.vhigh
 let amplitude = op1.vdiff
 let rb = vector(6) * 0
 let cb = vector(6) * 0
+let c1_range = vector(2) * 0
 let qc = vector(64) * 0
 destroy op1
 
@@ -102,271 +103,104 @@ while k < 6
   let k = k + 1
 end
 
-* c1 of every unit of dac a, side p, with every switch open
+* c1 of every unit group of dac a, side p, with every switch open
 alter @vs5[pulse] = [ 0 0 1n 80p 80p 2.12n 10n ]
 alter @vs5b[pulse] = [ $&vh $&vh 1n 80p 80p 2.12n 10n ]
 ac lin 1 20meg 20meg
 let omega = 2 * pi * 20e6
-let c1_min = 1
-let c1_max = 0
-let runit = rb[0] * 1
-let cu = imag(v(inp) / v(xdut.xap0_0.c1)) / (omega * runit)
-let cb[0] = cb[0] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let runit = rb[1] * 2
-let cu = imag(v(inp) / v(xdut.xap1_0.c1)) / (omega * runit)
-let cb[1] = cb[1] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap1_1.c1)) / (omega * runit)
-let cb[1] = cb[1] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let runit = rb[2] * 4
-let cu = imag(v(inp) / v(xdut.xap2_0.c1)) / (omega * runit)
-let cb[2] = cb[2] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap2_1.c1)) / (omega * runit)
-let cb[2] = cb[2] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap2_2.c1)) / (omega * runit)
-let cb[2] = cb[2] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap2_3.c1)) / (omega * runit)
-let cb[2] = cb[2] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let runit = rb[3] * 8
-let cu = imag(v(inp) / v(xdut.xap3_0.c1)) / (omega * runit)
-let cb[3] = cb[3] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap3_1.c1)) / (omega * runit)
-let cb[3] = cb[3] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap3_2.c1)) / (omega * runit)
-let cb[3] = cb[3] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap3_3.c1)) / (omega * runit)
-let cb[3] = cb[3] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap3_4.c1)) / (omega * runit)
-let cb[3] = cb[3] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap3_5.c1)) / (omega * runit)
-let cb[3] = cb[3] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap3_6.c1)) / (omega * runit)
-let cb[3] = cb[3] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap3_7.c1)) / (omega * runit)
-let cb[3] = cb[3] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let runit = rb[4] * 16
-let cu = imag(v(inp) / v(xdut.xap4_0.c1)) / (omega * runit)
-let cb[4] = cb[4] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap4_1.c1)) / (omega * runit)
-let cb[4] = cb[4] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap4_2.c1)) / (omega * runit)
-let cb[4] = cb[4] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap4_3.c1)) / (omega * runit)
-let cb[4] = cb[4] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap4_4.c1)) / (omega * runit)
-let cb[4] = cb[4] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap4_5.c1)) / (omega * runit)
-let cb[4] = cb[4] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap4_6.c1)) / (omega * runit)
-let cb[4] = cb[4] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap4_7.c1)) / (omega * runit)
-let cb[4] = cb[4] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap4_8.c1)) / (omega * runit)
-let cb[4] = cb[4] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap4_9.c1)) / (omega * runit)
-let cb[4] = cb[4] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap4_10.c1)) / (omega * runit)
-let cb[4] = cb[4] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap4_11.c1)) / (omega * runit)
-let cb[4] = cb[4] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap4_12.c1)) / (omega * runit)
-let cb[4] = cb[4] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap4_13.c1)) / (omega * runit)
-let cb[4] = cb[4] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap4_14.c1)) / (omega * runit)
-let cb[4] = cb[4] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap4_15.c1)) / (omega * runit)
-let cb[4] = cb[4] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let runit = rb[5] * 32
-let cu = imag(v(inp) / v(xdut.xap5_0.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_1.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_2.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_3.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_4.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_5.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_6.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_7.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_8.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_9.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_10.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_11.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_12.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_13.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_14.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_15.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_16.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_17.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_18.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_19.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_20.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_21.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_22.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_23.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_24.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_25.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_26.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_27.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_28.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_29.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_30.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
-let cu = imag(v(inp) / v(xdut.xap5_31.c1)) / (omega * runit)
-let cb[5] = cb[5] + cu
-let c1_min = (c1_min + cu - abs(c1_min - cu)) / 2
-let c1_max = (c1_max + cu + abs(c1_max - cu)) / 2
+let c1_range[0] = 1
+let c1_range[1] = 0
+let rgroup = rb[0] * 1
+let cg = imag(v(inp) / v(xdut.xap0_0.c1)) / (omega * rgroup)
+let cb[0] = cb[0] + cg
+let cu = cg / 1
+let c1_range[0] = (c1_range[0] + cu - abs(c1_range[0] - cu)) / 2
+let c1_range[1] = (c1_range[1] + cu + abs(c1_range[1] - cu)) / 2
+let rgroup = rb[1] * 1
+let cg = imag(v(inp) / v(xdut.xap1_0.c1)) / (omega * rgroup)
+let cb[1] = cb[1] + cg
+let cu = cg / 2
+let c1_range[0] = (c1_range[0] + cu - abs(c1_range[0] - cu)) / 2
+let c1_range[1] = (c1_range[1] + cu + abs(c1_range[1] - cu)) / 2
+let rgroup = rb[2] * 1
+let cg = imag(v(inp) / v(xdut.xap2_0.c1)) / (omega * rgroup)
+let cb[2] = cb[2] + cg
+let cu = cg / 4
+let c1_range[0] = (c1_range[0] + cu - abs(c1_range[0] - cu)) / 2
+let c1_range[1] = (c1_range[1] + cu + abs(c1_range[1] - cu)) / 2
+let rgroup = rb[3] * 2
+let cg = imag(v(inp) / v(xdut.xap3_0.c1)) / (omega * rgroup)
+let cb[3] = cb[3] + cg
+let cu = cg / 4
+let c1_range[0] = (c1_range[0] + cu - abs(c1_range[0] - cu)) / 2
+let c1_range[1] = (c1_range[1] + cu + abs(c1_range[1] - cu)) / 2
+let cg = imag(v(inp) / v(xdut.xap3_1.c1)) / (omega * rgroup)
+let cb[3] = cb[3] + cg
+let cu = cg / 4
+let c1_range[0] = (c1_range[0] + cu - abs(c1_range[0] - cu)) / 2
+let c1_range[1] = (c1_range[1] + cu + abs(c1_range[1] - cu)) / 2
+let rgroup = rb[4] * 4
+let cg = imag(v(inp) / v(xdut.xap4_0.c1)) / (omega * rgroup)
+let cb[4] = cb[4] + cg
+let cu = cg / 4
+let c1_range[0] = (c1_range[0] + cu - abs(c1_range[0] - cu)) / 2
+let c1_range[1] = (c1_range[1] + cu + abs(c1_range[1] - cu)) / 2
+let cg = imag(v(inp) / v(xdut.xap4_1.c1)) / (omega * rgroup)
+let cb[4] = cb[4] + cg
+let cu = cg / 4
+let c1_range[0] = (c1_range[0] + cu - abs(c1_range[0] - cu)) / 2
+let c1_range[1] = (c1_range[1] + cu + abs(c1_range[1] - cu)) / 2
+let cg = imag(v(inp) / v(xdut.xap4_2.c1)) / (omega * rgroup)
+let cb[4] = cb[4] + cg
+let cu = cg / 4
+let c1_range[0] = (c1_range[0] + cu - abs(c1_range[0] - cu)) / 2
+let c1_range[1] = (c1_range[1] + cu + abs(c1_range[1] - cu)) / 2
+let cg = imag(v(inp) / v(xdut.xap4_3.c1)) / (omega * rgroup)
+let cb[4] = cb[4] + cg
+let cu = cg / 4
+let c1_range[0] = (c1_range[0] + cu - abs(c1_range[0] - cu)) / 2
+let c1_range[1] = (c1_range[1] + cu + abs(c1_range[1] - cu)) / 2
+let rgroup = rb[5] * 8
+let cg = imag(v(inp) / v(xdut.xap5_0.c1)) / (omega * rgroup)
+let cb[5] = cb[5] + cg
+let cu = cg / 4
+let c1_range[0] = (c1_range[0] + cu - abs(c1_range[0] - cu)) / 2
+let c1_range[1] = (c1_range[1] + cu + abs(c1_range[1] - cu)) / 2
+let cg = imag(v(inp) / v(xdut.xap5_1.c1)) / (omega * rgroup)
+let cb[5] = cb[5] + cg
+let cu = cg / 4
+let c1_range[0] = (c1_range[0] + cu - abs(c1_range[0] - cu)) / 2
+let c1_range[1] = (c1_range[1] + cu + abs(c1_range[1] - cu)) / 2
+let cg = imag(v(inp) / v(xdut.xap5_2.c1)) / (omega * rgroup)
+let cb[5] = cb[5] + cg
+let cu = cg / 4
+let c1_range[0] = (c1_range[0] + cu - abs(c1_range[0] - cu)) / 2
+let c1_range[1] = (c1_range[1] + cu + abs(c1_range[1] - cu)) / 2
+let cg = imag(v(inp) / v(xdut.xap5_3.c1)) / (omega * rgroup)
+let cb[5] = cb[5] + cg
+let cu = cg / 4
+let c1_range[0] = (c1_range[0] + cu - abs(c1_range[0] - cu)) / 2
+let c1_range[1] = (c1_range[1] + cu + abs(c1_range[1] - cu)) / 2
+let cg = imag(v(inp) / v(xdut.xap5_4.c1)) / (omega * rgroup)
+let cb[5] = cb[5] + cg
+let cu = cg / 4
+let c1_range[0] = (c1_range[0] + cu - abs(c1_range[0] - cu)) / 2
+let c1_range[1] = (c1_range[1] + cu + abs(c1_range[1] - cu)) / 2
+let cg = imag(v(inp) / v(xdut.xap5_5.c1)) / (omega * rgroup)
+let cb[5] = cb[5] + cg
+let cu = cg / 4
+let c1_range[0] = (c1_range[0] + cu - abs(c1_range[0] - cu)) / 2
+let c1_range[1] = (c1_range[1] + cu + abs(c1_range[1] - cu)) / 2
+let cg = imag(v(inp) / v(xdut.xap5_6.c1)) / (omega * rgroup)
+let cb[5] = cb[5] + cg
+let cu = cg / 4
+let c1_range[0] = (c1_range[0] + cu - abs(c1_range[0] - cu)) / 2
+let c1_range[1] = (c1_range[1] + cu + abs(c1_range[1] - cu)) / 2
+let cg = imag(v(inp) / v(xdut.xap5_7.c1)) / (omega * rgroup)
+let cb[5] = cb[5] + cg
+let cu = cg / 4
+let c1_range[0] = (c1_range[0] + cu - abs(c1_range[0] - cu)) / 2
+let c1_range[1] = (c1_range[1] + cu + abs(c1_range[1] - cu)) / 2
 destroy $curplot
 let c1_branch0_ff = 1e15 * cb[0]
 let c1_branch1_ff = 1e15 * cb[1]
@@ -375,10 +209,10 @@ let c1_branch3_ff = 1e15 * cb[3]
 let c1_branch4_ff = 1e15 * cb[4]
 let c1_branch5_ff = 1e15 * cb[5]
 let c1_unit_ff = 1e15 * (cb[0] + cb[1] + cb[2] + cb[3] + cb[4] + cb[5]) / 63
-let c1_unit_min_ff = 1e15 * c1_min
-let c1_unit_max_ff = 1e15 * c1_max
+let c1_unit_min_ff = 1e15 * c1_range[0]
+let c1_unit_max_ff = 1e15 * c1_range[1]
 let r_unit_ohm = rb[0]
-let rc_unit_ns = 1e9 * rb[0] * c1_max
+let rc_unit_ns = 1e9 * rb[0] * c1_range[1]
 echo "c1_unit_ff = $&c1_unit_ff"
 echo "c1_unit_min_ff = $&c1_unit_min_ff"
 echo "c1_unit_max_ff = $&c1_unit_max_ff"

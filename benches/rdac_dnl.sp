@@ -36,35 +36,30 @@ vs4b s4_b 0 {vddd}
 vs5 s5 0 0
 vs5b s5_b 0 {vddd}
 
-* full code of dac a from 50 ohm per side through the set 0 select switches
-vsrcp srcp 0 {vdd/2+5m}
-vsrcn srcn 0 {vdd/2-5m}
-rsrcp srcp fullp 50
-rsrcn srcn fulln 50
-xfull fullp fulln fap fan fbp fbn
-+ one zero zero one one zero zero one one zero zero one
-+ one zero zero one one zero zero one one zero zero one
-+ zero one zero one zero one zero one zero one zero one
-+ zero one zero one zero one zero one zero one zero one
-+ vdda 0 rdac_pair
-xsel fap fan fbp fbn zero one zero one zero one set0p set0n set1p set1n mid one 0 pingpong
-vset0p set0p mid 0
-vset0n set0n mid 0
+* select switch of cap set 0 alone at the cap sets' 0.55 v, 100 ua through each side
+vcm cm 0 0.55
+xsel selp seln dbp_idle dbn_idle zero one zero one zero one set0p set0n set1p set1n cm one 0 pingpong
+vset0p set0p cm 0
+vset0n set0n cm 0
+iselp 0 selp 100u
+iseln 0 seln 100u
+vbpidle dbp_idle cm 0
+vbnidle dbn_idle cm 0
 
 .control
 set num_threads=1
 shell rm -f rdac_dnl.dat
 
-* full code with source and select switch
+* select switch
 op
-let gfull = (i(vset0p) - i(vset0n)) / (v(srcp) - v(srcn))
-let g_full_source_us = 1e6 * gfull
-echo "g_full_source_us = $&g_full_source_us"
+let select_ohm = (v(selp) - v(set0p)) / 100e-6
+echo "select_ohm = $&select_ohm"
 let vhigh = v(one)
 let vdiff = v(inp) - v(inn)
 setplot const
 let vh = op1.vhigh
 let dvin = op1.vdiff
+let rsel = op1.select_ohm
 let code = 0
 destroy op1
 
@@ -109,6 +104,11 @@ while code < 64
     let switch_ohm = (v(xdut.xap0_0.c1) - v(dap)) / i(vap)
     echo "r_unit_ohm = $&r_unit_ohm"
     echo "switch_ohm = $&switch_ohm"
+  end
+
+  if code = 63
+    let g_full_source_us = 1e6 / (1 / ga + 2 * (50 + rsel))
+    echo "g_full_source_us = $&g_full_source_us"
   end
 
   echo "$&code $&ga $&gb" >> rdac_dnl.dat

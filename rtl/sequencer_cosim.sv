@@ -25,4 +25,17 @@ module sequencer_cosim (
         .out_valid(out_bits[20])
     );
 
+    // bench preload: a run folder holding memory_a.hex and memory_b.hex starts with
+    // the tap memories filled, so a window run need not write them through the port
+    integer handle;
+
+    initial begin
+        handle = $fopen("memory_a.hex", "r");
+        if (handle != 0) begin
+            $fclose(handle);
+            $readmemh("memory_a.hex", core.memory_a);
+            $readmemh("memory_b.hex", core.memory_b);
+        end
+    end
+
 endmodule

@@ -35,22 +35,79 @@ def sampled_words(text):
 
 def test_ports_write_every_tap_once_before_run():
     codes = [(-1) ** k * (k % 64) for k in range(32)]
-    text = window.port_waveforms(codes, VDDD)
+    plan = window.schedule(writes=True)
+    text = window.port_waveforms(codes, VDDD, plan)
     words = sampled_words(text)
     assert [address for address, _ in words] == list(range(32))
     assert words[3] == (3, 0x40 | 3)
     assert words[4] == (4, 4)
-    plan = window.schedule()
     assert pwl_level(text, "run", (plan["run_cycle"] + 1) * PERIOD + 0.4e-9) > VDDD / 2
     assert pwl_level(text, "run", plan["run_cycle"] * PERIOD + 0.4e-9) < VDDD / 2
 
 
-def test_schedule_fits_the_transient_budget():
-    plan = window.schedule()
-    assert plan["stop"] <= 450e-9
-    first_valid = (plan["window0"] + 16 + 6) * PERIOD
-    assert plan["reset_checks"][0] > first_valid + 4 * PERIOD
-    assert plan["reset_checks"][1] < plan["stop"]
+def test_preloaded_run_writes_nothing_and_starts_after_reset():
+    codes = [(-1) ** k * (k % 64) for k in range(32)]
+    plan = window.schedule(writes=False)
+    text = window.port_waveforms(codes, VDDD, plan)
+    assert sampled_words(text) == []
+    assert pwl_level(text, "rst_n", (plan["run_cycle"] + 1) * PERIOD + 0.4e-9) > VDDD / 2
+    assert pwl_level(text, "run", (plan["run_cycle"] + 1) * PERIOD + 0.4e-9) > VDDD / 2
+    assert plan["window0"] < window.schedule(writes=True)["window0"] - 30
+
+
+def test_memory_images_put_even_taps_in_a_and_odd_taps_in_b():
+    codes = [k if k % 3 else -k for k in range(32)]
+    memory_a, memory_b = window.memory_images(codes)
+    a_words = [int(word, 16) for word in memory_a.split()]
+    b_words = [int(word, 16) for word in memory_b.split()]
+    assert len(a_words) == len(b_words) == 16
+    assert a_words[1] == 2 and b_words[1] == 0x40 | 3
+    assert a_words[5] == 10 and b_words[5] == 11
+
+
+def test_schedules_fit_the_transient_budget():
+    for writes in (True, False):
+        for checks in (True, False):
+            plan = window.schedule(writes=writes, reset_checks=checks)
+            assert plan["stop"] <= 450e-9
+            last_valid_end = (plan["window0"] + 32 + 10) * PERIOD
+            assert plan["stop"] > last_valid_end
+            if checks:
+                first_valid = (plan["window0"] + 16 + 6) * PERIOD
+                assert plan["reset_checks"][0] > first_valid + 4 * PERIOD
+                assert plan["reset_checks"][1] < plan["stop"]
+            else:
+                assert plan["reset_checks"] == []
+    assert window.schedule(writes=False, reset_checks=False)["stop"] <= 235e-9
+
+
+def test_g_lsb_from_gain_inverts_the_tap_model():
+    from taps import design
+
+    codes = [3, 7, 12, 18, 24, 28, 30, 31] * 4
+    for g_lsb in (4e-3, 7e-3):
+        gain = design.response(design.taps_from_codes(codes, g_lsb), 2e6)[0]
+        assert window.g_lsb_from_gain(codes, 2e6, gain) == pytest.approx(g_lsb, rel=1e-4)
+    gain = design.response(design.taps_from_codes(codes, 4e-3), 2e6)[0]
+    assert window.g_lsb_from_gain(codes, 2e6, gain) < 5e-3
+
+
+def test_g_lsb_from_gain_refuses_a_gain_outside_the_model():
+    codes = [3, 7, 12, 18, 24, 28, 30, 31] * 4
+    with pytest.raises(window.BenchError):
+        window.g_lsb_from_gain(codes, 2e6, 5.0)
+    with pytest.raises(window.BenchError):
+        window.g_lsb_from_gain(codes, 2e6, 0.0)
+
+
+def test_slots_hand_out_different_cores(tmp_path, monkeypatch):
+    monkeypatch.setenv("TMPDIR", str(tmp_path))
+    monkeypatch.setenv("BECORA_SLOTS", "2")
+    with window.ngspice_slot() as first:
+        with window.ngspice_slot() as second:
+            assert {first, second} == {0, 1}
+    with window.ngspice_slot() as again:
+        assert again == 0
 
 
 def write_window(folder, valid_starts, held=(0.05, -0.02), residue=(0.0, 0.0)):
@@ -75,7 +132,7 @@ def expected_starts():
 
 def test_read_window_returns_both_sets_in_order(tmp_path):
     write_window(tmp_path, expected_starts(), residue=(0.0002, 0.0))
-    held, vsd, residue = window.read_window(tmp_path, 1.8)
+    held, vsd, residue = window.read_window(tmp_path, 1.8, window.schedule())
     assert held == [pytest.approx(0.05), pytest.approx(-0.02)]
     assert vsd == pytest.approx(1.8 - 1.325, abs=1e-6)
     assert residue == pytest.approx(0.0002)
@@ -83,7 +140,7 @@ def test_read_window_returns_both_sets_in_order(tmp_path):
 
 def test_read_window_reports_a_dead_reset(tmp_path):
     write_window(tmp_path, expected_starts(), residue=(0.0, 0.03))
-    _, _, residue = window.read_window(tmp_path, 1.8)
+    _, _, residue = window.read_window(tmp_path, 1.8, window.schedule())
     assert residue == pytest.approx(0.03)
 
 
@@ -91,15 +148,23 @@ def test_read_window_refuses_extra_or_early_samples(tmp_path):
     starts = expected_starts()
     write_window(tmp_path, [starts[0] - 16 * PERIOD] + starts)
     with pytest.raises(window.BenchError, match="3 held samples"):
-        window.read_window(tmp_path, 1.8)
+        window.read_window(tmp_path, 1.8, window.schedule())
     write_window(tmp_path, [start - 3 * PERIOD for start in starts])
     with pytest.raises(window.BenchError, match="first held sample"):
-        window.read_window(tmp_path, 1.8)
+        window.read_window(tmp_path, 1.8, window.schedule())
 
 
 def test_read_window_refuses_missing_or_short_file(tmp_path):
     with pytest.raises(MeasureError):
-        window.read_window(tmp_path, 1.8)
+        window.read_window(tmp_path, 1.8, window.schedule())
     (tmp_path / "window.dat").write_text("0 1.3 1.3 0\n1e-9 1.3 1.3 0\n")
     with pytest.raises(MeasureError):
-        window.read_window(tmp_path, 1.8)
+        window.read_window(tmp_path, 1.8, window.schedule())
+
+
+def test_read_window_of_a_short_run_has_no_reset_figure(tmp_path):
+    write_window(tmp_path, expected_starts())
+    plan = dict(window.schedule(), reset_checks=[])
+    held, _, residue = window.read_window(tmp_path, 1.8, plan)
+    assert held == [pytest.approx(0.05), pytest.approx(-0.02)]
+    assert residue is None
