@@ -191,12 +191,15 @@ def sequencer_power(folder):
 
 
 def read_window(folder, vdd, plan):
-    """Held samples of both cap sets, the least V_SD of the follower sources and each set's reset residue."""
+    """Held samples of both cap sets at the output and on the sets themselves, the least V_SD of the
+    follower sources and each set's reset residue."""
     rows = measure.read_columns(folder / "window.dat", 8)
     time_s = [row[0] for row in rows]
     valid = [row[3] for row in rows]
     differential = [row[1] - row[2] for row in rows]
     samples = measure.held_samples(time_s, valid, differential, vdd / 2)
+    on_sets = [measure.held_samples(time_s, valid, [row[4 + 2 * index] - row[5 + 2 * index] for row in rows], vdd / 2)
+               for index in range(2)]
     residue = [abs(measure.value_at(time_s, [row[4 + 2 * index] - row[5 + 2 * index] for row in rows], moment))
                for index, moment in enumerate(plan["reset_checks"])]
     if len(samples) != 2:
@@ -205,7 +208,8 @@ def read_window(folder, vdd, plan):
     if abs(samples[0][0] - first_expected) > PERIOD / 2 + 1e-9:
         raise BenchError(f"{folder}: first held sample at {samples[0][0]*1e9:.1f} ns, expected near {first_expected*1e9:.1f} ns")
     vsd = vdd - max(max(row[1], row[2]) for row in rows if row[0] > plan["power_from"])
-    return [value for _, _, value in samples], vsd, max(residue, default=None)
+    held_on_sets = [on_sets[index][index][2] for index in range(2)]
+    return [value for _, _, value in samples], held_on_sets, vsd, max(residue, default=None)
 
 
 def g_lsb_from_gain(codes, frequency, gain):
@@ -272,16 +276,17 @@ def main(argv):
         print(f"tran_cpu_s = {cpu_max:.1f}")
         return
 
-    phasors, least_vsd, residues = {}, [], []
+    phasors, on_sets, least_vsd, residues = {}, {}, [], []
     for label in tones:
-        windows = {}
+        windows, sets = {}, {}
         for phase in (0, 90):
-            held, vsd, residue = read_window(runs[(label, phase)].parent, vdd, plans[(label, phase)])
-            windows[phase] = held
+            held, held_on_sets, vsd, residue = read_window(runs[(label, phase)].parent, vdd, plans[(label, phase)])
+            windows[phase], sets[phase] = held, held_on_sets
             least_vsd.append(vsd)
             if residue is not None:
                 residues.append(residue)
         phasors[label] = [measure.tone_phasor(windows[0][index], windows[90][index]) for index in range(2)]
+        on_sets[label] = [measure.tone_phasor(sets[0][index], sets[90][index]) for index in range(2)]
 
     per_set = [measure.rejection_db([phasors["pass"][index]], [phasors["stop"][index]]) for index in range(2)]
     print(f"rejection_set0_db = {per_set[0]:.2f}")
@@ -291,11 +296,13 @@ def main(argv):
         image = measure.rejection_db(phasors["pass"], phasors["image"])
         print(f"image_rejection_db = {image:.2f}")
     gain = abs(phasors["pass"][0]) / AMPLITUDE
+    gain_on_set = abs(on_sets["pass"][0]) / AMPLITUDE
     print(f"pass_gain = {gain:.4f}")
+    print(f"readout_gain = {gain / gain_on_set:.4f}")
     if passband < 10e6:
-        # the pulse's sinc and the tap spacing leave a 2 MHz tone alone, so only there does
-        # the pass gain follow from g_lsb without them
-        print(f"g_lsb_from_gain = {g_lsb_from_gain(codes, passband, gain):.4e}")
+        # the pulse's sinc leaves a 2 MHz tone alone, so only there does the pass gain on the
+        # cap set follow from g_lsb alone
+        print(f"g_lsb_from_gain = {g_lsb_from_gain(codes, passband, gain_on_set):.4e}")
     mismatch = measure.set_mismatch(phasors["pass"][0], phasors["pass"][1], passband)
     print(f"set_mismatch_pct = {100 * mismatch:.2f}")
     print(f"buffer_vsd_min_v = {min(least_vsd):.4f}")

@@ -110,7 +110,7 @@ def test_slots_hand_out_different_cores(tmp_path, monkeypatch):
         assert again == 0
 
 
-def write_window(folder, valid_starts, held=(0.05, -0.02), residue=(0.0, 0.0)):
+def write_window(folder, valid_starts, held=(0.05, -0.02), residue=(0.0, 0.0), on_sets=(0.06, -0.025)):
     plan = window.schedule()
     step = 0.1e-9
     lines = []
@@ -118,8 +118,8 @@ def write_window(folder, valid_starts, held=(0.05, -0.02), residue=(0.0, 0.0)):
         moment = index * step
         valid = any(start <= moment < start + 4 * PERIOD for start in valid_starts)
         level = held[0] if moment < valid_starts[-1] else held[1]
-        set0 = residue[0] if moment > plan["reset_checks"][0] - 2 * PERIOD else 0.03
-        set1 = residue[1] if moment > plan["reset_checks"][1] - 2 * PERIOD else 0.03
+        set0 = residue[0] if moment > plan["reset_checks"][0] - 2 * PERIOD else on_sets[0]
+        set1 = residue[1] if moment > plan["reset_checks"][1] - 2 * PERIOD else on_sets[1]
         lines.append(f"{moment:.4e} {1.3 + level / 2} {1.3 - level / 2} {VDDD if valid else 0.0} "
                      f"{0.55 + set0 / 2} {0.55 - set0 / 2} {0.55 + set1 / 2} {0.55 - set1 / 2}")
     (folder / "window.dat").write_text("\n".join(lines) + "\n")
@@ -132,15 +132,16 @@ def expected_starts():
 
 def test_read_window_returns_both_sets_in_order(tmp_path):
     write_window(tmp_path, expected_starts(), residue=(0.0002, 0.0))
-    held, vsd, residue = window.read_window(tmp_path, 1.8, window.schedule())
+    held, on_sets, vsd, residue = window.read_window(tmp_path, 1.8, window.schedule())
     assert held == [pytest.approx(0.05), pytest.approx(-0.02)]
+    assert on_sets == [pytest.approx(0.06), pytest.approx(-0.025)]
     assert vsd == pytest.approx(1.8 - 1.325, abs=1e-6)
     assert residue == pytest.approx(0.0002)
 
 
 def test_read_window_reports_a_dead_reset(tmp_path):
     write_window(tmp_path, expected_starts(), residue=(0.0, 0.03))
-    _, _, residue = window.read_window(tmp_path, 1.8, window.schedule())
+    _, _, _, residue = window.read_window(tmp_path, 1.8, window.schedule())
     assert residue == pytest.approx(0.03)
 
 
@@ -165,6 +166,6 @@ def test_read_window_refuses_missing_or_short_file(tmp_path):
 def test_read_window_of_a_short_run_has_no_reset_figure(tmp_path):
     write_window(tmp_path, expected_starts())
     plan = dict(window.schedule(), reset_checks=[])
-    held, _, residue = window.read_window(tmp_path, 1.8, plan)
+    held, _, _, residue = window.read_window(tmp_path, 1.8, plan)
     assert held == [pytest.approx(0.05), pytest.approx(-0.02)]
     assert residue is None
