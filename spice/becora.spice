@@ -26,7 +26,7 @@ xdac inp inn dap dan dbp dbn a_s0 a_s0_b a_x0 a_x0_b a_s1 a_s1_b a_x1 a_x1_b a_s
 + b_s1 b_s1_b b_x1 b_x1_b b_s2 b_s2_b b_x2 b_x2_b b_s3 b_s3_b b_x3 b_x3_b b_s4 b_s4_b b_x4 b_x4_b
 + b_s5 b_s5_b b_x5 b_x5_b vdda vss rdac_pair
 xcaps dap dan dbp dbn a_sel a_sel_b b_sel b_sel_b rst0 rst1 c0p c0n c1p c1n vcm vddd vss pingpong
-xread c0p c0n c1p c1n rd0 rd0_b rd1 rd1_b gp gn vddd vss sampler
+xread c0p c0n c1p c1n rd0 rd0_b rd1 rd1_b gp gn vcm vddd vss sampler
 xbuffer gp gn outp outn nbias vdda vss output_buffer
 
 * wire load estimates
