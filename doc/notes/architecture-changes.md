@@ -11,3 +11,5 @@ The first circuit departs from the block plan in these places.
 | The output buffer carries 5 pF of MIM on each output, 6 pF with the ADC load | The read-out noise came to 65 uV with 4 pF in the first sizing, against 50 uV in the budget. |
 | The tap designer uses the simulated g_LSB of 5.6e-3 rather than 7e-3 | See `tap-tables-centre.md`. |
 | The whole-scanner benches read two windows, one from each cap set, and each set's reset while running | One window measured only one cap set. |
+| The sampler holds the follower gates at `vcm` whenever neither cap set is read | Floating gates drifted between read-outs, and about 1.6 % of their old value was mixed into the next set read, so a held sample depended on the one before it. See `sampler-memory.md`. |
+| The units of each RDAC branch sit in groups of four, each group with its own switch set of four unit widths beside it (branch 1 as one pair, branch 0 as one unit) | A branch's C1 net spread over the common-centroid array would carry wire that does not scale with its units. A switch set per unit made every simulation of the drawn array too slow. See `rdac-unit-groups.md`. |

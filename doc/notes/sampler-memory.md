@@ -32,7 +32,8 @@ sampler. The stacks are open during every read-out, so they add no noise to the 
 | read ends | the read gate opens, then `hold` closes the stack | the NOR pull-up is two 0.42 um PMOS in series, so `hold` rises about 90 ps after rd0 has fallen below 0.2 V at tt |
 
 At the start of a read, the differential charge that flows through the stacks while a set holds
-100 mV is below 0.06 uV at tt, slow and fast, from the device currents in the testbench below.
+100 mV is below 0.06 uV at tt, slow and fast. That figure and the next come from the stacks'
+device currents in scratch copies of the testbench below, which were not kept.
 At the end of a read the set moves by about 8 uV more than with the floating gates, for the same
 100 mV, as gp returns to `vcm` through the open gate. This happens after `out_valid` and before the
 set's own reset, so it does not reach a sample. The stack is a few kilohms against about 0.1 pF
