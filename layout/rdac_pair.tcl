@@ -12,19 +12,31 @@ proc device_cell {device changes} {
     foreach {key value} $changes {dict set params $key $value}
     box values 0 0 0 0
     magic::gencell sky130::$device scratch {*}$params
-    set cell [lindex [cellname list children rdac_pair] end]
+    set cell [lindex [cellname list children rdac_draw] end]
     select cell scratch
     delete
     return $cell
 }
 
-cellname create rdac_pair
-load rdac_pair
-set nfet [device_cell sky130_fd_pr__nfet_01v8_lvt {w 1.3 l 0.15 guard 0 topc 0 botc 1 viadrn 0}]
-set pfet [device_cell sky130_fd_pr__pfet_01v8_lvt {w 0.65 l 0.35 guard 0 topc 0 botc 1 viadrn 0}]
+cellname create rdac_draw
+load rdac_draw
+foreach units {1 2 4} {
+    set nfet($units) [device_cell sky130_fd_pr__nfet_01v8_lvt [list w [expr {1.3 * $units}] l 0.15 guard 0 topc 0 botc 1 viadrn 0]]
+    set nfet_top_gate($units) [device_cell sky130_fd_pr__nfet_01v8_lvt [list w [expr {1.3 * $units}] l 0.15 guard 0 topc 1 botc 0 viadrn 0]]
+    set pfet($units) [device_cell sky130_fd_pr__pfet_01v8_lvt [list w [expr {0.65 * $units}] l 0.35 guard 0 topc 0 botc 1 viadrn 0]]
+}
 set resistor [device_cell sky130_fd_pr__res_high_po_0p35 {w 0.35 l 100 guard 0 vias 0}]
 set dummy_resistor [device_cell sky130_fd_pr__res_high_po_0p35 {w 0.35 l 100 guard 0}]
 set short_resistor [device_cell sky130_fd_pr__res_high_po_0p35 {w 0.35 l 4 guard 0}]
+
+# switch rows
+# Every nfet ends just below the substrate tap and the resistor heads, and
+# its pfet sits 1.2 um under it, so the c1 wiring of a group grows with its
+# unit count. The nwell steps up under the shorter switch sets.
+set nfet_top 11.855
+set resistor_bottom [expr {$nfet_top + 1.6}]
+set resistor_centre [expr {$resistor_bottom + 52.08}]
+set lift [expr {$resistor_centre - 59.38}]
 
 # drawing in one half, the other half is its point reflection
 set reflect 0
@@ -77,56 +89,67 @@ proc via2 {x y} {
 }
 
 # placement map
-# Row 0 is filled left to right with pairs, and the partner of every pair
-# sits at the point reflection in row 1. The ruler sequence spreads each
-# branch along the row and the four (dac, side) groups take turns.
+# Row 0 holds 30 groups of four columns, two pairs and two single units,
+# and row 1 is its point reflection. Branches 3 to 5 keep their (dac, side)
+# in the reflection. Branches 0 to 2 swap sides there, so that the p and n
+# partners of each dac mirror each other through the centre. The ruler
+# sequence spreads branches 3 to 5 along the row and the four (dac, side)
+# groups take turns.
 set turns {ap bn an bp}
-set pair 0
-for {set column 0} {$column < $columns} {incr column} {
-    if {$column == 62 || $column == 63} continue
-    set group [lindex $turns [expr {$pair % 4}]]
-    set index [expr {$pair / 4 + 1}]
+set blocks {}
+set slot 0
+for {set start 0} {$start < $columns} {} {
+    if {$start == 56} {
+        lappend blocks {56 4 ap 2} {60 2 ap 1} {62 1 ap 0} {63 1 bp 0} {64 2 bn 1} {66 4 bn 2}
+        set start 70
+        continue
+    }
+    set group [lindex $turns [expr {$slot % 4}]]
+    set round [expr {$slot / 4 + 1}]
     set zeros 0
-    while {$index % 2 == 0} {set index [expr {$index / 2}]; incr zeros}
-    set branch [expr {5 - $zeros}]
-    set slot(0,$column) [list $group $branch]
-    set slot(1,[expr {$columns - 1 - $column}]) [list $group $branch]
-    incr pair
+    while {$round % 2 == 0} {set round [expr {$round / 2}]; incr zeros}
+    lappend blocks [list $start 4 $group [expr {5 - $zeros}]]
+    incr slot
+    incr start 4
 }
-set slot(0,62) {ap 0}
-set slot(1,63) {an 0}
-set slot(0,63) {bp 0}
-set slot(1,62) {bn 0}
+
+proc partner {group branch} {
+    if {$branch > 2} {return $group}
+    return [string map {p n n p} $group]
+}
 
 # schematic instance names, so that benches can probe each c1
 foreach row {0 1} {
-    for {set column 0} {$column < $columns} {incr column} {
-        lassign $slot($row,$column) group branch
+    foreach block $blocks {
+        lassign $block start units group branch
+        if {$row == 1} {set group [partner $group $branch]}
         if {![info exists used($group$branch)]} {set used($group$branch) 0}
-        set name($row,$column) x$group${branch}_$used($group$branch)
+        set name($row,$start) x$group${branch}_$used($group$branch)
         incr used($group$branch)
     }
 }
 
-# group centroids from the array centre
-set resistor_centre 59.38
+# centroids from the array centre, weighted by units
 foreach group {ap an bp bn} {
     for {set branch 0} {$branch < 6} {incr branch} {
         set sum_x 0.0
         set sum_y 0.0
         set count 0
-        foreach key [array names slot] {
-            if {$slot($key) ne [list $group $branch]} continue
-            lassign [split $key ,] row column
-            set x [expr {($column - 63) * $pitch + 2.0}]
-            set y [expr {$half_gap + $resistor_centre}]
-            if {$row == 1} {
-                set x [expr {-(($columns - 1 - $column) - 63) * $pitch - 2.0}]
-                set y [expr {-$y}]
+        foreach row {0 1} {
+            foreach block $blocks {
+                lassign $block start units label
+                if {$row == 1} {set label [partner $label $branch]}
+                if {$label ne $group || [lindex $block 3] != $branch} continue
+                set x [expr {($start - 63) * $pitch + 2.0 * $units}]
+                set y [expr {$half_gap + $resistor_centre}]
+                if {$row == 1} {
+                    set x [expr {-$x}]
+                    set y [expr {-$y}]
+                }
+                set sum_x [expr {$sum_x + $units * $x}]
+                set sum_y [expr {$sum_y + $units * $y}]
+                incr count $units
             }
-            set sum_x [expr {$sum_x + $x}]
-            set sum_y [expr {$sum_y + $y}]
-            incr count
         }
         puts [format "centroid %s%d units %2d offset x %7.3f um y %7.3f um" \
             $group $branch $count [expr {$sum_x / $count}] [expr {$sum_y / $count}]]
@@ -150,77 +173,96 @@ proc track_y {net} {
     return [expr {-0.55 - $track_pitch * $track($net)}]
 }
 
-# unit, x0 is its left edge
-proc unit {x0 dac side branch instance} {
-    global nfet pfet resistor
+# group of units, x0 is its left edge
+proc group {x0 units dac side branch instance} {
+    global nfet nfet_top_gate pfet resistor nfet_top resistor_bottom resistor_centre lift riser_x reflect
     set gate_s ${dac}_s$branch
     set gate_x ${dac}_x$branch
     if {$side eq "p"} {
         set straight d${dac}p
         set crossed d${dac}n
-        set input 112.25
+        set input [expr {112.25 + $lift}]
     } else {
         set straight d${dac}n
         set crossed d${dac}p
-        set input 112.95
+        set input [expr {112.95 + $lift}]
     }
 
-    place $nfet [expr {$x0 + 1.0}] 5.2 1
-    place $nfet [expr {$x0 + 3.0}] 5.2
-    place $pfet [expr {$x0 + 1.0}] 3.0 1
-    place $pfet [expr {$x0 + 3.0}] 3.0
-    place $resistor [expr {$x0 + 2.0}] 59.38
+    set xc [expr {$x0 + 2.0 * $units}]
+    set nfet_bottom [expr {$nfet_top - 1.3 * $units}]
+    set pfet_top [expr {$nfet_bottom - 1.2}]
+    set pfet_bottom [expr {$pfet_top - 0.65 * $units}]
+    set yp [expr {$pfet_top - 0.325 * $units - 0.18}]
 
-    # c1 stays on local interconnect to keep its capacitance down, so the
-    # devices are drawn with no metal 1 on their c1 strips
-    rect locali [expr {$x0 + 1.135}] 5.855 [expr {$x0 + 2.865}] 6.025
-    rect locali [expr {$x0 + 1.235}] 3.355 [expr {$x0 + 2.765}] 3.525
-    rect locali [expr {$x0 + 1.915}] 3.355 [expr {$x0 + 2.085}] 7.6
-    lassign [at [expr {$x0 + 2.0}] 4.5] x y
+    # the straight and crossed switches of each type share their c1
+    # diffusion, which cuts the junction on c1
+    place $nfet($units) [expr {$xc - 0.27}] [expr {$nfet_top - 0.65 * $units - 0.155}] 1
+    place $nfet_top_gate($units) [expr {$xc + 0.27}] [expr {$nfet_top - 0.65 * $units + 0.155}]
+    place $pfet($units) [expr {$xc - 0.32}] $yp 1
+    place $pfet($units) [expr {$xc + 0.32}] $yp
+    rect nwell $x0 1.1 [expr {$x0 + 4.0 * $units}] [expr {$pfet_top + 0.395}]
+
+    # c1 stays on local interconnect to keep its capacitance down. The
+    # straight nmos is contacted below and the crossed one above, so the
+    # shared strip runs down to the pmos past the one and up to the
+    # resistor heads past the other.
+    rect locali [expr {$xc - 0.085}] [expr {$pfet_top - 0.15}] [expr {$xc + 0.235}] [expr {$pfet_top + 0.02}]
+    rect locali [expr {$xc + 0.065}] [expr {$pfet_top - 0.15}] [expr {$xc + 0.235}] [expr {$nfet_bottom + 0.15}]
+    rect locali [expr {$xc - 0.235}] [expr {$nfet_top - 0.15}] [expr {$xc - 0.065}] [expr {$resistor_bottom + 0.3}]
+    if {$units == 1} {
+        rect locali [expr {$xc - 0.235}] [expr {$resistor_bottom - 0.1}] [expr {$xc + 0.085}] [expr {$resistor_bottom + 0.3}]
+    } else {
+        rect locali [expr {$x0 + 1.915}] [expr {$resistor_bottom + 0.05}] [expr {$x0 + 4.0 * $units - 1.915}] [expr {$resistor_bottom + 0.22}]
+    }
+    lappend riser_x($reflect) [expr {$xc - 0.15}]
+    lassign [at [expr {$xc + 0.15}] [expr {$pfet_top + 0.6}]] x y
     box values [grid $x] [grid $y] [grid $x] [grid $y]
     label ${instance}_c1 c locali
 
-    # input riser
-    rect viali [expr {$x0 + 1.91}] 109.5 [expr {$x0 + 2.09}] 111.3
-    rect metal1 [expr {$x0 + 1.875}] 109.44 [expr {$x0 + 2.125}] 111.36
-    rect metal1 [expr {$x0 + 1.84}] 111.1 [expr {$x0 + 2.16}] [expr {$input + 0.13}]
-    via1 [expr {$x0 + 2.0}] $input
+    # resistors with their heads on the c1 bus and input risers
+    for {set unit 0} {$unit < $units} {incr unit} {
+        set xr [expr {$x0 + 4.0 * $unit + 2.0}]
+        place $resistor $xr $resistor_centre
+        rect viali [expr {$xr - 0.09}] [expr {109.5 + $lift}] [expr {$xr + 0.09}] [expr {111.3 + $lift}]
+        rect metal1 [expr {$xr - 0.125}] [expr {109.44 + $lift}] [expr {$xr + 0.125}] [expr {111.36 + $lift}]
+        rect metal1 [expr {$xr - 0.16}] [expr {111.1 + $lift}] [expr {$xr + 0.16}] [expr {$input + 0.13}]
+        via1 $xr $input
+    }
 
     # straight and crossed outputs
-    foreach {link strip_n strip_p net} [list 0.34 0.895 0.795 $straight 3.66 3.105 3.205 $crossed] {
-        set xl [expr {$x0 + $link}]
-        rect metal1 [expr {$xl - 0.15}] 2.855 [expr {$xl + 0.15}] 5.3
-        rect metal1 [expr {$xl - 0.15}] 5.0 [expr {$x0 + $strip_n}] 5.3
-        rect metal1 [expr {$xl - 0.15}] 2.855 [expr {$x0 + $strip_p}] 3.505
-        via1 $xl 4.2
-        rect metal2 [expr {$xl - 0.15}] 4.0 [expr {$xl + 0.15}] 4.4
-        via2 $xl 4.2
-        stub $xl 4.2 $net
+    set yv [expr {$pfet_top + 0.6}]
+    foreach {link strip_n strip_p net} [list -1.66 -0.5 -0.64 $straight 1.66 0.5 0.64 $crossed] {
+        set xl [expr {$xc + $link}]
+        rect metal1 [expr {$xl - 0.15}] $pfet_bottom [expr {$xl + 0.15}] [expr {$nfet_bottom + 0.6}]
+        rect metal1 [expr {$xl - 0.15}] [expr {$nfet_bottom + 0.3}] [expr {$xc + $strip_n}] [expr {$nfet_bottom + 0.6}]
+        rect metal1 [expr {$xl - 0.15}] $pfet_bottom [expr {$xc + $strip_p}] [expr {$pfet_bottom + 0.3}]
+        via1 $xl $yv
+        rect metal2 [expr {$xl - 0.15}] [expr {$yv - 0.2}] [expr {$xl + 0.15}] [expr {$yv + 0.2}]
+        via2 $xl $yv
+        stub $xl $yv $net
     }
 
-    # nmos gates
-    foreach {xg net} [list 1.0 $gate_s 3.0 $gate_x] {
-        set xg [expr {$x0 + $xg}]
-        rect metal1 [expr {$xg - 0.17}] 4.3 [expr {$xg + 0.17}] 4.56
-        via1 $xg 4.43
-        rect metal2 [expr {$xg - 0.16}] 4.245 [expr {$xg + 0.16}] 4.615
-        via2 $xg 4.43
-        stub $xg 4.43 $net
+    # nmos gates, jogged on metal2 to their own stubs
+    foreach {xg xs yg net} [list -0.27 -0.96 [expr {$nfet_bottom - 0.275}] $gate_s 0.27 0.96 [expr {$nfet_top + 0.275}] $gate_x] {
+        set xg [expr {$xc + $xg}]
+        set xs [expr {$xc + $xs}]
+        via1 $xg $yg
+        rect metal2 [expr {min($xg, $xs) - 0.16}] [expr {$yg - 0.14}] [expr {max($xg, $xs) + 0.16}] [expr {$yg + 0.14}]
+        via2 $xs $yg
+        stub $xs $yg $net
     }
 
-    # pmos gates, jogged on metal2 to their own stubs
-    foreach {xg xs net} [list 1.0 1.67 ${gate_s}_b 3.0 2.33 ${gate_x}_b] {
-        set xg [expr {$x0 + $xg}]
-        set xs [expr {$x0 + $xs}]
-        rect metal1 [expr {$xg - 0.17}] 2.405 [expr {$xg + 0.17}] 2.665
-        via1 $xg 2.535
-        rect metal2 [expr {min($xg, $xs) - 0.185}] 2.395 [expr {max($xg, $xs) + 0.185}] 2.675
-        via2 $xs 2.535
-        stub $xs 2.535 $net
+    # pmos gates
+    set yg [expr {$pfet_bottom - 0.32}]
+    foreach {xg net} [list -0.32 ${gate_s}_b 0.32 ${gate_x}_b] {
+        set xg [expr {$xc + $xg}]
+        via1 $xg $yg
+        via2 $xg $yg
+        stub $xg $yg $net
     }
 }
 
-# metal3 stub from a unit down to its own track
+# metal3 stub from a group down to its own track
 proc stub {x y net} {
     set yt [track_y $net]
     rect metal3 [expr {$x - 0.165}] [expr {$yt - 0.165}] [expr {$x + 0.165}] $y
@@ -229,33 +271,34 @@ proc stub {x y net} {
 
 # dummies tied to vss, full length beside the rows and short at the resistor ends
 proc end_dummy {x0} {
-    global short_resistor
-    place $short_resistor [expr {$x0 + 2.0}] 117.98
-    rect metal1 [expr {$x0 + 1.875}] 113.93 [expr {$x0 + 2.125}] 122.85
+    global short_resistor lift
+    place $short_resistor [expr {$x0 + 2.0}] [expr {117.98 + $lift}]
+    rect metal1 [expr {$x0 + 1.875}] [expr {113.93 + $lift}] [expr {$x0 + 2.125}] [expr {122.85 + $lift}]
 }
 
 proc side_dummy {x0} {
-    global dummy_resistor
-    place $dummy_resistor [expr {$x0 + 2.0}] 59.38
-    rect metal1 [expr {$x0 + 1.875}] 7.33 [expr {$x0 + 2.125}] 114.0
+    global dummy_resistor resistor_bottom resistor_centre lift
+    place $dummy_resistor [expr {$x0 + 2.0}] $resistor_centre
+    rect metal1 [expr {$x0 + 1.875}] [expr {$resistor_bottom + 0.03}] [expr {$x0 + 2.125}] [expr {114.0 + $lift}]
 }
 
 # one half of the array
 set left [expr {-64 * $pitch}]
 set right [expr {64 * $pitch}]
 proc half {row} {
-    global slot name columns pitch left right nets reflect
+    global blocks name columns pitch left right nets reflect lift resistor_bottom riser_x
     set reflect $row
+    set riser_x($row) {}
     for {set column -1} {$column <= $columns} {incr column} {
         set x0 [expr {($column - 63) * $pitch}]
         end_dummy $x0
-        if {$column < 0 || $column >= $columns} {
-            side_dummy $x0
-            continue
-        }
-        set key [expr {$row == 0 ? "0,$column" : "1,[expr {$columns - 1 - $column}]"}]
-        lassign $slot($key) group branch
-        unit $x0 [string index $group 0] [string index $group 1] $branch $name($key)
+        if {$column < 0 || $column >= $columns} {side_dummy $x0}
+    }
+    foreach block $blocks {
+        lassign $block start units group branch
+        if {$row == 1} {set group [partner $group $branch]}
+        set x0 [expr {($start - 63) * $pitch}]
+        group $x0 $units [string index $group 0] [string index $group 1] $branch $name($row,$start)
     }
 
     # substrate and well rails
@@ -263,31 +306,41 @@ proc half {row} {
     rect psubdiffcont $left 0.33 $right 0.67
     rect viali $left 0.41 $right 0.59
     rect metal1 $left 0.3 $right 0.7
-    rect psubdiff $left 6.3 $right 6.72
-    rect metal1 $left 6.36 $right 6.66
+    set tap [expr {$resistor_bottom - 1.0}]
+    rect psubdiff $left $tap $right [expr {$tap + 0.42}]
+    rect metal1 $left [expr {$tap + 0.06}] $right [expr {$tap + 0.36}]
+    # tap contacts between the c1 risers
     for {set column -1} {$column < $columns} {incr column} {
         set x0 [expr {($column - 63) * $pitch}]
-        rect psubdiffcont [expr {$x0 + 2.45}] 6.38 [expr {$x0 + 5.55}] 6.64
-        rect locali [expr {$x0 + 2.4}] 6.3 [expr {$x0 + 5.6}] 6.72
-        rect viali [expr {$x0 + 2.5}] 6.42 [expr {$x0 + 5.5}] 6.6
+        set pieces [list [expr {$x0 + 2.45}] [expr {$x0 + 5.55}]]
+        foreach xr $riser_x($row) {
+            lassign $pieces a b
+            if {$xr > $a && $xr < $b} {set pieces [list $a [expr {$xr - 0.255}] [expr {$xr + 0.255}] $b]}
+        }
+        foreach {a b} $pieces {
+            rect psubdiffcont [expr {$a + 0.05}] [expr {$tap + 0.08}] [expr {$b - 0.05}] [expr {$tap + 0.34}]
+            rect locali $a $tap $b [expr {$tap + 0.42}]
+            rect viali [expr {$a + 0.1}] [expr {$tap + 0.12}] [expr {$b - 0.1}] [expr {$tap + 0.3}]
+        }
     }
     rect nwell [expr {$left - 0.5}] 1.1 [expr {$right + 0.5}] 3.9
     rect nsubdiff $left 1.3 $right 1.8
     rect nsubdiffcont $left 1.38 $right 1.72
     rect viali $left 1.46 $right 1.64
     rect metal1 $left 1.35 $right 1.75
-    rect psubdiff $left 122.6 $right 123.1
-    rect psubdiffcont $left 122.68 $right 123.02
-    rect viali $left 122.76 $right 122.94
-    rect metal1 $left 122.65 $right 123.05
+    set top [expr {122.6 + $lift}]
+    rect psubdiff $left $top $right [expr {$top + 0.5}]
+    rect psubdiffcont $left [expr {$top + 0.08}] $right [expr {$top + 0.42}]
+    rect viali $left [expr {$top + 0.16}] $right [expr {$top + 0.34}]
+    rect metal1 $left [expr {$top + 0.05}] $right [expr {$top + 0.45}]
 
     # channel and input tracks
     foreach net $nets {
         set y [track_y $net]
         rect metal2 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
     }
-    rect metal2 $left 112.1 $right 112.4
-    rect metal2 $left 112.8 $right 113.1
+    rect metal2 $left [expr {112.1 + $lift}] $right [expr {112.4 + $lift}]
+    rect metal2 $left [expr {112.8 + $lift}] $right [expr {113.1 + $lift}]
 }
 
 half 0
@@ -326,7 +379,7 @@ foreach net $nets {
 # input spines on both sides
 foreach dac {a b} {
     set edge [expr {$dac eq "a" ? $left : $right}]
-    foreach net {inp inn} y [list [expr {$half_gap + 112.25}] [expr {$half_gap + 112.95}]] {
+    foreach net {inp inn} y [list [expr {$half_gap + 112.25 + $lift}] [expr {$half_gap + 112.95 + $lift}]] {
         set x [expr {$spine_left($dac) + $spine_step($dac) * $spine_count($dac)}]
         incr spine_count($dac)
         foreach yy [list $y [expr {-$y}]] {
@@ -341,7 +394,7 @@ foreach dac {a b} {
 # supply spines on metal1
 set vss_x [expr {$spine_left(a) + $spine_step(a) * $spine_count(a) - 1.0}]
 set vdda_x [expr {$spine_left(b) + $spine_step(b) * $spine_count(b) + 1.0}]
-foreach y {0.5 6.51 122.85} {
+foreach y [list 0.5 [expr {$resistor_bottom - 0.79}] [expr {122.85 + $lift}]] {
     set yy [expr {$half_gap + $y}]
     foreach sign {1 -1} {
         draw metal1 $vss_x [expr {$sign * $yy - 0.2}] $left [expr {$sign * $yy + 0.2}]
@@ -351,12 +404,16 @@ set yy [expr {$half_gap + 1.55}]
 foreach sign {1 -1} {
     draw metal1 $right [expr {$sign * $yy - 0.2}] $vdda_x [expr {$sign * $yy + 0.2}]
 }
-set top [expr {$half_gap + 123.05}]
+set top [expr {$half_gap + 123.05 + $lift}]
 draw metal1 [expr {$vss_x - 1.0}] [expr {-$top}] $vss_x $top
 draw metal1 $vdda_x [expr {-$top}] [expr {$vdda_x + 1.0}] $top
 label_on vss metal1 [expr {$vss_x - 0.5}] 0
 label_on vdda metal1 [expr {$vdda_x + 0.5}] 0
 
+# Magic refuses diffusion that partly overlaps between subcells, so the
+# shared switch diffusions are written as one flat cell
+flatten rdac_pair
+load rdac_pair
 select top cell
 lassign [box size] width height
 puts [format "array %.2f um by %.2f um" [expr {$width / 200.0}] [expr {$height / 200.0}]]
