@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/becora.toml
 CORNER ?= tt
 
-.PHONY: all setup rtl layout taps test scan signoff sim dnl-slow bandpass60-mismatch clean
+.PHONY: all setup rtl layout taps test scan signoff sim crossed dnl-slow dnl-ss-low-res bandpass60-mismatch clean
 
 all: rtl layout
 
@@ -43,9 +43,24 @@ signoff: rtl layout
 	signoff run $(CONFIG)
 	signoff run signoff/rdac_pair.toml
 
-# switch mismatch at the slow corner, recorded in doc/notes
-dnl-slow:
+# each block's shortest bench at the crossed corners, recorded in doc/notes/crossed-corners.md
+CROSSED := sweeps/crossed.toml
+CROSSED_CORNERS := ss_nominal_cold ff_low_supply_hot ff_high_rc_cold ff_high_rc_hot ss_low_rc_cold ss_low_rc_hot
+
+crossed: rtl layout
+	for corner in $(CROSSED_CORNERS); do \
+	  for bench in pulse_gap c1_charge noise sampler_memory; do \
+	    signoff sim $(CROSSED) $$bench --corner $$corner --out build/sweeps/crossed.$$bench.$$corner; \
+	  done; \
+	  signoff sim $(CROSSED) rdac_dnl --corner $$corner --samples 0 --out build/sweeps/crossed.rdac_dnl.$$corner; \
+	done
+
+# switch mismatch at the slow corner and at ss transistors with low-resistance poly
+dnl-slow: layout
 	signoff sim $(CONFIG) rdac_dnl --corner slow --samples 30
+
+dnl-ss-low-res: layout
+	signoff sim $(CROSSED) rdac_dnl --corner ss_low_rc_cold --samples 30
 
 # the whole scanner at the 60 MHz setting with three mismatch samples, typical and fast
 bandpass60-mismatch: rtl layout

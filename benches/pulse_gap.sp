@@ -189,15 +189,20 @@ let gap_ps = 1e12*gap
 let width_a_ps = 1e12*width_a/count
 let width_b_ps = 1e12*width_b/count
 let width_diff_ps = width_a_ps - width_b_ps
+let width_mismatch_ps = abs(width_diff_ps)
 let stray_pulses = stray
+
+* a negative figure fails both its min and its max row
 if missing > 0
   echo measure failed in $&missing cycles
   let gap_ps = -1
+  let width_mismatch_ps = -1
 end
 print gap_ps
 print width_a_ps
 print width_b_ps
 print width_diff_ps
+print width_mismatch_ps
 print stray_pulses
 print sel_overlap
 print duty_pct
