@@ -3,7 +3,7 @@ units internal
 snap internal
 set pitch 4.0
 set columns 126
-set half_gap 26.5
+set half_gap 29.0
 set track_pitch 0.5
 
 # device cells
@@ -88,6 +88,19 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# Dummy columns go in before columns 62 to 64, so that no output runs
+# close beside another output of a neighbouring group.
+set spacers {62 63 64}
+proc column_x {column} {
+    global pitch spacers columns
+    set frame $column
+    foreach spacer $spacers {
+        if {$column >= $spacer} {incr frame}
+    }
+    set middle [expr {($columns + [llength $spacers] - 1) / 2.0}]
+    return [expr {($frame - $middle - 0.5) * $pitch}]
+}
+
 # placement map
 # Row 0 holds 30 groups of four columns, two pairs and two single units,
 # and row 1 is its point reflection. Branches 3 to 5 keep their (dac, side)
@@ -140,7 +153,7 @@ foreach group {ap an bp bn} {
                 lassign $block start units label
                 if {$row == 1} {set label [partner $label $branch]}
                 if {$label ne $group || [lindex $block 3] != $branch} continue
-                set x [expr {($start - 63) * $pitch + 2.0 * $units}]
+                set x [expr {[column_x $start] + 2.0 * $units}]
                 set y [expr {$half_gap + $resistor_centre}]
                 if {$row == 1} {
                     set x [expr {-$x}]
@@ -156,22 +169,43 @@ foreach group {ap an bp bn} {
     }
 }
 
-# channel tracks, outputs nearest the units
-set nets {dap dan dbp dbn}
+# channel tracks
+# Every output track lies between two vss shields and above all gate
+# lines, so each output sees the same neighbours and the same gate stub
+# crossings. Row 1 takes the outputs in reverse order, which evens out
+# what little reaches them through the outer shields.
+set outputs {dap dan dbp dbn}
+set gates {}
 for {set branch 0} {$branch < 6} {incr branch} {
     foreach dac {a b} {
-        lappend nets ${dac}_s$branch ${dac}_s${branch}_b ${dac}_x$branch ${dac}_x${branch}_b
+        lappend gates ${dac}_s$branch ${dac}_s${branch}_b ${dac}_x$branch ${dac}_x${branch}_b
     }
 }
-set track_index 0
-foreach net $nets {
-    set track($net) $track_index
-    incr track_index
+set nets [concat $outputs $gates]
+set order(0) $outputs
+set order(1) [lreverse $outputs]
+set shields {0 2 4 6 8}
+foreach row {0 1} {
+    set index 1
+    foreach net $order($row) {
+        set track($row,$net) $index
+        incr index 2
+    }
+    foreach net $gates {
+        set track($row,$net) $index
+        incr index
+    }
 }
-proc track_y {net} {
-    global track track_pitch
-    return [expr {-0.55 - $track_pitch * $track($net)}]
+proc track_y {net {row ""}} {
+    global track track_pitch reflect
+    if {$row eq ""} {set row $reflect}
+    return [expr {-0.55 - $track_pitch * $track($row,$net)}]
 }
+proc index_y {index} {
+    global track_pitch
+    return [expr {-0.55 - $track_pitch * $index}]
+}
+set output_bottom [expr {[index_y 7] - 0.17}]
 
 # group of units, x0 is its left edge
 proc group {x0 units dac side branch instance} {
@@ -239,7 +273,7 @@ proc group {x0 units dac side branch instance} {
         via1 $xl $yv
         rect metal2 [expr {$xl - 0.15}] [expr {$yv - 0.2}] [expr {$xl + 0.15}] [expr {$yv + 0.2}]
         via2 $xl $yv
-        stub $xl $yv $net
+        output_stub $xl $yv $net
     }
 
     # nmos gates, jogged on metal2 to their own stubs
@@ -269,6 +303,25 @@ proc stub {x y net} {
     via2 $x $yt
 }
 
+# the metal3 pad is drawn tall to meet the minimum area
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.32}] [expr {$x + 0.19}] [expr {$y + 0.32}]
+    rect metal4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Output stubs run on metal4 down to one common end, so that they cross
+# the other outputs' tracks two layers apart and all have the same length.
+proc output_stub {x y net} {
+    global output_bottom stub_x
+    lappend stub_x $x
+    set yt [track_y $net]
+    via3 $x $y
+    rect metal4 [expr {$x - 0.17}] $output_bottom [expr {$x + 0.17}] $y
+    via3 $x $yt
+    via2 $x $yt
+}
+
 # dummies tied to vss, full length beside the rows and short at the resistor ends
 proc end_dummy {x0} {
     global short_resistor lift
@@ -283,35 +336,59 @@ proc side_dummy {x0} {
 }
 
 # one half of the array
-set left [expr {-64 * $pitch}]
-set right [expr {64 * $pitch}]
+set frames {}
+set dummies {}
+for {set column -1} {$column <= $columns} {incr column} {
+    lappend frames [column_x $column]
+}
+foreach spacer $spacers {
+    lappend dummies [expr {[column_x $spacer] - $pitch}]
+}
+set frames [lsort -real [concat $frames $dummies]]
+set left [lindex $frames 0]
+set right [expr {[lindex $frames end] + $pitch}]
 proc half {row} {
-    global blocks name columns pitch left right nets reflect lift resistor_bottom riser_x
+    global blocks name columns pitch left right nets reflect lift resistor_bottom riser_x frames dummies nfet_top stub_x
     set reflect $row
     set riser_x($row) {}
-    for {set column -1} {$column <= $columns} {incr column} {
-        set x0 [expr {($column - 63) * $pitch}]
+    foreach x0 $frames {
         end_dummy $x0
-        if {$column < 0 || $column >= $columns} {side_dummy $x0}
+        if {$x0 == $left || $x0 + $pitch == $right || $x0 in $dummies} {side_dummy $x0}
     }
+    set stub_x {}
     foreach block $blocks {
         lassign $block start units group branch
         if {$row == 1} {set group [partner $group $branch]}
-        set x0 [expr {($start - 63) * $pitch}]
+        set x0 [column_x $start]
         group $x0 $units [string index $group 0] [string index $group 1] $branch $name($row,$start)
+    }
+
+    # vss metal4 between output stubs of neighbouring groups
+    # The two stubs of one group are 3.32 um apart and belong to one dac,
+    # and every dac has the same groups, so they are left unshielded.
+    set shield_bottom [index_y 8]
+    set stub_top [expr {$nfet_top - 1.3 - 1.2 + 0.6 + 0.17}]
+    set previous ""
+    foreach x [lsort -real $stub_x] {
+        if {$previous ne "" && $x - $previous > 3.4 && $x - $previous < 7.0} {
+            set middle [expr {($x + $previous) / 2.0}]
+            rect metal4 [expr {$middle - 0.17}] $shield_bottom [expr {$middle + 0.17}] $stub_top
+            via3 $middle $shield_bottom
+            via2 $middle $shield_bottom
+        }
+        set previous $x
     }
 
     # substrate and well rails
     rect psubdiff $left 0.25 $right 0.75
     rect psubdiffcont $left 0.33 $right 0.67
-    rect viali $left 0.41 $right 0.59
+    rect viali [expr {$left + 0.1}] 0.41 [expr {$right - 0.1}] 0.59
     rect metal1 $left 0.3 $right 0.7
     set tap [expr {$resistor_bottom - 1.0}]
     rect psubdiff $left $tap $right [expr {$tap + 0.42}]
     rect metal1 $left [expr {$tap + 0.06}] $right [expr {$tap + 0.36}]
     # tap contacts between the c1 risers
-    for {set column -1} {$column < $columns} {incr column} {
-        set x0 [expr {($column - 63) * $pitch}]
+    foreach x0 [lrange $frames 0 end-1] {
         set pieces [list [expr {$x0 + 2.45}] [expr {$x0 + 5.55}]]
         foreach xr $riser_x($row) {
             lassign $pieces a b
@@ -326,12 +403,12 @@ proc half {row} {
     rect nwell [expr {$left - 0.5}] 1.1 [expr {$right + 0.5}] 3.9
     rect nsubdiff $left 1.3 $right 1.8
     rect nsubdiffcont $left 1.38 $right 1.72
-    rect viali $left 1.46 $right 1.64
+    rect viali [expr {$left + 0.1}] 1.46 [expr {$right - 0.1}] 1.64
     rect metal1 $left 1.35 $right 1.75
     set top [expr {122.6 + $lift}]
     rect psubdiff $left $top $right [expr {$top + 0.5}]
     rect psubdiffcont $left [expr {$top + 0.08}] $right [expr {$top + 0.42}]
-    rect viali $left [expr {$top + 0.16}] $right [expr {$top + 0.34}]
+    rect viali [expr {$left + 0.1}] [expr {$top + 0.16}] [expr {$right - 0.1}] [expr {$top + 0.34}]
     rect metal1 $left [expr {$top + 0.05}] $right [expr {$top + 0.45}]
 
     # channel and input tracks
@@ -354,23 +431,52 @@ proc label_on {net layer x y} {
     port make
 }
 
+proc spine_pad {x y edge} {
+    draw metal2 $x [expr {$y - 0.15}] $edge [expr {$y + 0.15}]
+    draw metal2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
+    draw metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    draw via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
 set spine_left(a) [expr {$left - 1.0}]
 set spine_left(b) [expr {$right + 1.0}]
 set spine_step(a) -0.7
 set spine_step(b) 0.7
-set spine_count(a) 0
-set spine_count(b) 0
-foreach net $nets {
-    set dac [expr {[string index $net 0] eq "d" ? [string index $net 1] : [string index $net 0]}]
+set side_edge(a) $left
+set side_edge(b) $right
+
+# output spines on both sides between vss spines, in reverse order on the
+# right, so that every output has the same port wiring
+set side_order(a) $outputs
+set side_order(b) [lreverse $outputs]
+set output_top [expr {$half_gap + [index_y 1] + 0.165}]
+set shield_top [expr {$half_gap + [index_y 0] + 0.165}]
+foreach dac {a b} {
+    set shield_x($dac) {}
+    for {set slot 0} {$slot < 9} {incr slot} {
+        set x [expr {$spine_left($dac) + $spine_step($dac) * $slot}]
+        if {$slot % 2 == 0} {
+            lappend shield_x($dac) $x
+            draw metal3 [expr {$x - 0.17}] [expr {-$shield_top}] [expr {$x + 0.17}] $shield_top
+            continue
+        }
+        set net [lindex $side_order($dac) [expr {$slot / 2}]]
+        spine_pad $x [expr {$half_gap + [track_y $net 0]}] $side_edge($dac)
+        spine_pad $x [expr {-$half_gap - [track_y $net 1]}] $side_edge($dac)
+        draw metal3 [expr {$x - 0.17}] [expr {-$output_top}] [expr {$x + 0.17}] $output_top
+        if {[string index $net 1] eq $dac} {label_on $net metal3 $x 0}
+    }
+    set spine_count($dac) 9
+}
+
+# gate spines, dac a on the left and dac b on the right
+foreach net $gates {
+    set dac [string index $net 0]
     set x [expr {$spine_left($dac) + $spine_step($dac) * $spine_count($dac)}]
     incr spine_count($dac)
-    set y [expr {$half_gap + [track_y $net]}]
-    set edge [expr {$dac eq "a" ? $left : $right}]
+    set y [expr {$half_gap + [track_y $net 0]}]
     foreach yy [list $y [expr {-$y}]] {
-        draw metal2 $x [expr {$yy - 0.15}] $edge [expr {$yy + 0.15}]
-        draw metal2 [expr {$x - 0.2}] [expr {$yy - 0.15}] [expr {$x + 0.2}] [expr {$yy + 0.15}]
-        draw metal2 [expr {$x - 0.185}] [expr {$yy - 0.14}] [expr {$x + 0.185}] [expr {$yy + 0.14}]
-        draw via2 [expr {$x - 0.14}] [expr {$yy - 0.14}] [expr {$x + 0.14}] [expr {$yy + 0.14}]
+        spine_pad $x $yy $side_edge($dac)
     }
     draw metal3 [expr {$x - 0.17}] [expr {-$y - 0.165}] [expr {$x + 0.17}] [expr {$y + 0.165}]
     label_on $net metal3 $x 0
@@ -409,6 +515,20 @@ draw metal1 [expr {$vss_x - 1.0}] [expr {-$top}] $vss_x $top
 draw metal1 $vdda_x [expr {-$top}] [expr {$vdda_x + 1.0}] $top
 label_on vss metal1 [expr {$vss_x - 0.5}] 0
 label_on vdda metal1 [expr {$vdda_x + 0.5}] 0
+
+# shield tracks, tied to the vss spine on the left
+set shield_right [expr {[lindex $shield_x(b) end] + 0.2}]
+foreach index $shields {
+    foreach sign {1 -1} {
+        set y [expr {$sign * ($half_gap + [index_y $index])}]
+        draw metal2 [expr {$vss_x - 0.66}] [expr {$y - 0.15}] $shield_right [expr {$y + 0.15}]
+        foreach x [concat $shield_x(a) $shield_x(b)] {
+            draw metal2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
+            draw via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+        }
+        draw via1 [expr {$vss_x - 0.63}] [expr {$y - 0.13}] [expr {$vss_x - 0.37}] [expr {$y + 0.13}]
+    }
+}
 
 # Magic refuses diffusion that partly overlaps between subcells, so the
 # shared switch diffusions are written as one flat cell
