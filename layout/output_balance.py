@@ -1,6 +1,6 @@
 """Capacitance balance of the rdac_pair outputs in an extracted netlist.
 
-Usage: output_balance.py NETLIST
+Usage: output_balance.py [--figures] NETLIST
 """
 
 import re
@@ -106,6 +106,16 @@ def failures(table):
     return problems
 
 
+def figures(table):
+    """Largest spread of the outputs' capacitances and the largest coupling between the DACs, in F."""
+    groups = [[sum(table[net].values()) for net in OUTPUTS]]
+    groups += [[table[net][group] for net in OUTPUTS] for group in ("gates", "vss", "vdda")]
+    groups.append([table["dap"]["dan"], table["dbp"]["dbn"]])
+    spread = max(max(values) - min(values) for values in groups)
+    cross = max(table[a][b] for a in ("dap", "dan") for b in ("dbp", "dbn"))
+    return spread, cross
+
+
 def show(table):
     print("fF      " + "".join(f"{name:>8}" for name in CLASSES) + f"{'total':>9}")
     for net in OUTPUTS:
@@ -115,15 +125,23 @@ def show(table):
 
 
 def main(argv):
-    if len(argv) != 2:
+    as_figures = "--figures" in argv[1:]
+    paths = [arg for arg in argv[1:] if arg != "--figures"]
+    if len(paths) != 1:
         print(__doc__.strip(), file=sys.stderr)
         return 2
     try:
-        table = read(argv[1])
+        table = read(paths[0])
     except (OSError, NetlistError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     show(table)
+    if as_figures:
+        # the sign-off command judges these against the configuration's rows
+        spread, cross = figures(table)
+        print(f"output_spread_ff = {spread * 1e15:.3f}")
+        print(f"output_cross_ff = {cross * 1e15:.3f}")
+        return 0
     problems = failures(table)
     for problem in problems:
         print(f"unbalanced: {problem}")

@@ -63,3 +63,35 @@ def test_unreadable_netlist_fails(tmp_path, text):
 
 def test_missing_file_fails(tmp_path):
     assert check(tmp_path / "absent.spice").returncode != 0
+
+
+def figures_of(netlist):
+    result = subprocess.run([sys.executable, str(CHECKER), "--figures", str(netlist)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in result.stdout.splitlines() if " = " in line}
+
+
+def test_figures_of_a_balanced_array():
+    found = figures_of(CASES / "output_balance_balanced.spice")
+    assert found["output_spread_ff"] == pytest.approx(0.02, abs=1e-3)
+    assert found["output_cross_ff"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_figures_take_the_worst_whichever_output_carries_it(tmp_path):
+    assert figures_of(CASES / "output_balance_gate_skew.spice")["output_spread_ff"] == pytest.approx(4.0, abs=1e-3)
+    text = (CASES / "output_balance_gate_skew.spice").read_text()
+    moved = text.replace("C5 dbn b_x0_b 14f", "C5 dbn b_x0_b 10f").replace("C0 dap a_s0 6f", "C0 dap a_s0 10f")
+    moved = moved.replace("C9 dbn vss 16f", "C9 dbn vss 20f").replace("C6 dap vss 20f", "C6 dap vss 16f")
+    netlist = tmp_path / "skew_on_dap.spice"
+    netlist.write_text(moved)
+    assert figures_of(netlist)["output_spread_ff"] == pytest.approx(4.0, abs=1e-3)
+    cross = tmp_path / "cross.spice"
+    cross.write_text((CASES / "output_balance_balanced.spice").read_text().replace("C17 dap dbn 0.5f", "C17 dap dbn 3f"))
+    assert figures_of(cross)["output_cross_ff"] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_figures_refuse_an_unreadable_netlist(tmp_path):
+    empty = tmp_path / "empty.spice"
+    empty.write_text("")
+    result = subprocess.run([sys.executable, str(CHECKER), "--figures", str(empty)], capture_output=True, text=True)
+    assert result.returncode != 0
