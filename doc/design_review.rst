@@ -138,3 +138,102 @@ Findings of the second reading
        set that has integrated a complete window.
      - The window benches fail unless exactly two held samples appear, the first at its
        expected time.
+
+Findings of the review of the first circuit
+-------------------------------------------
+
+The first circuit was reviewed by reading every block and bench, running ``.ci/run`` on a clean
+clone, and reading the whole-scanner windows at typical and fast. The findings below were fixed
+in the second circuit, which also draws the RDAC pair. WR1 to WR5 come from a review of the work
+orders that followed the first circuit. WR1 and WR3 concern the model, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The follower gates floated between read-outs, so about 1.6 % of their old value was
+       mixed into the next set read. The first sample after start-up read the stopband up to
+       16.5 dB apart from the other set's.
+     - high
+     - The sampler holds the follower gates at ``vcm`` whenever neither set is read, through
+       a switch stack that opens before either read gate closes.
+     - ``sampler_memory`` and the project row ``readout_memory`` (at most 100 ppm of the
+       previous sample, at every corner at -40 and 85 C), with the planted fault
+       ``sampler_hold_inverted``.
+   * - C2
+     - The unit switch is 11 to 26 % of R_unit at mid-supply at the slow corner, against the
+       3 % budget of DR2.
+     - medium
+     - UNIT_SWITCH_FIX
+     - UNIT_SWITCH_COVER
+   * - C3
+     - ``pulse_gap`` named the kit by an absolute path, so it ran only on one machine layout.
+     - low
+     - The deck takes the kit and the cells from the sign-off command.
+     - Every bench runs through ``signoff``, in CI on a clean clone.
+   * - C4
+     - Every window bench ran four or six 425 ns transients one after another, so under load
+       each ran past the sign-off command's 30 minutes and CI failed.
+     - high
+     - Only the main-function bench writes the taps through the port, in its first run. The
+       others start with the memories loaded by the co-simulation wrapper and stop after the
+       second read-out. All of a bench's transients start at once and share the machine's
+       cores through one lock per core.
+     - The CI run's ``tran_cpu_s`` per bench and its wall time, recorded in the README and in
+       ``doc/notes/simulation-time.md``.
+   * - C5
+     - The tap search lets the stopband away from the named tone fall up to 12 dB below it.
+     - medium
+     - Not changed in the circuit. The README states the ideal tap model's whole-stopband
+       figure of every table beside the named-tone rows. A binding whole-stopband row comes
+       with the model.
+     - ``tests/test_taps.py`` and the README.
+   * - C6
+     - ``c1_charge`` divided its charge by a typed 4 pF and 2.2 ns, so its g_LSB missed the
+       corners' capacitance and pulse width.
+     - low
+     - The bench prints the charge per unit and volt for what it is (``q_unit_ff``). The
+       lowpass bench fits g_LSB to the pass gain measured on the cap set at its corner
+       (``g_lsb_from_gain``), and the tap designer's spread follows that figure.
+     - ``lowpass`` at every corner, ``tests/test_window.py``, and
+       ``doc/notes/g-lsb-figures.md``.
+   * - C7
+     - The corners were only the three locked ones, so a block could fail at a crossing of
+       process, supply, temperature and passives.
+     - medium
+     - CROSSED_FIX
+     - ``make crossed`` and the table in ``doc/notes/crossed-corners.md``.
+   * - C8
+     - A pulse-width difference between DAC A and DAC B images a tone onto 200 MHz minus its
+       frequency, and no row held that difference under mismatch.
+     - medium
+     - PULSE_FIX
+     - PULSE_COVER
+   * - C9
+     - A branch's C1 net spread over a common-centroid array carries wire that does not
+       scale with its units (the drawn half of DR5).
+     - medium
+     - The units of each branch sit in groups of four with their own switch set beside them,
+       so every C1 node is local. The array is drawn by a Magic script with a dummy ring.
+     - ``signoff/rdac_pair.toml`` (DRC, LVS, extraction) with the rows
+       ``extracted_c1_recharge`` and ``extracted_c1_branch_scaling``, the project row
+       ``c1_branch_scaling`` on the extracted array in every whole-scanner configuration,
+       and the planted layout fault.
+   * - WR2
+     - CI's critical path was one bench's serial chain of transients.
+     - medium
+     - As C4. No bench holds more than one transient in its serial chain while cores are
+       free.
+     - The CI run's time per bench.
+   * - WR4
+     - An array drawn with ``klayout.db`` would not be the specification's Magic layout.
+     - medium
+     - The array is drawn by ``layout/rdac_pair.tcl`` in Magic with the kit's device
+       generators. KLayout serves only the DRC deck and the PNG.
+     - ``make layout`` in CI, and ``signoff run signoff/rdac_pair.toml``.
