@@ -3,8 +3,9 @@ units internal
 snap internal
 set pitch 4.0
 set columns 126
-set half_gap 29.0
+set half_gap 36.2
 set track_pitch 0.5
+set gate_pitch 1.3
 
 # device cells
 proc device_cell {device changes} {
@@ -174,14 +175,15 @@ foreach group {ap an bp bn} {
 # lines, so each output sees the same neighbours and the same gate stub
 # crossings. Row 1 takes the outputs in reverse order, which evens out
 # what little reaches them through the outer shields.
+# Both rows share one set of gate tracks in the middle of the channel, at
+# a wide pitch and with every gate two tracks from its complement.
 set outputs {dap dan dbp dbn}
 set gates {}
 for {set branch 0} {$branch < 6} {incr branch} {
     foreach dac {a b} {
-        lappend gates ${dac}_s$branch ${dac}_s${branch}_b ${dac}_x$branch ${dac}_x${branch}_b
+        lappend gates ${dac}_s$branch ${dac}_x$branch ${dac}_s${branch}_b ${dac}_x${branch}_b
     }
 }
-set nets [concat $outputs $gates]
 set order(0) $outputs
 set order(1) [lreverse $outputs]
 set shields {0 2 4 6 8}
@@ -191,14 +193,19 @@ foreach row {0 1} {
         set track($row,$net) $index
         incr index 2
     }
-    foreach net $gates {
-        set track($row,$net) $index
-        incr index
-    }
+}
+set index 0
+foreach net $gates {
+    set gate_level($net) [expr {(([llength $gates] - 1) / 2.0 - $index) * $gate_pitch}]
+    incr index
 }
 proc track_y {net {row ""}} {
-    global track track_pitch reflect
+    global track track_pitch reflect gate_level half_gap
     if {$row eq ""} {set row $reflect}
+    if {[info exists gate_level($net)]} {
+        if {$row} {return [expr {-$gate_level($net) - $half_gap}]}
+        return [expr {$gate_level($net) - $half_gap}]
+    }
     return [expr {-0.55 - $track_pitch * $track($row,$net)}]
 }
 proc index_y {index} {
@@ -276,28 +283,46 @@ proc group {x0 units dac side branch instance} {
         output_stub $xl $yv $net
     }
 
+    # Stubs fan out on metal2 under the row to offsets that their negatives
+    # do not meet, because the point reflected row drops its own stubs into
+    # the same channel at the same columns. Every gate also lands well away
+    # from its complement. Order: s, x, s_b, x_b.
+    if {$units == 4} {
+        set spread {-6.7 0.55 2.5 1.05 5.3 2.05 -3.9 1.55}
+    } else {
+        set spread {-2.35 1.55 3.3 2.05 -0.32 {} 0.96 1.05}
+    }
+
     # nmos gates, jogged on metal2 to their own stubs
-    foreach {xg xs yg net} [list -0.27 -0.96 [expr {$nfet_bottom - 0.275}] $gate_s 0.27 0.96 [expr {$nfet_top + 0.275}] $gate_x] {
+    foreach {xg xs yg net} [list -0.27 -0.96 [expr {$nfet_bottom - 0.275}] $gate_s 0.27 0.96 [expr {$nfet_top + 0.275}] $gate_x] {target level} [lrange $spread 0 3] {
         set xg [expr {$xc + $xg}]
         set xs [expr {$xc + $xs}]
         via1 $xg $yg
         rect metal2 [expr {min($xg, $xs) - 0.16}] [expr {$yg - 0.14}] [expr {max($xg, $xs) + 0.16}] [expr {$yg + 0.14}]
         via2 $xs $yg
-        stub $xs $yg $net
+        stub $xs $yg $net [expr {$xc + $target}] $level
     }
 
     # pmos gates
     set yg [expr {$pfet_bottom - 0.32}]
-    foreach {xg net} [list -0.32 ${gate_s}_b 0.32 ${gate_x}_b] {
+    foreach {xg net} [list -0.32 ${gate_s}_b 0.32 ${gate_x}_b] {target level} [lrange $spread 4 7] {
         set xg [expr {$xc + $xg}]
         via1 $xg $yg
         via2 $xg $yg
-        stub $xg $yg $net
+        stub $xg $yg $net [expr {$xc + $target}] $level
     }
 }
 
-# metal3 stub from a group down to its own track
-proc stub {x y net} {
+# metal3 stub from a group down to its own track, jogged on metal2 at level
+proc stub {x y net target level} {
+    if {$level ne ""} {
+        rect metal3 [expr {$x - 0.165}] $level [expr {$x + 0.165}] $y
+        via2 $x $level
+        rect metal2 [expr {min($x, $target) - 0.185}] [expr {$level - 0.14}] [expr {max($x, $target) + 0.185}] [expr {$level + 0.14}]
+        via2 $target $level
+        set x $target
+        set y $level
+    }
     set yt [track_y $net]
     rect metal3 [expr {$x - 0.165}] [expr {$yt - 0.165}] [expr {$x + 0.165}] $y
     via2 $x $yt
@@ -348,7 +373,7 @@ set frames [lsort -real [concat $frames $dummies]]
 set left [lindex $frames 0]
 set right [expr {[lindex $frames end] + $pitch}]
 proc half {row} {
-    global blocks name columns pitch left right nets reflect lift resistor_bottom riser_x frames dummies nfet_top stub_x
+    global blocks name columns pitch left right outputs gates reflect lift resistor_bottom riser_x frames dummies nfet_top stub_x
     set reflect $row
     set riser_x($row) {}
     foreach x0 $frames {
@@ -412,7 +437,9 @@ proc half {row} {
     rect metal1 $left [expr {$top + 0.05}] $right [expr {$top + 0.45}]
 
     # channel and input tracks
-    foreach net $nets {
+    set channel $outputs
+    if {$row == 0} {set channel [concat $outputs $gates]}
+    foreach net $channel {
         set y [track_y $net]
         rect metal2 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
     }
@@ -469,18 +496,16 @@ foreach dac {a b} {
     set spine_count($dac) 9
 }
 
-# gate spines, dac a on the left and dac b on the right
+# gate ports in one column, dac a on the left and dac b on the right
 foreach net $gates {
     set dac [string index $net 0]
     set x [expr {$spine_left($dac) + $spine_step($dac) * $spine_count($dac)}]
-    incr spine_count($dac)
-    set y [expr {$half_gap + [track_y $net 0]}]
-    foreach yy [list $y [expr {-$y}]] {
-        spine_pad $x $yy $side_edge($dac)
-    }
-    draw metal3 [expr {$x - 0.17}] [expr {-$y - 0.165}] [expr {$x + 0.17}] [expr {$y + 0.165}]
-    label_on $net metal3 $x 0
+    set y $gate_level($net)
+    spine_pad $x $y $side_edge($dac)
+    draw metal3 [expr {$x - 0.17}] [expr {$y - 0.4}] [expr {$x + 0.17}] [expr {$y + 0.4}]
+    label_on $net metal3 $x $y
 }
+foreach dac {a b} {incr spine_count($dac)}
 
 # input spines on both sides
 foreach dac {a b} {
