@@ -65,13 +65,13 @@ xsrn1 s_rn ph s_rns vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.487
 xsrn2 s_rns sgn_n vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xsrp1 s_rn ph vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xsrp2 s_rn sgn_n vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xsron ph_s s_rn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 63 nand2 inputs
+xsron ph_s s_rn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ six branch nand2 inputs
 xsrop ph_s s_rn vddd vddd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xsqp1 s_rps ph_n vddd vddd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xsqp2 s_rp sgn_t s_rps vddd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xsqn1 s_rp ph_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsqn2 s_rp sgn_t vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsrqn ph_s_n s_rp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 63 nor2 inputs
+xsrqn ph_s_n s_rp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ six branch nor2 inputs
 xsrqp ph_s_n s_rp vddd vddd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xxrn1 x_rn ph x_rns vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xxrn2 x_rns sgn_t vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -86,162 +86,163 @@ xxqn2 x_rp sgn_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xxrqn ph_x_n x_rp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xxrqp ph_x_n x_rp vddd vddd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* branch 0, scaled 2x
-* sized as branch 1 because minimum-width devices lag the larger branches by 35 ps at slow
-xs0na1 s0_nd ph_s s0_ns vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xs0na2 s0_ns c0_t vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xs0pa1 s0_nd ph_s vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xs0pa2 s0_nd c0_t vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xs0dnn s0 s0_nd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 4 unit nmos gates
-xs0dnp s0 s0_nd vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xs0pb1 s0_pr ph_s_n s0_ps vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xs0pb2 s0_ps c0_n vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xs0nb1 s0_pr ph_s_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xs0nb2 s0_pr c0_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xs0dpn s0_b s0_pr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 4 unit pmos gates
-xs0dpp s0_b s0_pr vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xx0na1 x0_nd ph_x x0_ns vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xx0na2 x0_ns c0_t vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xx0pa1 x0_nd ph_x vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xx0pa2 x0_nd c0_t vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xx0dnn x0 x0_nd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xx0dnp x0 x0_nd vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xx0pb1 x0_pr ph_x_n x0_ps vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xx0pb2 x0_ps c0_n vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xx0nb1 x0_pr ph_x_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xx0nb2 x0_pr c0_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xx0dpn x0_b x0_pr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xx0dpp x0_b x0_pr vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* final stages scale with each branch's whole load, its extracted gate-line wire plus its own
+* switch gates, so every branch has the same fanout and the edges of all six line up
+* branch 0
+xs0na1 s0_nd ph_s s0_ns vss sky130_fd_pr__nfet_01v8 w=3.16 l=0.15 ad=0.9164 as=0.9164 pd=6.9 ps=6.9
+xs0na2 s0_ns c0_t vss vss sky130_fd_pr__nfet_01v8 w=3.16 l=0.15 ad=0.9164 as=0.9164 pd=6.9 ps=6.9
+xs0pa1 s0_nd ph_s vddd vddd sky130_fd_pr__pfet_01v8 w=2.37 l=0.15 ad=0.6873 as=0.6873 pd=5.32 ps=5.32
+xs0pa2 s0_nd c0_t vddd vddd sky130_fd_pr__pfet_01v8 w=2.37 l=0.15 ad=0.6873 as=0.6873 pd=5.32 ps=5.32
+xs0dnn s0 s0_nd vss vss sky130_fd_pr__nfet_01v8 w=3.16 l=0.15 ad=0.9164 as=0.9164 pd=6.9 ps=6.9
+xs0dnp s0 s0_nd vddd vddd sky130_fd_pr__pfet_01v8 w=6.33 l=0.15 ad=1.836 as=1.836 pd=13.24 ps=13.24
+xs0pb1 s0_pr ph_s_n s0_ps vddd sky130_fd_pr__pfet_01v8 w=5.24 l=0.15 ad=1.52 as=1.52 pd=11.06 ps=11.06
+xs0pb2 s0_ps c0_n vddd vddd sky130_fd_pr__pfet_01v8 w=5.24 l=0.15 ad=1.52 as=1.52 pd=11.06 ps=11.06
+xs0nb1 s0_pr ph_s_n vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xs0nb2 s0_pr c0_n vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xs0dpn s0_b s0_pr vss vss sky130_fd_pr__nfet_01v8 w=3.49 l=0.15 ad=1.012 as=1.012 pd=7.56 ps=7.56
+xs0dpp s0_b s0_pr vddd vddd sky130_fd_pr__pfet_01v8 w=6.99 l=0.15 ad=2.027 as=2.027 pd=14.56 ps=14.56
+xx0na1 x0_nd ph_x x0_ns vss sky130_fd_pr__nfet_01v8 w=3.16 l=0.15 ad=0.9164 as=0.9164 pd=6.9 ps=6.9
+xx0na2 x0_ns c0_t vss vss sky130_fd_pr__nfet_01v8 w=3.16 l=0.15 ad=0.9164 as=0.9164 pd=6.9 ps=6.9
+xx0pa1 x0_nd ph_x vddd vddd sky130_fd_pr__pfet_01v8 w=2.37 l=0.15 ad=0.6873 as=0.6873 pd=5.32 ps=5.32
+xx0pa2 x0_nd c0_t vddd vddd sky130_fd_pr__pfet_01v8 w=2.37 l=0.15 ad=0.6873 as=0.6873 pd=5.32 ps=5.32
+xx0dnn x0 x0_nd vss vss sky130_fd_pr__nfet_01v8 w=3.16 l=0.15 ad=0.9164 as=0.9164 pd=6.9 ps=6.9
+xx0dnp x0 x0_nd vddd vddd sky130_fd_pr__pfet_01v8 w=6.33 l=0.15 ad=1.836 as=1.836 pd=13.24 ps=13.24
+xx0pb1 x0_pr ph_x_n x0_ps vddd sky130_fd_pr__pfet_01v8 w=5.24 l=0.15 ad=1.52 as=1.52 pd=11.06 ps=11.06
+xx0pb2 x0_ps c0_n vddd vddd sky130_fd_pr__pfet_01v8 w=5.24 l=0.15 ad=1.52 as=1.52 pd=11.06 ps=11.06
+xx0nb1 x0_pr ph_x_n vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xx0nb2 x0_pr c0_n vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xx0dpn x0_b x0_pr vss vss sky130_fd_pr__nfet_01v8 w=3.49 l=0.15 ad=1.012 as=1.012 pd=7.56 ps=7.56
+xx0dpp x0_b x0_pr vddd vddd sky130_fd_pr__pfet_01v8 w=6.99 l=0.15 ad=2.027 as=2.027 pd=14.56 ps=14.56
 
-* branch 1, scaled 2x
-xs1na1 s1_nd ph_s s1_ns vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xs1na2 s1_ns c1_t vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xs1pa1 s1_nd ph_s vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xs1pa2 s1_nd c1_t vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xs1dnn s1 s1_nd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 4 unit nmos gates
-xs1dnp s1 s1_nd vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xs1pb1 s1_pr ph_s_n s1_ps vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xs1pb2 s1_ps c1_n vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xs1nb1 s1_pr ph_s_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xs1nb2 s1_pr c1_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xs1dpn s1_b s1_pr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 4 unit pmos gates
-xs1dpp s1_b s1_pr vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xx1na1 x1_nd ph_x x1_ns vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xx1na2 x1_ns c1_t vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xx1pa1 x1_nd ph_x vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xx1pa2 x1_nd c1_t vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xx1dnn x1 x1_nd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xx1dnp x1 x1_nd vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xx1pb1 x1_pr ph_x_n x1_ps vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xx1pb2 x1_ps c1_n vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xx1nb1 x1_pr ph_x_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xx1nb2 x1_pr c1_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xx1dpn x1_b x1_pr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xx1dpp x1_b x1_pr vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* branch 1
+xs1na1 s1_nd ph_s s1_ns vss sky130_fd_pr__nfet_01v8 w=3.15 l=0.15 ad=0.9135 as=0.9135 pd=6.88 ps=6.88
+xs1na2 s1_ns c1_t vss vss sky130_fd_pr__nfet_01v8 w=3.15 l=0.15 ad=0.9135 as=0.9135 pd=6.88 ps=6.88
+xs1pa1 s1_nd ph_s vddd vddd sky130_fd_pr__pfet_01v8 w=2.36 l=0.15 ad=0.6844 as=0.6844 pd=5.3 ps=5.3
+xs1pa2 s1_nd c1_t vddd vddd sky130_fd_pr__pfet_01v8 w=2.36 l=0.15 ad=0.6844 as=0.6844 pd=5.3 ps=5.3
+xs1dnn s1 s1_nd vss vss sky130_fd_pr__nfet_01v8 w=3.15 l=0.15 ad=0.9135 as=0.9135 pd=6.88 ps=6.88
+xs1dnp s1 s1_nd vddd vddd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xs1pb1 s1_pr ph_s_n s1_ps vddd sky130_fd_pr__pfet_01v8 w=5.24 l=0.15 ad=1.52 as=1.52 pd=11.06 ps=11.06
+xs1pb2 s1_ps c1_n vddd vddd sky130_fd_pr__pfet_01v8 w=5.24 l=0.15 ad=1.52 as=1.52 pd=11.06 ps=11.06
+xs1nb1 s1_pr ph_s_n vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xs1nb2 s1_pr c1_n vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xs1dpn s1_b s1_pr vss vss sky130_fd_pr__nfet_01v8 w=3.49 l=0.15 ad=1.012 as=1.012 pd=7.56 ps=7.56
+xs1dpp s1_b s1_pr vddd vddd sky130_fd_pr__pfet_01v8 w=6.99 l=0.15 ad=2.027 as=2.027 pd=14.56 ps=14.56
+xx1na1 x1_nd ph_x x1_ns vss sky130_fd_pr__nfet_01v8 w=3.15 l=0.15 ad=0.9135 as=0.9135 pd=6.88 ps=6.88
+xx1na2 x1_ns c1_t vss vss sky130_fd_pr__nfet_01v8 w=3.15 l=0.15 ad=0.9135 as=0.9135 pd=6.88 ps=6.88
+xx1pa1 x1_nd ph_x vddd vddd sky130_fd_pr__pfet_01v8 w=2.36 l=0.15 ad=0.6844 as=0.6844 pd=5.3 ps=5.3
+xx1pa2 x1_nd c1_t vddd vddd sky130_fd_pr__pfet_01v8 w=2.36 l=0.15 ad=0.6844 as=0.6844 pd=5.3 ps=5.3
+xx1dnn x1 x1_nd vss vss sky130_fd_pr__nfet_01v8 w=3.15 l=0.15 ad=0.9135 as=0.9135 pd=6.88 ps=6.88
+xx1dnp x1 x1_nd vddd vddd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xx1pb1 x1_pr ph_x_n x1_ps vddd sky130_fd_pr__pfet_01v8 w=5.24 l=0.15 ad=1.52 as=1.52 pd=11.06 ps=11.06
+xx1pb2 x1_ps c1_n vddd vddd sky130_fd_pr__pfet_01v8 w=5.24 l=0.15 ad=1.52 as=1.52 pd=11.06 ps=11.06
+xx1nb1 x1_pr ph_x_n vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xx1nb2 x1_pr c1_n vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xx1dpn x1_b x1_pr vss vss sky130_fd_pr__nfet_01v8 w=3.49 l=0.15 ad=1.012 as=1.012 pd=7.56 ps=7.56
+xx1dpp x1_b x1_pr vddd vddd sky130_fd_pr__pfet_01v8 w=6.99 l=0.15 ad=2.027 as=2.027 pd=14.56 ps=14.56
 
-* branch 2, scaled 4x
-xs2na1 s2_nd ph_s s2_ns vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xs2na2 s2_ns c2_t vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xs2pa1 s2_nd ph_s vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xs2pa2 s2_nd c2_t vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xs2dnn s2 s2_nd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 8 unit nmos gates
-xs2dnp s2 s2_nd vddd vddd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xs2pb1 s2_pr ph_s_n s2_ps vddd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xs2pb2 s2_ps c2_n vddd vddd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xs2nb1 s2_pr ph_s_n vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xs2nb2 s2_pr c2_n vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xs2dpn s2_b s2_pr vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 8 unit pmos gates
-xs2dpp s2_b s2_pr vddd vddd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xx2na1 x2_nd ph_x x2_ns vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xx2na2 x2_ns c2_t vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xx2pa1 x2_nd ph_x vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xx2pa2 x2_nd c2_t vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xx2dnn x2 x2_nd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xx2dnp x2 x2_nd vddd vddd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xx2pb1 x2_pr ph_x_n x2_ps vddd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xx2pb2 x2_ps c2_n vddd vddd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xx2nb1 x2_pr ph_x_n vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xx2nb2 x2_pr c2_n vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xx2dpn x2_b x2_pr vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xx2dpp x2_b x2_pr vddd vddd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+* branch 2
+xs2na1 s2_nd ph_s s2_ns vss sky130_fd_pr__nfet_01v8 w=3.23 l=0.15 ad=0.9367 as=0.9367 pd=7.04 ps=7.04
+xs2na2 s2_ns c2_t vss vss sky130_fd_pr__nfet_01v8 w=3.23 l=0.15 ad=0.9367 as=0.9367 pd=7.04 ps=7.04
+xs2pa1 s2_nd ph_s vddd vddd sky130_fd_pr__pfet_01v8 w=2.43 l=0.15 ad=0.7047 as=0.7047 pd=5.44 ps=5.44
+xs2pa2 s2_nd c2_t vddd vddd sky130_fd_pr__pfet_01v8 w=2.43 l=0.15 ad=0.7047 as=0.7047 pd=5.44 ps=5.44
+xs2dnn s2 s2_nd vss vss sky130_fd_pr__nfet_01v8 w=3.23 l=0.15 ad=0.9367 as=0.9367 pd=7.04 ps=7.04
+xs2dnp s2 s2_nd vddd vddd sky130_fd_pr__pfet_01v8 w=6.47 l=0.15 ad=1.876 as=1.876 pd=13.52 ps=13.52
+xs2pb1 s2_pr ph_s_n s2_ps vddd sky130_fd_pr__pfet_01v8 w=5.24 l=0.15 ad=1.52 as=1.52 pd=11.06 ps=11.06
+xs2pb2 s2_ps c2_n vddd vddd sky130_fd_pr__pfet_01v8 w=5.24 l=0.15 ad=1.52 as=1.52 pd=11.06 ps=11.06
+xs2nb1 s2_pr ph_s_n vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xs2nb2 s2_pr c2_n vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xs2dpn s2_b s2_pr vss vss sky130_fd_pr__nfet_01v8 w=3.49 l=0.15 ad=1.012 as=1.012 pd=7.56 ps=7.56
+xs2dpp s2_b s2_pr vddd vddd sky130_fd_pr__pfet_01v8 w=6.99 l=0.15 ad=2.027 as=2.027 pd=14.56 ps=14.56
+xx2na1 x2_nd ph_x x2_ns vss sky130_fd_pr__nfet_01v8 w=3.23 l=0.15 ad=0.9367 as=0.9367 pd=7.04 ps=7.04
+xx2na2 x2_ns c2_t vss vss sky130_fd_pr__nfet_01v8 w=3.23 l=0.15 ad=0.9367 as=0.9367 pd=7.04 ps=7.04
+xx2pa1 x2_nd ph_x vddd vddd sky130_fd_pr__pfet_01v8 w=2.43 l=0.15 ad=0.7047 as=0.7047 pd=5.44 ps=5.44
+xx2pa2 x2_nd c2_t vddd vddd sky130_fd_pr__pfet_01v8 w=2.43 l=0.15 ad=0.7047 as=0.7047 pd=5.44 ps=5.44
+xx2dnn x2 x2_nd vss vss sky130_fd_pr__nfet_01v8 w=3.23 l=0.15 ad=0.9367 as=0.9367 pd=7.04 ps=7.04
+xx2dnp x2 x2_nd vddd vddd sky130_fd_pr__pfet_01v8 w=6.47 l=0.15 ad=1.876 as=1.876 pd=13.52 ps=13.52
+xx2pb1 x2_pr ph_x_n x2_ps vddd sky130_fd_pr__pfet_01v8 w=5.24 l=0.15 ad=1.52 as=1.52 pd=11.06 ps=11.06
+xx2pb2 x2_ps c2_n vddd vddd sky130_fd_pr__pfet_01v8 w=5.24 l=0.15 ad=1.52 as=1.52 pd=11.06 ps=11.06
+xx2nb1 x2_pr ph_x_n vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xx2nb2 x2_pr c2_n vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xx2dpn x2_b x2_pr vss vss sky130_fd_pr__nfet_01v8 w=3.49 l=0.15 ad=1.012 as=1.012 pd=7.56 ps=7.56
+xx2dpp x2_b x2_pr vddd vddd sky130_fd_pr__pfet_01v8 w=6.99 l=0.15 ad=2.027 as=2.027 pd=14.56 ps=14.56
 
-* branch 3, scaled 8x
-xs3na1 s3_nd ph_s s3_ns vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xs3na2 s3_ns c3_t vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xs3pa1 s3_nd ph_s vddd vddd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xs3pa2 s3_nd c3_t vddd vddd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xs3dnn s3 s3_nd vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 16 unit nmos gates
-xs3dnp s3 s3_nd vddd vddd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xs3pb1 s3_pr ph_s_n s3_ps vddd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xs3pb2 s3_ps c3_n vddd vddd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xs3nb1 s3_pr ph_s_n vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xs3nb2 s3_pr c3_n vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xs3dpn s3_b s3_pr vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 16 unit pmos gates
-xs3dpp s3_b s3_pr vddd vddd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xx3na1 x3_nd ph_x x3_ns vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xx3na2 x3_ns c3_t vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xx3pa1 x3_nd ph_x vddd vddd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xx3pa2 x3_nd c3_t vddd vddd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xx3dnn x3 x3_nd vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xx3dnp x3 x3_nd vddd vddd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xx3pb1 x3_pr ph_x_n x3_ps vddd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xx3pb2 x3_ps c3_n vddd vddd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xx3nb1 x3_pr ph_x_n vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xx3nb2 x3_pr c3_n vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xx3dpn x3_b x3_pr vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xx3dpp x3_b x3_pr vddd vddd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+* branch 3
+xs3na1 s3_nd ph_s s3_ns vss sky130_fd_pr__nfet_01v8 w=4.07 l=0.15 ad=1.18 as=1.18 pd=8.72 ps=8.72
+xs3na2 s3_ns c3_t vss vss sky130_fd_pr__nfet_01v8 w=4.07 l=0.15 ad=1.18 as=1.18 pd=8.72 ps=8.72
+xs3pa1 s3_nd ph_s vddd vddd sky130_fd_pr__pfet_01v8 w=3.06 l=0.15 ad=0.8874 as=0.8874 pd=6.7 ps=6.7
+xs3pa2 s3_nd c3_t vddd vddd sky130_fd_pr__pfet_01v8 w=3.06 l=0.15 ad=0.8874 as=0.8874 pd=6.7 ps=6.7
+xs3dnn s3 s3_nd vss vss sky130_fd_pr__nfet_01v8 w=4.07 l=0.15 ad=1.18 as=1.18 pd=8.72 ps=8.72
+xs3dnp s3 s3_nd vddd vddd sky130_fd_pr__pfet_01v8 w=8.15 l=0.15 ad=2.364 as=2.364 pd=16.88 ps=16.88
+xs3pb1 s3_pr ph_s_n s3_ps vddd sky130_fd_pr__pfet_01v8 w=6.37 l=0.15 ad=1.847 as=1.847 pd=13.32 ps=13.32
+xs3pb2 s3_ps c3_n vddd vddd sky130_fd_pr__pfet_01v8 w=6.37 l=0.15 ad=1.847 as=1.847 pd=13.32 ps=13.32
+xs3nb1 s3_pr ph_s_n vss vss sky130_fd_pr__nfet_01v8 w=2.12 l=0.15 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xs3nb2 s3_pr c3_n vss vss sky130_fd_pr__nfet_01v8 w=2.12 l=0.15 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xs3dpn s3_b s3_pr vss vss sky130_fd_pr__nfet_01v8 w=4.24 l=0.15 ad=1.23 as=1.23 pd=9.06 ps=9.06
+xs3dpp s3_b s3_pr vddd vddd sky130_fd_pr__pfet_01v8 w=8.49 l=0.15 ad=2.462 as=2.462 pd=17.56 ps=17.56
+xx3na1 x3_nd ph_x x3_ns vss sky130_fd_pr__nfet_01v8 w=4.07 l=0.15 ad=1.18 as=1.18 pd=8.72 ps=8.72
+xx3na2 x3_ns c3_t vss vss sky130_fd_pr__nfet_01v8 w=4.07 l=0.15 ad=1.18 as=1.18 pd=8.72 ps=8.72
+xx3pa1 x3_nd ph_x vddd vddd sky130_fd_pr__pfet_01v8 w=3.06 l=0.15 ad=0.8874 as=0.8874 pd=6.7 ps=6.7
+xx3pa2 x3_nd c3_t vddd vddd sky130_fd_pr__pfet_01v8 w=3.06 l=0.15 ad=0.8874 as=0.8874 pd=6.7 ps=6.7
+xx3dnn x3 x3_nd vss vss sky130_fd_pr__nfet_01v8 w=4.07 l=0.15 ad=1.18 as=1.18 pd=8.72 ps=8.72
+xx3dnp x3 x3_nd vddd vddd sky130_fd_pr__pfet_01v8 w=8.15 l=0.15 ad=2.364 as=2.364 pd=16.88 ps=16.88
+xx3pb1 x3_pr ph_x_n x3_ps vddd sky130_fd_pr__pfet_01v8 w=6.37 l=0.15 ad=1.847 as=1.847 pd=13.32 ps=13.32
+xx3pb2 x3_ps c3_n vddd vddd sky130_fd_pr__pfet_01v8 w=6.37 l=0.15 ad=1.847 as=1.847 pd=13.32 ps=13.32
+xx3nb1 x3_pr ph_x_n vss vss sky130_fd_pr__nfet_01v8 w=2.12 l=0.15 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xx3nb2 x3_pr c3_n vss vss sky130_fd_pr__nfet_01v8 w=2.12 l=0.15 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xx3dpn x3_b x3_pr vss vss sky130_fd_pr__nfet_01v8 w=4.24 l=0.15 ad=1.23 as=1.23 pd=9.06 ps=9.06
+xx3dpp x3_b x3_pr vddd vddd sky130_fd_pr__pfet_01v8 w=8.49 l=0.15 ad=2.462 as=2.462 pd=17.56 ps=17.56
 
-* branch 4, scaled 16x
-xs4na1 s4_nd ph_s s4_ns vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xs4na2 s4_ns c4_t vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xs4pa1 s4_nd ph_s vddd vddd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xs4pa2 s4_nd c4_t vddd vddd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xs4dnn s4 s4_nd vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ 32 unit nmos gates
-xs4dnp s4 s4_nd vddd vddd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xs4pb1 s4_pr ph_s_n s4_ps vddd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xs4pb2 s4_ps c4_n vddd vddd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xs4nb1 s4_pr ph_s_n vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xs4nb2 s4_pr c4_n vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xs4dpn s4_b s4_pr vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ 32 unit pmos gates
-xs4dpp s4_b s4_pr vddd vddd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xx4na1 x4_nd ph_x x4_ns vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xx4na2 x4_ns c4_t vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xx4pa1 x4_nd ph_x vddd vddd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xx4pa2 x4_nd c4_t vddd vddd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xx4dnn x4 x4_nd vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xx4dnp x4 x4_nd vddd vddd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xx4pb1 x4_pr ph_x_n x4_ps vddd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xx4pb2 x4_ps c4_n vddd vddd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xx4nb1 x4_pr ph_x_n vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xx4nb2 x4_pr c4_n vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xx4dpn x4_b x4_pr vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xx4dpp x4_b x4_pr vddd vddd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+* branch 4
+xs4na1 s4_nd ph_s s4_ns vss sky130_fd_pr__nfet_01v8 w=5.72 l=0.15 ad=1.659 as=1.659 pd=12.02 ps=12.02
+xs4na2 s4_ns c4_t vss vss sky130_fd_pr__nfet_01v8 w=5.72 l=0.15 ad=1.659 as=1.659 pd=12.02 ps=12.02
+xs4pa1 s4_nd ph_s vddd vddd sky130_fd_pr__pfet_01v8 w=4.29 l=0.15 ad=1.244 as=1.244 pd=9.16 ps=9.16
+xs4pa2 s4_nd c4_t vddd vddd sky130_fd_pr__pfet_01v8 w=4.29 l=0.15 ad=1.244 as=1.244 pd=9.16 ps=9.16
+xs4dnn s4 s4_nd vss vss sky130_fd_pr__nfet_01v8 w=5.72 l=0.15 ad=1.659 as=1.659 pd=12.02 ps=12.02
+xs4dnp s4 s4_nd vddd vddd sky130_fd_pr__pfet_01v8 w=11.43 l=0.15 ad=3.315 as=3.315 pd=23.44 ps=23.44
+xs4pb1 s4_pr ph_s_n s4_ps vddd sky130_fd_pr__pfet_01v8 w=8.62 l=0.15 ad=2.5 as=2.5 pd=17.82 ps=17.82
+xs4pb2 s4_ps c4_n vddd vddd sky130_fd_pr__pfet_01v8 w=8.62 l=0.15 ad=2.5 as=2.5 pd=17.82 ps=17.82
+xs4nb1 s4_pr ph_s_n vss vss sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32
+xs4nb2 s4_pr c4_n vss vss sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32
+xs4dpn s4_b s4_pr vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.15 ad=1.667 as=1.667 pd=12.08 ps=12.08
+xs4dpp s4_b s4_pr vddd vddd sky130_fd_pr__pfet_01v8 w=11.49 l=0.15 ad=3.332 as=3.332 pd=23.56 ps=23.56
+xx4na1 x4_nd ph_x x4_ns vss sky130_fd_pr__nfet_01v8 w=5.72 l=0.15 ad=1.659 as=1.659 pd=12.02 ps=12.02
+xx4na2 x4_ns c4_t vss vss sky130_fd_pr__nfet_01v8 w=5.72 l=0.15 ad=1.659 as=1.659 pd=12.02 ps=12.02
+xx4pa1 x4_nd ph_x vddd vddd sky130_fd_pr__pfet_01v8 w=4.29 l=0.15 ad=1.244 as=1.244 pd=9.16 ps=9.16
+xx4pa2 x4_nd c4_t vddd vddd sky130_fd_pr__pfet_01v8 w=4.29 l=0.15 ad=1.244 as=1.244 pd=9.16 ps=9.16
+xx4dnn x4 x4_nd vss vss sky130_fd_pr__nfet_01v8 w=5.72 l=0.15 ad=1.659 as=1.659 pd=12.02 ps=12.02
+xx4dnp x4 x4_nd vddd vddd sky130_fd_pr__pfet_01v8 w=11.43 l=0.15 ad=3.315 as=3.315 pd=23.44 ps=23.44
+xx4pb1 x4_pr ph_x_n x4_ps vddd sky130_fd_pr__pfet_01v8 w=8.62 l=0.15 ad=2.5 as=2.5 pd=17.82 ps=17.82
+xx4pb2 x4_ps c4_n vddd vddd sky130_fd_pr__pfet_01v8 w=8.62 l=0.15 ad=2.5 as=2.5 pd=17.82 ps=17.82
+xx4nb1 x4_pr ph_x_n vss vss sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32
+xx4nb2 x4_pr c4_n vss vss sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32
+xx4dpn x4_b x4_pr vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.15 ad=1.667 as=1.667 pd=12.08 ps=12.08
+xx4dpp x4_b x4_pr vddd vddd sky130_fd_pr__pfet_01v8 w=11.49 l=0.15 ad=3.332 as=3.332 pd=23.56 ps=23.56
 
-* branch 5, scaled 32x
-xs5na1 s5_nd ph_s s5_ns vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.7952 as=7.7952 pd=54.34 ps=54.34
-xs5na2 s5_ns c5_t vss vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.7952 as=7.7952 pd=54.34 ps=54.34
-xs5pa1 s5_nd ph_s vddd vddd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xs5pa2 s5_nd c5_t vddd vddd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xs5dnn s5 s5_nd vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46 $ 64 unit nmos gates
-xs5dnp s5 s5_nd vddd vddd sky130_fd_pr__pfet_01v8 w=26.88 l=0.15 ad=7.7952 as=7.7952 pd=54.34 ps=54.34
-xs5pb1 s5_pr ph_s_n s5_ps vddd sky130_fd_pr__pfet_01v8 w=26.88 l=0.15 ad=7.7952 as=7.7952 pd=54.34 ps=54.34
-xs5pb2 s5_ps c5_n vddd vddd sky130_fd_pr__pfet_01v8 w=26.88 l=0.15 ad=7.7952 as=7.7952 pd=54.34 ps=54.34
-xs5nb1 s5_pr ph_s_n vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xs5nb2 s5_pr c5_n vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xs5dpn s5_b s5_pr vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46 $ 64 unit pmos gates
-xs5dpp s5_b s5_pr vddd vddd sky130_fd_pr__pfet_01v8 w=26.88 l=0.15 ad=7.7952 as=7.7952 pd=54.34 ps=54.34
-xx5na1 x5_nd ph_x x5_ns vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.7952 as=7.7952 pd=54.34 ps=54.34
-xx5na2 x5_ns c5_t vss vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.7952 as=7.7952 pd=54.34 ps=54.34
-xx5pa1 x5_nd ph_x vddd vddd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xx5pa2 x5_nd c5_t vddd vddd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xx5dnn x5 x5_nd vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xx5dnp x5 x5_nd vddd vddd sky130_fd_pr__pfet_01v8 w=26.88 l=0.15 ad=7.7952 as=7.7952 pd=54.34 ps=54.34
-xx5pb1 x5_pr ph_x_n x5_ps vddd sky130_fd_pr__pfet_01v8 w=26.88 l=0.15 ad=7.7952 as=7.7952 pd=54.34 ps=54.34
-xx5pb2 x5_ps c5_n vddd vddd sky130_fd_pr__pfet_01v8 w=26.88 l=0.15 ad=7.7952 as=7.7952 pd=54.34 ps=54.34
-xx5nb1 x5_pr ph_x_n vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xx5nb2 x5_pr c5_n vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xx5dpn x5_b x5_pr vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xx5dpp x5_b x5_pr vddd vddd sky130_fd_pr__pfet_01v8 w=26.88 l=0.15 ad=7.7952 as=7.7952 pd=54.34 ps=54.34
+* branch 5
+xs5na1 s5_nd ph_s s5_ns vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xs5na2 s5_ns c5_t vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xs5pa1 s5_nd ph_s vddd vddd sky130_fd_pr__pfet_01v8 w=6.75 l=0.15 ad=1.957 as=1.957 pd=14.08 ps=14.08
+xs5pa2 s5_nd c5_t vddd vddd sky130_fd_pr__pfet_01v8 w=6.75 l=0.15 ad=1.957 as=1.957 pd=14.08 ps=14.08
+xs5dnn s5 s5_nd vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xs5dnp s5 s5_nd vddd vddd sky130_fd_pr__pfet_01v8 w=17.99 l=0.15 ad=5.217 as=5.217 pd=36.56 ps=36.56
+xs5pb1 s5_pr ph_s_n s5_ps vddd sky130_fd_pr__pfet_01v8 w=13.26 l=0.15 ad=3.845 as=3.845 pd=27.1 ps=27.1
+xs5pb2 s5_ps c5_n vddd vddd sky130_fd_pr__pfet_01v8 w=13.26 l=0.15 ad=3.845 as=3.845 pd=27.1 ps=27.1
+xs5nb1 s5_pr ph_s_n vss vss sky130_fd_pr__nfet_01v8 w=4.42 l=0.15 ad=1.282 as=1.282 pd=9.42 ps=9.42
+xs5nb2 s5_pr c5_n vss vss sky130_fd_pr__nfet_01v8 w=4.42 l=0.15 ad=1.282 as=1.282 pd=9.42 ps=9.42
+xs5dpn s5_b s5_pr vss vss sky130_fd_pr__nfet_01v8 w=8.84 l=0.15 ad=2.564 as=2.564 pd=18.26 ps=18.26
+xs5dpp s5_b s5_pr vddd vddd sky130_fd_pr__pfet_01v8 w=17.68 l=0.15 ad=5.127 as=5.127 pd=35.94 ps=35.94
+xx5na1 x5_nd ph_x x5_ns vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xx5na2 x5_ns c5_t vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xx5pa1 x5_nd ph_x vddd vddd sky130_fd_pr__pfet_01v8 w=6.75 l=0.15 ad=1.957 as=1.957 pd=14.08 ps=14.08
+xx5pa2 x5_nd c5_t vddd vddd sky130_fd_pr__pfet_01v8 w=6.75 l=0.15 ad=1.957 as=1.957 pd=14.08 ps=14.08
+xx5dnn x5 x5_nd vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xx5dnp x5 x5_nd vddd vddd sky130_fd_pr__pfet_01v8 w=17.99 l=0.15 ad=5.217 as=5.217 pd=36.56 ps=36.56
+xx5pb1 x5_pr ph_x_n x5_ps vddd sky130_fd_pr__pfet_01v8 w=13.26 l=0.15 ad=3.845 as=3.845 pd=27.1 ps=27.1
+xx5pb2 x5_ps c5_n vddd vddd sky130_fd_pr__pfet_01v8 w=13.26 l=0.15 ad=3.845 as=3.845 pd=27.1 ps=27.1
+xx5nb1 x5_pr ph_x_n vss vss sky130_fd_pr__nfet_01v8 w=4.42 l=0.15 ad=1.282 as=1.282 pd=9.42 ps=9.42
+xx5nb2 x5_pr c5_n vss vss sky130_fd_pr__nfet_01v8 w=4.42 l=0.15 ad=1.282 as=1.282 pd=9.42 ps=9.42
+xx5dpn x5_b x5_pr vss vss sky130_fd_pr__nfet_01v8 w=8.84 l=0.15 ad=2.564 as=2.564 pd=18.26 ps=18.26
+xx5dpp x5_b x5_pr vddd vddd sky130_fd_pr__pfet_01v8 w=17.68 l=0.15 ad=5.127 as=5.127 pd=35.94 ps=35.94
 
 * select, break before make
 xsnap1 selas qnsel vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
