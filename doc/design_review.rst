@@ -225,6 +225,26 @@ orders that followed the first circuit. WR1 and WR3 concern the model, which is 
        ``extracted_c1_recharge`` and ``extracted_c1_branch_scaling``, the project row
        ``c1_branch_scaling`` on the extracted array in every whole-scanner configuration,
        and the planted layout fault.
+   * - C10
+     - On the first drawn array the four DAC outputs carried unequal capacitance (dbn 158 fF to
+       the gate lines against 50 fF on the others, dan-dbp 105 fF against dap-dbn 3 fF). The
+       select switches' charge, left on the floating outputs at every cap-set change, then
+       landed on the next set as a 2.4 mV differential offset, and the lowpass rejection fell
+       to 30 dB at typical.
+     - high
+     - Every output track lies between vss shields, the output stubs and spines are alike on
+       both DACs and both sides, and DAC A and DAC B outputs no longer run side by side.
+     - The project rows ``extracted_output_balance`` (at most 3 fF between the outputs) and
+       ``extracted_output_cross_coupling`` (at most 2 fF between the DACs) on the extracted
+       netlist, from ``layout/output_balance.py`` and its tests.
+   * - C11
+     - On the drawn array every gate line carried about 250 fF of wire, against 4 fF of
+       transistor gates on branch 0, while the drivers were sized for the gates alone. The
+       pulse gap fell to 33 ps at typical, the edges differed between branches and the
+       drivers drew 5.1 mW.
+     - high
+     - GATE_FIX
+     - GATE_COVER
    * - WR2
      - CI's critical path was one bench's serial chain of transients.
      - medium

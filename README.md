@@ -20,7 +20,7 @@ Periodically Time Varying Circuit" (J. Yang, M.S. thesis, UCLA, 2018), chapters 
                   |                    -> phase_b -> rz_driver B --+ switch gates
                   +-> clk_dig -> sequencer -> codes, selects ------+
                                    |
- inp/inn -> rdac_pair (A, B: 2 x 63 units a side + mixer gates) -> pingpong (2 cap sets, 4 pF a side)
+ inp/inn -> rdac_pair (A, B: 2 x 63 units a side, drawn) -> pingpong (2 cap sets, 4 pF a side)
                                    +- rd, rst -> sampler -> output_buffer -> outp/outn (1 pF ADC)
 ```
 
@@ -76,9 +76,9 @@ follows two windows after the start.
 ## Tools and commands
 
 The project needs ngspice (with XSPICE and `d_cosim`), Icarus Verilog, Yosys with `read_slang`,
-OpenSTA (`sta`), Python 3 with numpy and pytest, the sky130A kit under `$PDK_ROOT`, and the
-sign-off command `signoff`. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed
-off; SIGNOFF OPEN means that every failure is on the pending list.
+OpenSTA (`sta`), Magic, Netgen and KLayout, Python 3 with numpy and pytest, the sky130A kit under
+`$PDK_ROOT`, and the sign-off command `signoff`. Only a run of `signoff run` whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 Set up a fresh machine and run the main job, the whole scanner at typical tuned to 150 MHz
 (it prints its rejection):
@@ -89,18 +89,29 @@ Run the tests, the same as CI (unit tests, then `signoff run` on every configura
 
     bash .ci/run
 
-Other targets: `make taps` regenerates the tap tables, `make sim BENCH=lowpass CORNER=slow`
-runs one bench at one corner, `make dnl-slow` runs the DNL bench at the slow corner.
+| target | what it runs |
+|---|---|
+| `make layout` | the Magic script that draws `rdac_pair` into `build/layout/rdac_pair.gds` |
+| `make sim BENCH=lowpass CORNER=slow` | one bench at one corner |
+| `make signoff` | `signoff run` on both configurations |
+| `make taps` | the tap designer, which rewrites the committed tables |
+| `make crossed` | each block's shortest bench at the crossed corners of `sweeps/crossed.toml` |
+| `make dnl-slow`, `make dnl-ss-low-res` | `rdac_dnl` with 30 mismatch samples at the slow corner and with ss transistors on low-resistance poly |
+| `make bandpass60-mismatch` | the whole scanner at 60 MHz with three mismatch samples at typical and fast |
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a file: `cml_buffer`, `nonoverlap`, `rz_driver`, `rdac_pair`, `pingpong`, `sampler`, `output_buffer`, the sequencer interface `sequencer_io` and the top level `becora` |
+| `layout/` | the Magic script of `rdac_pair`, its picture script, the output-balance and gate-load checkers, and the planted layout fault |
 | `rtl/` | `sequencer.sv` and its `d_cosim` wrapper |
 | `taps/` | the tap designer and its generated tables |
 | `benches/` | ngspice decks of the block benches and the whole-scanner bench |
 | `becora/` | measurement code and the runner of the whole-scanner benches |
 | `flow/` | synthesis and power estimate of the sequencer |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `signoff/` | sign-off configurations (`becora` for the whole IP, `rdac_pair` for the drawn block), the locked limits and the pending list |
+| `sweeps/` | the crossed-corner configuration, outside CI |
+| `faults/` | planted circuit faults |
+| `tests/` | unit tests, with their own inputs in `tests/cases/` |
+| `doc/` | design review, design notes and the layout picture |
