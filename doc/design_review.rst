@@ -58,8 +58,9 @@ Findings on the architecture
      - medium
      - Each C1 net carries a wire estimate proportional to its unit count in the schematic.
        The drawn half comes with the layout.
-     - ``c1_charge`` per-branch C1 on the schematic, held to 1 +- 0.1 of the unit count by
-       the project row ``c1_branch_scaling``. The extracted half is on the pending list.
+     - ``c1_charge`` per-branch C1, held to 1 +- 0.1 of the unit count by the project rows
+       ``c1_branch_scaling`` and ``extracted_c1_branch_scaling`` on the extracted array, and
+       ``lowpass`` on the extracted array at every corner. See also C9.
    * - DR6
      - At slow and -40 C a full-scale tone leaves 0.06 to 0.16 V across the follower's
        current source and compresses the output.
@@ -117,8 +118,8 @@ Findings of the second reading
        the DACs, while the 140 MHz image of a 60 MHz setting can fall to 30 dB.
      - medium
      - The ``bandpass60`` bench adds a 140 MHz tone.
-     - Project row ``bandpass60_image`` (at least 35 dB) at every corner. The extracted RDAC
-       half is on the pending list.
+     - Project row ``bandpass60_image`` (at least 35 dB) at every corner on the extracted
+       array. See also C8.
    * - R3
      - Each bench read one window, so one cap set was never measured, and a set with swapped
        outputs or a dead reset passed every row.
@@ -170,8 +171,13 @@ orders that followed the first circuit. WR1 and WR3 concern the model, which is 
      - The unit switch is 11 to 26 % of R_unit at mid-supply at the slow corner, against the
        3 % budget of DR2.
      - medium
-     - UNIT_SWITCH_FIX
-     - UNIT_SWITCH_COVER
+     - Not met. Three recorded attempts (a 5.2 um NMOS, a 5.2 um PMOS, and both) reach 3 % only
+       with R_unit C1 of 0.9 to 1.3 ns against the 0.6 ns of DR4, so the budget stays open with
+       its best figure. The DNL that it threatens holds: 0.33 LSB worst of 30 samples at slow and
+       0.42 LSB with ss transistors on low-resistance poly, both on the schematic.
+     - ``make dnl-slow`` and ``make dnl-ss-low-res``, recorded in
+       ``doc/notes/unit-switch-at-slow.md``. Open on the pending list as
+       ``dr2:unit_switch_slow``.
    * - C3
      - ``pulse_gap`` named the kit by an absolute path, so it ran only on one machine layout.
      - low
@@ -207,14 +213,21 @@ orders that followed the first circuit. WR1 and WR3 concern the model, which is 
      - The corners were only the three locked ones, so a block could fail at a crossing of
        process, supply, temperature and passives.
      - medium
-     - CROSSED_FIX
+     - Each block's shortest bench was run at six crossed corners. Every row held. Two
+       design-review budgets miss there, the unit switch of DR2 at every ss corner and the
+       select switch at ss, 1.62 V and 85 C (46.2 ohm against the 40 ohm of DR10).
      - ``make crossed`` and the table in ``doc/notes/crossed-corners.md``.
    * - C8
      - A pulse-width difference between DAC A and DAC B images a tone onto 200 MHz minus its
        frequency, and no row held that difference under mismatch.
      - medium
-     - PULSE_FIX
-     - PULSE_COVER
+     - ``pulse_gap`` prints the two widths' difference. Its limit of 46 ps, at which the image
+       alone would reach 41 dB, is derived in ``doc/notes/pulse-width-mismatch.md``. The
+       first 10-sample run gave 24 to 147 ps, from the clock converters' short-channel NMOS
+       mirrors and their drifting off state, so the mirrors were lengthened and given a
+       keep-alive current. The same run then gave 5.9 to 39.2 ps.
+     - The project row ``pulse_width_match`` (at most 46 ps in each of 10 fixed-seed
+       samples at typical), and ``bandpass60`` with its 140 MHz image at every corner.
    * - C9
      - A branch's C1 net spread over a common-centroid array carries wire that does not
        scale with its units (the drawn half of DR5).
@@ -243,8 +256,13 @@ orders that followed the first circuit. WR1 and WR3 concern the model, which is 
        pulse gap fell to 33 ps at typical, the edges differed between branches and the
        drivers drew 5.1 mW.
      - high
-     - GATE_FIX
-     - GATE_COVER
+     - Both rows share one set of gate tracks at a 1.3 um pitch, each line two tracks from its
+       complement, which brings the wire to 75 to 178 fF a line. Each branch's driver stages are
+       sized for its own extracted wire plus its gates, so the six branches switch within 9 ps
+       of each other at every corner on the extracted array.
+     - ``pulse_gap`` on the extracted array at every corner at -40 and 85 C (rows
+       ``pulse_gap`` and ``pulse_stray``), every whole-scanner bench on the extracted array, and
+       the branch edge spread recorded in ``doc/notes/switch-driver-load.md``.
    * - WR2
      - CI's critical path was one bench's serial chain of transients.
      - medium

@@ -11,3 +11,7 @@ temperature (`pulse_gap`, schematic).
 
 In the same block, the one-unit branch's driver at minimum width lagged the 32-unit branch by
 35 ps at ss and -40 C. Branch 0 is now sized like branch 1, which brings the lag to 6 ps there.
+
+The converters were later resized for matching, with keep-alive current in their mirrors (see
+`pulse-width-mismatch.md`). Without mismatch the duty cycle is then 50.00 to 50.02 % at tt, slow
+and fast, each at -40 and 85 C (`pulse_gap`).
