@@ -25,10 +25,9 @@ CODE_LIMIT = 63
 SOURCE_RESISTANCE = 90.0
 UNIT_RESISTANCE = 100e3
 
-# unit conductance per pulse including C1: c1_charge at typical puts 1.93 fC per unit
-# on the cap set for 75 mV, and about 4.6 pF integrates it (the 3.94 pF of MIM, both
-# DAC output nodes, the read-out and reset junctions and the wire estimates)
-G_LSB = 5.6e-3
+# in-circuit unit conductance per pulse at typical: the lowpass bench's g_lsb_from_gain on the
+# extracted array, 4.42e-3 (3.41e-3 at slow and 5.36e-3 at fast, inside the spread below)
+G_LSB = 4.4e-3
 
 # process and C1 spread that every table must survive
 SPREAD_LOW = 0.70
