@@ -47,7 +47,25 @@ the sign-off command stops a command after 30 minutes.
   after the first, but the co-simulated Icarus cannot be started twice in one process: the
   second run found no co-simulator (`mismatched XSPICE/co-simulator input counts: 16/0`).
 
-The drawn RDAC places switch sets beside its unit groups (`rdac-unit-groups.md`), which added
-176 switch transistors to the simulated netlist. One preloaded lowpass run at typical took
-174 CPU-seconds with the grouped schematic, with about ten simulations sharing the eight cores
-(`signoff sim signoff/becora.toml lowpass --corner tt`).
+The drawn RDAC places switch sets beside its unit groups (`rdac-unit-groups.md`). Its extracted
+netlist holds 272 switch transistors, 256 unit resistors, 256 short dummy resistors whose
+terminals all sit on vss, and about 2,000 wire capacitors, and every one of its kit devices costs
+netlist expansion in every run.
+
+The `.ci/run` of revision 4e88f39 on a clean clone, with an empty HOME, on this machine's eight
+cores:
+
+| quantity | figure |
+|---|---|
+| wall time of `.ci/run` | 30 min 25 s |
+| CPU time of `.ci/run` and everything it started | 13,708 s (228 CPU-minutes) |
+| preloaded window transient (232 or 265 ns), largest of a bench | 209 to 241 CPU-seconds |
+| port-written window transient of `scan150` (425 ns) | 344 to 361 CPU-seconds |
+| `spec` check of `signoff/becora.toml` | 1,793 s |
+| `signoff run signoff/rdac_pair.toml` whole | about 90 s |
+
+The window transients ran eight at a time on eight cores beside the block benches. With about
+four other simulations sharing the machine, the largest preloaded transient of the extracted
+lowpass bench at typical took 200 CPU-seconds. The total is above the 200 CPU-minutes that keep CI within its limit on a two-core
+machine. The largest shares are the 43 window transients (about 165 CPU-minutes) and the 16
+`pulse_gap` runs (about 50), ten of which are the mismatch samples of `pulse_width_match`.

@@ -12,3 +12,7 @@ and C, pulses 2.04 ns wide) gives about 4.4e-3, so the slow corner lay outside t
 the codes were searched over. The designer now uses 5.6e-3, and the spread of 3.9e-3 to 8.0e-3
 holds both the slow corner and the fast one (about 7e-3). The ideal worst case over the spread
 is 55.1 dB for the lowpass, 49.8 dB at 60 MHz and 50.1 dB at 150 MHz (`tests/test_taps.py`).
+
+Once the RDAC pair was drawn, the in-circuit g_LSB fitted by the lowpass bench on the extracted
+array fell to 3.41e-3 at slow, below that spread. The designer is now centred on 4.4e-3, the
+extracted figure at typical, and the tables were regenerated. See `g-lsb-figures.md`.
