@@ -206,7 +206,9 @@ orders that followed the first circuit. WR1 and WR3 concern the model, which is 
      - low
      - The bench prints the charge per unit and volt for what it is (``q_unit_ff``). The
        lowpass bench fits g_LSB to the pass gain measured on the cap set at its corner
-       (``g_lsb_from_gain``), and the tap designer's spread follows that figure.
+       (``g_lsb_from_gain``), and the tap designer's spread follows that figure. The drawn array
+       lowered it to 3.41e-3 at slow, below the old spread, so the tables were regenerated
+       around the extracted 4.4e-3.
      - ``lowpass`` at every corner, ``tests/test_window.py``, and
        ``doc/notes/g-lsb-figures.md``.
    * - C7
