@@ -64,8 +64,8 @@ dnl-ss-low-res: layout
 
 # the whole scanner at the 60 MHz setting with three mismatch samples, typical and fast
 bandpass60-mismatch: rtl layout
-	signoff sim $(CONFIG) bandpass60 --corner tt --samples 3
-	signoff sim $(CONFIG) bandpass60 --corner fast --samples 3
+	signoff sim $(CONFIG) bandpass60 --corner tt --samples 3 --out build/sweeps/bandpass60.tt.samples3
+	signoff sim $(CONFIG) bandpass60 --corner fast --samples 3 --out build/sweeps/bandpass60.fast.samples3
 
 clean:
 	rm -rf build
