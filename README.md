@@ -26,31 +26,96 @@ Periodically Time Varying Circuit" (J. Yang, M.S. thesis, UCLA, 2018), chapters 
 
 ## Results
 
-Every figure below is from the schematic: transistors with junction areas and estimated wire
-loads, the sequencer co-simulated behind kit standard cells, and no layout yet. They were printed
-by `signoff run signoff/becora.toml` (the run of `.ci/run` on this revision), where each bench
-runs at tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low
-R and C). Rejection figures are the worse of the two cap sets. No figure comes from the model or
-an extracted layout yet.
+The figures below were printed by `signoff run` in the `.ci/run` of revision b9440b3 on a clean
+clone, where each bench runs at tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast
+(ff, 1.98 V, 85 C, low R and C). `rdac_pair` is simulated from its drawn layout, extracted with
+capacitance only. Every other analog block is its schematic with junction areas and estimated
+wire loads, and the sequencer is co-simulated behind kit standard cells. In the source column,
+"extracted" means a bench with the drawn RDAC pair in it and "schematic" one without it.
+Rejection figures are the worse of the two cap sets. No figure comes from the model yet.
 
-| figure | limit | tt | slow | fast | bench |
-|---|---|---|---|---|---|
-| lowpass, 2 MHz against 100 MHz | >= 35 dB | 64.7 dB | 61.4 dB | 51.5 dB | `lowpass` |
-| 60 MHz setting, 60 MHz against 100 MHz | >= 30 dB | 51.5 dB | 48.2 dB | 46.8 dB | `bandpass60` |
-| 60 MHz setting, 60 MHz against its 140 MHz image | >= 35 dB | 44.2 dB | 48.0 dB | 39.5 dB | `bandpass60` |
-| 150 MHz setting, 150 MHz against 100 MHz | >= 35 dB | 48.4 dB | 44.8 dB | 43.3 dB | `scan150` |
-| pulse gap at the switch gates, -40 C / 85 C | >= 150 ps | 285 / 330 ps | 446 / 489 ps | 191 / 226 ps | `pulse_gap` |
-| output noise at 85 C, estimate from .noise plus kT/C | <= 80 uV | 62.1 uV | 59.0 uV | 65.4 uV | `noise` |
-| conductance DNL, worst of 30 mismatch samples | <= 0.5 LSB | 0.056 LSB | | | `rdac_dnl` |
-| power at 400 MS/s | <= 10 mW | 3.23 mW | | | `power` |
-| least V_SD of the follower current sources, full-scale tone | >= 0.2 V | 0.59 V | 0.24 V | 1.18 V | `lowpass` |
+| figure | limit | tt | slow | fast | source | bench |
+|---|---|---|---|---|---|---|
+| lowpass, 2 MHz against 100 MHz | >= 35 dB | 60.4 dB | 62.5 dB | 60.0 dB | extracted | `lowpass` |
+| 60 MHz setting, 60 MHz against 100 MHz | >= 30 dB | 48.7 dB | 50.5 dB | 47.9 dB | extracted | `bandpass60` |
+| 60 MHz setting, 60 MHz against its 140 MHz image | >= 35 dB | 42.9 dB | 53.1 dB | 42.9 dB | extracted | `bandpass60` |
+| 150 MHz setting, 150 MHz against 100 MHz | >= 35 dB | 55.9 dB | 54.7 dB | 44.4 dB | extracted | `scan150` |
+| pulse gap at the switch gates, -40 C / 85 C | >= 150 ps | 310 / 351 ps | 492 / 518 ps | 208 / 241 ps | extracted | `pulse_gap` |
+| switch-gate pulses outside their phase | 0 | 0 | 0 | 0 | extracted | `pulse_gap` |
+| DAC A and B pulse-width difference, worst of 10 mismatch samples | <= 46 ps | 40.7 ps | | | extracted | `pulse_gap` |
+| output noise at 85 C, estimate from .noise plus kT/C | <= 80 uV | 62.1 uV | 59.0 uV | 65.4 uV | schematic | `noise` |
+| conductance DNL, worst of 30 mismatch samples | <= 0.5 LSB | 0.052 LSB | | | extracted | `rdac_dnl` |
+| power at 400 MS/s | <= 10 mW | 3.72 mW | | | extracted | `power` |
+| read-out memory, -40 C / 85 C | <= 100 ppm | 0.003 / 0.022 | 0.91 / 35.2 | 0.003 / 0.28 | schematic | `sampler_memory` |
+| cap-set agreement, lowpass / 150 MHz | <= 10 % | 3.1 / 5.1 % | 4.8 / 6.1 % | 2.2 / 2.1 % | extracted | `lowpass`, `scan150` |
+| residue of each cap set's reset while running, lowpass / 150 MHz | <= 1 mV | 4.2 / 2.2 uV | 1.5 / 0.2 uV | 0.1 / 1.3 uV | extracted | `lowpass`, `scan150` |
+| R_unit C1 of the worst unit | <= 0.6 ns | 0.47 ns | 0.56 ns | 0.38 ns | extracted | `c1_charge` |
+| C1 of branch 5 over 32 times branch 0 | 0.9 to 1.1 | 0.974 | 0.976 | 0.973 | extracted | `c1_charge` |
+| least V_SD of the follower current sources, full-scale tone | >= 0.2 V | 0.80 V | 0.41 V | 1.17 V | extracted | `lowpass` |
 
-The power figure holds 1.43 mW from `vdda`, 1.09 mW from `vddd` (clock converters, drivers and
-standard cells) and 0.71 mW for the sequencer, estimated by OpenSTA from its synthesized netlist
-and the activity of the same workload, without a clock tree. The DNL at the slow corner, run by
-`make dnl-slow`, is 0.46 LSB worst of 30 samples. The 140 MHz image, the two cap sets' agreement
-and the reset of each set while running are rows of the project's own, beside the
-specification's. Open items, at any corner, stand in `signoff/pending`, which CI prints.
+The power figure holds 1.60 mW from `vdda`, 1.40 mW from `vddd` (clock converters, switch
+drivers and standard cells) and 0.72 mW for the sequencer, estimated by OpenSTA from its
+synthesized netlist and the activity of the same workload, without a clock tree. The 140 MHz
+image, the pulse-width difference, the read-out memory, the cap sets' agreement and reset, C1
+and the follower headroom are rows of the project's own beside the specification's, except the
+headroom, which is printed and held by no row. Open items stand in `signoff/pending`, which CI
+prints.
+
+### The drawn RDAC pair
+
+`layout/rdac_pair.tcl` draws the pair in Magic as two rows of 126 unit columns at a 4 um pitch,
+the second row the point reflection of the first, with dummy columns at the row ends and at the
+centre, and short dummies at the resistor ends. Each branch's units sit in groups of four with
+their own switch set beside them (branch 1 as a pair, branch 0 single), and every group of DAC A,
+DAC B and every branch is placed about one centroid. The DAC outputs run between vss shields on
+tracks that are alike for all four, and both rows share one set of gate tracks. The figures below
+are from `signoff run signoff/rdac_pair.toml` in the same CI run, which ended in SIGNOFF PASS.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| DRC (KLayout deck and Magic) | clean | | |
+| LVS | match, 524 devices | | |
+| area | 181,080 um2 (546.8 x 330.9 um) | | |
+| C1 per unit, mean (least to most) | 4.58 (4.58 to 4.70) fF | 5.09 (5.08 to 5.21) fF | 4.07 (4.07 to 4.19) fF |
+| R_unit | 100.5 kohm | 107.5 kohm | 91.6 kohm |
+| largest difference between the four outputs' capacitances | 0.91 fF (limit 3) | | |
+| largest coupling between a DAC A and a DAC B output | 1.80 fF (limit 2) | | |
+
+![rdac_pair layout](doc/rdac_pair_layout.png)
+
+### Tap tables
+
+The tables are searched for their worst case over a g_LSB spread of 0.70 to 1.42 of 4.4e-3, the
+in-circuit figure that the lowpass bench fits on the extracted array (`g_lsb_from_gain`: 3.36e-3
+at slow, 4.38e-3 at tt, 5.26e-3 at fast). The ideal tap model's worst case over that spread,
+from the tables' headers, is below. The stopband away from the named tone falls up to 12 dB
+below it, which no row of the circuit holds yet.
+
+| setting | named tone | whole stopband |
+|---|---|---|
+| lowpass, 100 MHz / 50 to 200 MHz | 52.8 dB | 40.7 dB |
+| 60 MHz, 100 MHz / 0 to 20 and 100 to 200 MHz | 49.3 dB | 36.8 dB |
+| 150 MHz, 100 MHz / 0 to 100 MHz | 49.4 dB | 37.1 dB |
+
+### Mismatch and crossed corners
+
+| record | result | run | source |
+|---|---|---|---|
+| conductance DNL, 30 samples at slow | 0.331 LSB worst | `make dnl-slow` | schematic |
+| conductance DNL, 30 samples, ss with low-resistance poly at -40 C | 0.417 LSB worst | `make dnl-ss-low-res` | schematic |
+| the 60 MHz setting with 3 samples at tt and fast | BANDPASS_MISMATCH | `make bandpass60-mismatch` | extracted |
+
+Each block's shortest bench was also run at six crossed corners (`make crossed`, schematic).
+Every row held there. The unit switch misses the 3 % budget of the design review at every ss
+corner, and the select switch is 46 ohm against 40 ohm with ss transistors at 1.62 V and 85 C.
+The records are in `doc/notes/crossed-corners.md` and `doc/notes/unit-switch-at-slow.md`.
+
+### CI time
+
+The CI run above took 28 min 23 s on eight cores and 13,043 CPU-seconds (217 CPU-minutes) in
+all. The largest transient of each preloaded bench took 195 to 244 CPU-seconds with eight running
+at once, and the port-written run of `scan150` 316 to 338. The total is above the 200 CPU-minutes that keep CI
+within its limit on a two-core machine (see `doc/notes/simulation-time.md`).
 
 ## Ports
 

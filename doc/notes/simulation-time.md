@@ -48,24 +48,43 @@ the sign-off command stops a command after 30 minutes.
   second run found no co-simulator (`mismatched XSPICE/co-simulator input counts: 16/0`).
 
 The drawn RDAC places switch sets beside its unit groups (`rdac-unit-groups.md`). Its extracted
-netlist holds 272 switch transistors, 256 unit resistors, 256 short dummy resistors whose
-terminals all sit on vss, and about 2,000 wire capacitors, and every one of its kit devices costs
-netlist expansion in every run.
+netlist holds 272 switch transistors, 252 unit resistors, 272 dummy resistors whose terminals all
+sit on vss, and a few thousand wire capacitors, and every one of its kit devices costs netlist
+expansion in every run.
 
-The `.ci/run` of revision 4e88f39 on a clean clone, with an empty HOME, on this machine's eight
-cores:
+Two `.ci/run` runs on a clean clone, with an empty HOME, on this machine's eight cores:
 
-| quantity | figure |
-|---|---|
-| wall time of `.ci/run` | 30 min 25 s |
-| CPU time of `.ci/run` and everything it started | 13,708 s (228 CPU-minutes) |
-| preloaded window transient (232 or 265 ns), largest of a bench | 209 to 241 CPU-seconds |
-| port-written window transient of `scan150` (425 ns) | 344 to 361 CPU-seconds |
-| `spec` check of `signoff/becora.toml` | 1,793 s |
-| `signoff run signoff/rdac_pair.toml` whole | about 90 s |
+| quantity | revision 4e88f39 | revision b9440b3 |
+|---|---|---|
+| wall time of `.ci/run` | 30 min 25 s | 28 min 23 s |
+| CPU time of `.ci/run` and everything it started | 13,708 s (228 CPU-minutes) | 13,043 s (217 CPU-minutes) |
+| largest transient of a preloaded bench (232 or 265 ns) | 209 to 241 CPU-seconds | 195 to 244 CPU-seconds |
+| port-written window transient of `scan150` (425 ns) | 344 to 361 CPU-seconds | 316 to 338 CPU-seconds |
+| `spec` check of `signoff/becora.toml` | 1,793 s | 1,670 s |
 
-The window transients ran eight at a time on eight cores beside the block benches. With about
-four other simulations sharing the machine, the largest preloaded transient of the extracted
-lowpass bench at typical took 200 CPU-seconds. The total is above the 200 CPU-minutes that keep CI within its limit on a two-core
-machine. The largest shares are the 43 window transients (about 165 CPU-minutes) and the 16
-`pulse_gap` runs (about 50), ten of which are the mismatch samples of `pulse_width_match`.
+The two revisions differ in their tap tables only. The window transients ran eight at a time on
+eight cores beside the block benches. With about four other simulations sharing the machine, the
+largest preloaded transient of the extracted lowpass bench at typical took 200 CPU-seconds. The
+total is above the 200 CPU-minutes that keep CI within its limit on a two-core machine. The
+largest shares are the 43 window transients (about 160 CPU-minutes) and the 16 `pulse_gap` runs
+(about 45), ten of which are the mismatch samples of `pulse_width_match`. Every run of either
+pays the netlist expansion of the extracted array's 796 kit devices, of which the 272 dummy
+resistors (262 short ones at the resistor ends and 10 full-length columns) do nothing
+electrically. Drawing the short dummies as plain poly, outside the kit's resistor layers, is the
+next step to cut that cost.
+
+Each window bench starts all its transients at once, so its own serial chain is one transient,
+but under CI's load a bench waits for cores behind the others. In the run of b9440b3 the
+commands took, from their start to their last figure:
+
+| bench | tt | slow | fast |
+|---|---|---|---|
+| `lowpass` | 14.6 min | 21.7 min | 9.0 min |
+| `bandpass60` | 14.2 min | 5.5 min | 25.6 min |
+| `scan150` | 8.8 min | 14.4 min | 12.5 min |
+| `power` | 7.7 min | | |
+
+Two commands took longer than 15 minutes, and the longest stayed 4.4 minutes inside the sign-off
+command's 30-minute limit for one command. The cores are handed out in no particular order, so
+a bench that starts early can still wait behind later ones. Handing them out in the order of
+request would bound each bench's wait by the work that started before it.
