@@ -215,10 +215,14 @@ orders that followed the first circuit. WR1 and WR3 concern the model, which is 
      - The corners were only the three locked ones, so a block could fail at a crossing of
        process, supply, temperature and passives.
      - medium
-     - Each block's shortest bench was run at six crossed corners. Every row held. Two
-       design-review budgets miss there, the unit switch of DR2 at every ss corner and the
-       select switch at ss, 1.62 V and 85 C (46.2 ohm against the 40 ohm of DR10).
-     - ``make crossed`` and the table in ``doc/notes/crossed-corners.md``.
+     - Each block's shortest bench was run at six crossed corners. Every row held there on the
+       schematic. Two design-review budgets miss, the unit switch of DR2 at every ss corner and
+       the select switch at ss, 1.62 V and 85 C (46.2 ohm against the 40 ohm of DR10). On the
+       extracted array, 30 mismatch samples of ``rdac_dnl`` with ss transistors on
+       low-resistance poly at -40 C reach 0.5002 LSB in one sample, which stands on the
+       pending list.
+     - ``make crossed``, ``make dnl-ss-low-res`` and the tables in
+       ``doc/notes/crossed-corners.md`` and ``doc/notes/unit-switch-at-slow.md``.
    * - C8
      - A pulse-width difference between DAC A and DAC B images a tone onto 200 MHz minus its
        frequency, and no row held that difference under mismatch.

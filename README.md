@@ -101,8 +101,8 @@ below it, which no row of the circuit holds yet.
 
 | record | result | run | source |
 |---|---|---|---|
-| conductance DNL, 30 samples at slow | 0.331 LSB worst | `make dnl-slow` | schematic |
-| conductance DNL, 30 samples, ss with low-resistance poly at -40 C | 0.417 LSB worst | `make dnl-ss-low-res` | schematic |
+| conductance DNL, 30 samples at slow | 0.395 LSB worst | `make dnl-slow` | extracted |
+| conductance DNL, 30 samples, ss with low-resistance poly at -40 C | 0.5002 LSB worst, 1 of 30 samples over 0.5, on the pending list | `make dnl-ss-low-res` | extracted |
 | the 60 MHz setting with 3 samples at tt and fast | BANDPASS_MISMATCH | `make bandpass60-mismatch` | extracted |
 
 Each block's shortest bench was also run at six crossed corners (`make crossed`, schematic).

@@ -27,6 +27,22 @@ corner gave 18.4 kohm for the one-unit gate (NMOS 1.3 um, PMOS 0.65 um) and 2.43
 four-unit gate (5.2 um and 2.6 um), which is 9.7 kohm per unit, so the branches do not scale
 with their unit counts. That sweep was a scratch deck in a copy of the project and is not kept.
 
+## DNL on the drawn array
+
+The same two make targets, run after `rdac_pair` took its drawn layout in `signoff/becora.toml`,
+simulate the extracted array.
+
+| run | corner | dnl_lsb worst, 30 samples | switch_ohm | source |
+|---|---|---|---|---|
+| `make dnl-slow` | slow | 0.395 (sample 26) | 15.0 to 31.6 kohm | extracted |
+| `make dnl-ss-low-res` | ss_low_rc_cold | 0.5002 (sample 26) | 15.1 to 31.6 kohm | extracted |
+
+The crossed corner misses the 0.5 LSB of the `dac_dnl` row in one sample of 30, and stands on
+the pending list with that figure. Widening the one-unit group's switch to match a four-unit
+group's conductance per unit would lift that unit's C1, which already sets the worst R_unit C1
+of the array (0.56 ns at slow against 0.6 ns), and a switch of 1.3 um per unit in every group
+would bring back the simulated device count of `rdac-unit-groups.md`.
+
 ## Cause
 
 At ss and -40 C, mid-supply leaves 0.81 V of gate drive on each device, and the source sits at
