@@ -6,7 +6,7 @@ Usage: gate_load.py NETLIST
 import sys
 from collections import defaultdict
 
-from output_balance import GATE, NetlistError, farads, lines
+from output_balance import GATE, NetlistError, capacitors
 
 TOTAL_LIMIT = 120e-15
 SPREAD = 0.15
@@ -20,13 +20,7 @@ def complement(net):
 
 def read(path):
     table = defaultdict(lambda: defaultdict(float))
-    for line in lines(path):
-        fields = line.lower().split()
-        if not fields[0].startswith("c"):
-            continue
-        if len(fields) < 4:
-            raise NetlistError(f"short capacitor line {line!r}")
-        first, second, value = fields[1], fields[2], farads(fields[3])
+    for first, second, value in capacitors(path):
         if first == second:
             continue
         for net, other in ((first, second), (second, first)):

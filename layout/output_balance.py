@@ -56,25 +56,30 @@ def lines(path):
     return joined
 
 
-def read(path):
-    table = {net: defaultdict(float) for net in OUTPUTS}
-    touched = set()
-    capacitors = 0
+def capacitors(path):
+    """(node, node, farads) of every capacitor line, in lower case."""
     for line in lines(path):
         fields = line.lower().split()
         if not fields[0].startswith("c"):
             continue
         if len(fields) < 4:
             raise NetlistError(f"short capacitor line {line!r}")
-        first, second, value = fields[1], fields[2], farads(fields[3])
-        capacitors += 1
+        yield fields[1], fields[2], farads(fields[3])
+
+
+def read(path):
+    table = {net: defaultdict(float) for net in OUTPUTS}
+    touched = set()
+    count = 0
+    for first, second, value in capacitors(path):
+        count += 1
         touched.update((first, second))
         if first == second:
             continue
         for net, other in ((first, second), (second, first)):
             if net in table:
                 table[net][node_class(other)] += value
-    if capacitors == 0:
+    if count == 0:
         raise NetlistError("no capacitors")
     missing = [net for net in OUTPUTS if net not in touched]
     if missing:
