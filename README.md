@@ -103,7 +103,8 @@ below it, which no row of the circuit holds yet.
 |---|---|---|---|
 | conductance DNL, 30 samples at slow | 0.395 LSB worst | `make dnl-slow` | extracted |
 | conductance DNL, 30 samples, ss with low-resistance poly at -40 C | 0.5002 LSB worst, 1 of 30 samples over 0.5, on the pending list | `make dnl-ss-low-res` | extracted |
-| the 60 MHz setting with 3 samples at tt and fast | BANDPASS_MISMATCH | `make bandpass60-mismatch` | extracted |
+| the 60 MHz setting, 60 MHz against 100 MHz, 3 samples | 34.7 to 42.1 dB at tt, 34.3 to 42.4 dB at fast (limit 30 dB) | `make bandpass60-mismatch` | extracted |
+| the 60 MHz setting, 60 MHz against its 140 MHz image, 3 samples | 33.1 to 36.6 dB at tt, 33.4 to 35.2 dB at fast, below the nominal row's 35 dB in 3 of 6 samples, on the pending list | `make bandpass60-mismatch` | extracted |
 
 Each block's shortest bench was also run at six crossed corners (`make crossed`, schematic).
 Every row held there. The unit switch misses the 3 % budget of the design review at every ss
