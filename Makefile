@@ -2,7 +2,8 @@ PYTHON ?= python3
 CONFIG := signoff/becora.toml
 CORNER ?= tt
 
-.PHONY: all setup rtl layout taps test scan signoff sim crossed dnl-slow dnl-ss-low-res bandpass60-mismatch clean
+.PHONY: all setup rtl layout taps test scan signoff sim crossed dnl-slow dnl-ss-low-res bandpass60-mismatch \
+	model-wide model-mismatch clean
 
 all: rtl layout
 
@@ -66,6 +67,15 @@ dnl-ss-low-res: layout
 bandpass60-mismatch: rtl layout
 	signoff sim $(CONFIG) bandpass60 --corner tt --samples 3 --out build/sweeps/bandpass60.tt.samples3
 	signoff sim $(CONFIG) bandpass60 --corner fast --samples 3 --out build/sweeps/bandpass60.fast.samples3
+
+# the model at typical swept on to 800 MHz, and under the 30 rdac_dnl mismatch samples
+model-wide: layout
+	signoff sim sweeps/model.toml model_wide --corner tt --out build/sweeps/model_wide
+
+model-mismatch: layout
+	signoff sim $(CONFIG) rdac_dnl --corner tt --samples 0 --out build/sweeps/model_mismatch/nominal
+	signoff sim $(CONFIG) rdac_dnl --corner tt --samples 30 --out build/sweeps/model_mismatch/samples
+	signoff sim sweeps/model.toml model_mismatch --corner tt --out build/sweeps/model_mismatch/model
 
 clean:
 	rm -rf build

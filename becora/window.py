@@ -13,7 +13,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from becora import measure
+from becora import measure, model
 from becora.measure import MeasureError
 from taps import tables
 
@@ -260,8 +260,15 @@ def main(argv):
         plans[(label, phase)] = plan
         runs[(label, phase)] = write_run(folder / f"{label}_{phase}", header, netlist, tones[label], phase, codes, vddd, plan)
 
-    with ThreadPoolExecutor(len(runs)) as pool:
+    # the lowpass bench also runs the model from its own block simulations at this corner
+    with ThreadPoolExecutor(len(runs) + 1) as pool:
+        blocks = None
+        if name == "lowpass":
+            corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+            blocks = pool.submit(model.block_parameters, folder / "model", header, netlist, corner, vddd,
+                                 runner=lambda deck: model.simulate(deck, slot=ngspice_slot))
         results = dict(zip(runs, pool.map(simulate, runs.values())))
+        parameters = blocks.result() if blocks else None
     cpu_max = max(cpu for _, cpu in results.values())
 
     if name == "power":
@@ -308,10 +315,15 @@ def main(argv):
     print(f"buffer_vsd_min_v = {min(least_vsd):.4f}")
     print(f"reset_residue_mv = {1e3 * max(residues):.4f}")
     print(f"tran_cpu_s = {cpu_max:.1f}")
+    if parameters:
+        _, params_path = parameters
+        predicted = model.lowpass_rejection(folder / "model", params_path)
+        print(f"model_rejection_db = {predicted:.2f}")
+        print(f"model_agreement_db = {abs(predicted - min(per_set)):.2f}")
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (BenchError, MeasureError, tables.TableError, FileNotFoundError) as error:
+    except (BenchError, MeasureError, model.ModelError, tables.TableError, FileNotFoundError) as error:
         sys.exit(f"window: {error}")
