@@ -3,7 +3,7 @@ CONFIG := signoff/becora.toml
 CORNER ?= tt
 
 .PHONY: all setup rtl layout taps test scan signoff sim crossed dnl-slow dnl-ss-low-res bandpass60-mismatch \
-	model-wide model-mismatch clean
+	taps-check model-wide model-mismatch clean
 
 all: rtl layout
 
@@ -26,8 +26,12 @@ build/layout/rdac_pair.gds: layout/rdac_pair.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/rdac_pair.tcl > build/layout/rdac_pair.log 2>&1 </dev/null
 	test -s $@
 
+# every committed tap table from its own header, or a check that each regenerates byte for byte
 taps:
-	$(PYTHON) -m taps.design
+	$(PYTHON) -m taps.bank build
+
+taps-check:
+	$(PYTHON) -m taps.bank check --out build/taps/check
 
 test:
 	$(PYTHON) -m pytest

@@ -16,7 +16,7 @@ from pathlib import Path
 
 from becora import measure
 from becora.measure import MeasureError
-from taps import tables
+from taps import bank, design, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 5e-9
@@ -59,12 +59,11 @@ def gate_ports(dac):
     return [f"{dac}_{kind}{branch}{suffix}" for branch in BRANCHES for kind in SIGNS for suffix in ("", "_b")]
 
 
-def dac_deck(header, netlist, vddd):
-    """Extracted rdac_pair with static gates (branch conductance and C1), and a second copy driven
-    by the clock path and the switch drivers (pulse width and delay)."""
+def branch_deck(header, netlist, vddd):
+    """Extracted rdac_pair with static gates: branch conductance, C1 and output line."""
     gates = gate_ports("a") + gate_ports("b")
     lines = [
-        "* model parameters: rdac_pair branches, c1, line capacitance and switch pulses",
+        "* model parameters: rdac_pair branches, c1 and output lines",
         f".include {header}",
         f".include {netlist}",
         "",
@@ -90,38 +89,9 @@ def dac_deck(header, netlist, vddd):
         f"vbn dbn 0 dc {INPUT_CM} ac 0",
         "xstatic inp inn dap dan dbp dbn " + " ".join(f"g_{port}" for port in gates) + " vdda 0 rdac_pair",
         "",
-        "* clock path, drivers and a second pair, code 63 on both dacs, cap set 0",
-        "vclkp clkp_src 0 pulse(0.8 1.0 0.5n 80p 80p 2.42n 5n)",
-        "vclkn clkn_src 0 pulse(1.0 0.8 0.5n 80p 80p 2.42n 5n)",
-        "rclkp clkp_src clkp 50",
-        "rclkn clkn_src clkn 50",
-        "ibias vdda ibias 20u",
-        "xclock clkp clkn ibias nbias clk clk_b clk_dig vdda vddd 0 cml_buffer",
-        "xsequencer_clock clk_dig 0 0 vddd vddd clk_seq sky130_fd_sc_hd__buf_1",
-        "xgap clk clk_b phase_a phase_b vddd 0 nonoverlap",
-    ]
-    for dac, phase, other in (("a", "phase_a", "phase_b"), ("b", "phase_b", "phase_a")):
-        codes = " ".join(["one"] * 6 + ["zero", "zero"])
-        lines.append(f"xdriver_{dac} {phase} {other} {codes} " + " ".join(f"p_{port}" for port in gate_ports(dac))
-                     + f" {dac}_lsel {dac}_lsel_b vddd 0 rz_driver")
-        # select switch gate load, 2 x 48 um lvt per line
-        for line in (f"{dac}_lsel", f"{dac}_lsel_b"):
-            for index in range(2):
-                lines.append(f"xload_{line}_{index} 0 {line} 0 0 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 "
-                             "ad=13.92 as=13.92 pd=96.58 ps=96.58")
-    lines += [
-        f"vinp2 inp2 0 {INPUT_CM + INPUT_STEP}",
-        f"vinn2 inn2 0 {INPUT_CM - INPUT_STEP}",
-        f"vap2 dap2 0 {INPUT_CM}",
-        f"van2 dan2 0 {INPUT_CM}",
-        f"vbp2 dbp2 0 {INPUT_CM}",
-        f"vbn2 dbn2 0 {INPUT_CM}",
-        "xpulsed inp2 inn2 dap2 dan2 dbp2 dbn2 " + " ".join(f"p_{port}" for port in gates) + " vdda 0 rdac_pair",
-        "",
         ".options klu bypass=1",
         ".control",
         "set num_threads=1",
-        "set wr_singlescale",
     ]
 
     # branch conductance, one branch and one switch set on at a time
@@ -170,6 +140,56 @@ def dac_deck(header, netlist, vddd):
             f"alter @{source}[acmag] = 0",
             "destroy all",
         ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines).replace("$&const.vddd_level", f"{vddd:g}") + "\n"
+
+
+def pulse_deck(header, netlist, vddd):
+    """Clock path and switch drivers on the extracted rdac_pair: pulse width and delay of each dac."""
+    gates = gate_ports("a") + gate_ports("b")
+    lines = [
+        "* model parameters: switch pulses of both dacs",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* supplies and levels",
+        "vdda vdda 0 {vdd}",
+        "vddd vddd 0 {vddd}",
+        "vlow zero 0 0",
+        "vhigh one 0 {vddd}",
+        "",
+        "* clock path and drivers, code 63 on both dacs, cap set 0",
+        "vclkp clkp_src 0 pulse(0.8 1.0 0.5n 80p 80p 2.42n 5n)",
+        "vclkn clkn_src 0 pulse(1.0 0.8 0.5n 80p 80p 2.42n 5n)",
+        "rclkp clkp_src clkp 50",
+        "rclkn clkn_src clkn 50",
+        "ibias vdda ibias 20u",
+        "xclock clkp clkn ibias nbias clk clk_b clk_dig vdda vddd 0 cml_buffer",
+        "xsequencer_clock clk_dig 0 0 vddd vddd clk_seq sky130_fd_sc_hd__buf_1",
+        "xgap clk clk_b phase_a phase_b vddd 0 nonoverlap",
+    ]
+    for dac, phase, other in (("a", "phase_a", "phase_b"), ("b", "phase_b", "phase_a")):
+        codes = " ".join(["one"] * 6 + ["zero", "zero"])
+        lines.append(f"xdriver_{dac} {phase} {other} {codes} " + " ".join(f"p_{port}" for port in gate_ports(dac))
+                     + f" {dac}_lsel {dac}_lsel_b vddd 0 rz_driver")
+        # select switch gate load, 2 x 48 um lvt per line
+        for line in (f"{dac}_lsel", f"{dac}_lsel_b"):
+            for index in range(2):
+                lines.append(f"xload_{line}_{index} 0 {line} 0 0 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 "
+                             "ad=13.92 as=13.92 pd=96.58 ps=96.58")
+    lines += [
+        f"vinp2 inp2 0 {INPUT_CM + INPUT_STEP}",
+        f"vinn2 inn2 0 {INPUT_CM - INPUT_STEP}",
+        f"vap2 dap2 0 {INPUT_CM}",
+        f"van2 dan2 0 {INPUT_CM}",
+        f"vbp2 dbp2 0 {INPUT_CM}",
+        f"vbn2 dbn2 0 {INPUT_CM}",
+        "xpulsed inp2 inn2 dap2 dan2 dbp2 dbn2 " + " ".join(f"p_{port}" for port in gates) + " vdda 0 rdac_pair",
+        "",
+        ".options klu bypass=1",
+        ".control",
+        "set num_threads=1",
+    ]
 
     # charge of one pulse of each dac, and the gate and clock edges of the same cycle
     lines += [
@@ -354,14 +374,15 @@ def simulate(deck, slot=contextlib.nullcontext):
 def block_parameters(folder, header, netlist, corner, vddd, runner=simulate):
     """Simulate the blocks at one corner and write model_params.txt in folder."""
     decks = {}
-    for name, text in (("dac", dac_deck(header, netlist, vddd)), ("read", read_deck(header, netlist))):
+    for name, text in (("branches", branch_deck(header, netlist, vddd)), ("pulses", pulse_deck(header, netlist, vddd)),
+                       ("read", read_deck(header, netlist))):
         run = folder / f"params_{name}"
         run.mkdir(parents=True, exist_ok=True)
         (run / "run.sp").write_text(text)
         decks[name] = run / "run.sp"
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(len(decks)) as pool:
         logs = dict(zip(decks, pool.map(runner, decks.values())))
-    params = dac_figures_from(logs["dac"])
+    params = dac_figures_from(logs["branches"] + logs["pulses"])
     params.update(read_figures_from(logs["read"]))
     path = folder / "model_params.txt"
     write_parameters(path, params, corner)
@@ -444,14 +465,17 @@ def stopband_indices(tones, centre, guard, top=SWEEP_TOP):
 
 
 def setting_names():
-    names = sorted(path.stem for path in tables.TABLE_FOLDER.glob("bp*.txt"))
-    return ["lowpass"] + sorted(names, key=lambda name: int(name[2:]))
+    return bank.tables()
 
 
 def setting_band(name):
-    # provisional: centre from the name, guard band of the committed headers
-    centre = 0.0 if name == "lowpass" else float(name[2:]) * 1e6
-    return centre, 40e6 if name == "bp60" else 50e6
+    """Centre and guard band of a committed table, from its generator command. The whole stopband
+    runs to 200 MHz even where a kept table's search stopped short of it."""
+    try:
+        setting = design.setting_from_command(bank.recorded_command(tables.table_path(name)))
+    except design.DesignError as error:
+        raise ModelError(f"table {name}: {error}") from None
+    return setting.centre, setting.guard
 
 
 def setting_plan(name, top):
