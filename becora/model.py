@@ -515,7 +515,8 @@ def sweep(folder, params_path, names, top=SWEEP_TOP, workers=4):
             "tones": tones,
             "magnitudes": values,
         }
-        if centre:
+        # the third LO harmonic is an image only where it lies beyond the guard band
+        if centre and 2 * centre >= guard:
             result["h3_dbc"] = -worst_rejection_db(values, 0, [1])
         results[name] = result
     return results
@@ -580,6 +581,8 @@ def main(argv):
     for name, result in results.items():
         print(f"{name}_pass_gain = {result['pass_gain']:.4f}")
         print(f"{name}_stopband_db = {result['stopband_db']:.2f}")
+        if "h3_dbc" in result:
+            print(f"{name}_h3_dbc = {result['h3_dbc']:.2f}")
     print(f"settings = {len(results)}")
     print(f"stopband_db = {min(result['stopband_db'] for result in results.values()):.2f}")
     print(f"h3_image_dbc = {max(result['h3_dbc'] for result in results.values() if 'h3_dbc' in result):.2f}")

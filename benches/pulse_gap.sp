@@ -81,6 +81,9 @@ xbuf_b_sgn in_b_sgn 0 0 vddd_seq vddd_seq b_sgn sky130_fd_sc_hd__buf_2
 vin_b_sel in_b_sel 0 pwl(0.000n {0*vddd} 6.340n {0*vddd} 6.440n {0*vddd} 11.340n {0*vddd} 11.440n {1*vddd} 16.340n {1*vddd} 16.440n {1*vddd} 21.340n {1*vddd} 21.440n {0*vddd} 26.340n {0*vddd} 26.440n {0*vddd} 31.340n {0*vddd} 31.440n {1*vddd} 36.340n {1*vddd} 36.440n {1*vddd} 41.340n {1*vddd} 41.440n {0*vddd} 46.340n {0*vddd} 46.440n {0*vddd})
 xbuf_b_sel in_b_sel 0 0 vddd_seq vddd_seq b_sel sky130_fd_sc_hd__buf_2
 
+* klu with device bypass, a quarter less cpu for the same gap and widths within 0.1 ps
+* (see doc/notes/simulation-time.md)
+.options klu bypass=1
 .tran 10p 48.0n
 
 .control
