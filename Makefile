@@ -3,7 +3,7 @@ CONFIG := signoff/becora.toml
 CORNER ?= tt
 
 .PHONY: all setup rtl layout taps test scan signoff sim crossed dnl-slow dnl-ss-low-res bandpass60-mismatch \
-	taps-check model-wide model-mismatch clean
+	taps-check model-wide model-mismatch logic flow timing clean
 
 all: rtl layout
 
@@ -71,6 +71,19 @@ dnl-ss-low-res: layout
 bandpass60-mismatch: rtl layout
 	signoff sim $(CONFIG) bandpass60 --corner tt --samples 3 --out build/sweeps/bandpass60.tt.samples3
 	signoff sim $(CONFIG) bandpass60 --corner fast --samples 3 --out build/sweeps/bandpass60.fast.samples3
+
+# the sequencer's self-checking bench and reset test, its OpenROAD flow, and the clock and phase
+# delays at slow and fast that its output constraints take
+logic:
+	verif/run.sh build/verif
+
+flow:
+	flow/run.sh build/flow
+
+timing: layout
+	for corner in slow fast; do \
+	  signoff sim sweeps/timing.toml clock_delays --corner $$corner --out build/sweeps/timing.$$corner; \
+	done
 
 # the model at typical swept on to 800 MHz, and under the 30 rdac_dnl mismatch samples
 model-wide: layout

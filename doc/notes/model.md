@@ -1,0 +1,65 @@
+# Real-number model
+
+`model/scanner_model.sv` is the signal path of the scanner in real numbers, driven by the real
+sequencer RTL (`model/scanner_tb.sv` writes a table through the port, raises `run` and keeps
+the first held sample of each cap set). It runs in Icarus. Every tone of a sweep is carried as
+the response of each cap set to a unit cosine and a unit sine at that frequency, so one run
+holds a whole 0 to 200 MHz sweep of one setting (402 or 403 tones, under a second).
+
+## Equations
+
+A pulse of DAC d with code sign s and magnitude m, onto cap set k:
+
+    G    = sum over the set bits b of m of g_d,b (straight for s = +, crossed for s = -)
+    C1   = sum over the same bits of c1_d,b
+    C    = c_set_k plus the output line of every DAC whose select names set k
+    g_r  = t_pulse_d G / ((1 + G r_series) C)
+    g_c1 = C1 / C
+    v_k <- v_k + g_r (s x_mean - v_k) + g_c1 (s x_start - v_k)
+
+x_mean is the input averaged over the pulse, which holds the pulse's sinc, and x_start the input
+at the pulse start, to which the off time has recharged C1. A pulse of DAC A starts t_delay_a
+after the rising clock edge and one of DAC B t_delay_b after the falling edge, and each DAC
+takes its code and select at that edge, as its `rz_driver` latches them while the other phase is
+high.
+
+Each DAC's output line (about 530 fF a side on the drawn array) stays on the set that its select
+names. When the select moves, the line brings the voltage of the set that it leaves, and shares
+its charge with the new set. A set whose reset is high at a clock edge is cleared, with the
+lines on it. At the rising edge of `out_valid` the set being read is held, times the read-out
+gain.
+
+## Parameters and their benches
+
+Every parameter comes from a block simulation at the bench's own corner, through
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with `rdac_pair` as its extracted layout. Three decks
+run side by side (`becora/model.py`).
+
+| parameter | deck | how |
+|---|---|---|
+| g_d,b straight and crossed | branches | DC conductance of each branch alone, its own switches closed, 75 mV a side around 0.55 V into outputs held at 0.55 V |
+| c1_d,b | branches | imaginary input admittance of side p at 20 MHz with every switch open, less the same with the branch's straight switches closed |
+| c_line_d | branches | imaginary admittance of each DAC's output (side p) with every switch open |
+| t_pulse_d | pulses | charge of one code-63 pulse through the real clock path and drivers, over 0.15 V, less C1, over G |
+| t_delay_d | pulses | centre of the branch-5 gate pulse, less half of t_pulse_d, after the input clock's rising edge (DAC B half a period later) |
+| c_set0, c_set1 | read | imaginary admittance of each set through its select switch, with the sampler, reset switches and the top level's wire estimates on it |
+| r_series | read | the select switch's DC resistance plus the benches' 50 ohm source |
+| readout_gain | read | output of the follower over a set's 0.1 V before its read-out, after the read-out's charge sharing |
+
+The C1 of side n and the crossed switches' C1 are taken equal to those of side p and the
+straight switches, because the two sides and both switch sets share each unit's C1 node.
+
+## Figures printed
+
+`model` prints the parameters, each setting's pass gain and its worst rejection over the whole
+stopband (every frequency from 0 to 200 MHz at least the header's guard band from the centre and
+from its mirror), `stopband_db` (the worst over every setting, held by the specification's
+stretch row at 45 dB and by the project row `settings_stopband` at 35 dB), `h3_image_dbc` and the
+lowpass setting's 2 MHz against 100 MHz rejection. The lowpass bench runs the same block decks
+and the model at its own corner and prints `model_agreement_db`.
+
+The LO third-harmonic image is counted only for settings whose third harmonic lies beyond the
+guard band (30 MHz and up). For a setting at f0 the input at 3 f0 falls, for 3 f0 above
+200 MHz, on 400 MHz - 3 f0, where only the pulse's sinc attenuates it. At 100 MHz that alias is
+the passband itself (300 = 400 - 100), so the image is about -8 dBc there. Return-to-infinity
+switching leaves these spurs, and the stretch row is not met.
