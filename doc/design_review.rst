@@ -110,9 +110,12 @@ Findings of the second reading
        missed by its latch, while every bench uses the co-simulation's fixed delays.
      - medium
      - The selects are relatched in transistors with the codes, so both now move only while
-       the other DAC's phase is high. The flow's output constraints against the latch
-       closing edges come with the flow.
-     - ``pulse_gap`` (latch timing). The flow constraint is on the pending list.
+       the other DAC's phase is high. The flow constrains every sequencer output against the
+       edge of the block that takes it, with the clock, phase, latch and buffer delays
+       simulated at slow and fast (``make timing``, ``doc/notes/sequencer-timing.md``).
+     - ``pulse_gap`` (latch timing) and the ``flow`` bench with the rows
+       ``sequencer_setup_slack`` and ``sequencer_hold_slack``. Setup at slow is not met and
+       stands on the pending list.
    * - R2
      - 100 MHz images onto itself, so no rejection row sees a pulse-width mismatch between
        the DACs, while the 140 MHz image of a 60 MHz setting can fall to 30 dB.
@@ -147,8 +150,9 @@ Findings of the review of the first circuit
 
 The first circuit was reviewed by reading every block and bench, running ``.ci/run`` on a clean
 clone, and reading the whole-scanner windows at typical and fast. The findings below were fixed
-in the second circuit, which also draws the RDAC pair. WR1 to WR5 come from a review of the work
-orders that followed the first circuit. WR1 and WR3 concern the model, which is not built yet.
+in the second circuit, which also draws the RDAC pair. WR1 to WR5 come from a review of the plan
+for the work that followed the first circuit. M1 to M3 were found by the model and the logic
+bench.
 
 .. list-table::
    :header-rows: 1
@@ -283,3 +287,44 @@ orders that followed the first circuit. WR1 and WR3 concern the model, which is 
      - The array is drawn by ``layout/rdac_pair.tcl`` in Magic with the kit's device
        generators. KLayout serves only the DRC deck and the PNG.
      - ``make layout`` in CI, and ``signoff run signoff/rdac_pair.toml``.
+   * - WR1
+     - The whole stopband was held by no binding row, so a setting could fall to 33 dB away
+       from its named tone at fast and pass.
+     - high
+     - The project row ``settings_stopband`` holds the worst rejection over the whole stopband
+       of every committed setting (the lowpass and every 10 MHz from 10 to 150 MHz) to 35 dB at
+       every corner, from the model with the extracted array's block parameters. The tap
+       designer searches new tables on that merit.
+     - The ``model`` bench at every corner, and ``doc/notes/tap-bank.md``.
+   * - WR3
+     - A unit-count slip in one branch would move no row, because the model's figures were
+       stretch rows and a model from per-unit parameters would not see it.
+     - medium
+     - The model takes each branch's conductance and C1 of each DAC from its own simulation.
+       The planted fault ``rdac_branch_units`` draws DAC A's branch 2 with two units in place
+       of four. The model then reads 24.9 dB at tt on the 150 MHz setting, while its own
+       figure at the lowpass bench's named tones still reads 36.2 dB, above 35 dB.
+     - ``settings_stopband`` under the fault, at every corner.
+   * - M1
+     - Each DAC output line carries about 530 fF, 13 % of a cap set, and keeps the voltage of
+       the set that it leaves at a select change. A model without the lines gave a unit
+       conductance 20 % above the one that the window benches fit.
+     - medium
+     - The model carries each line as its own node, shares its charge with the set that the
+       select names, and adds it to that set's capacitance. The model's pass gain then lies
+       within 0.6 % of the transistors' at tt and fast.
+     - ``model_agreement`` and ``doc/notes/model.md``.
+   * - M2
+     - The stop tone's phasor of a window bench carries the held offset of each cap set
+       (-76 and +27 uV at fast with no input), beside a 100 MHz response of about 100 uV.
+     - medium
+     - Not fixed. The model has no offset term, so the model agreement misses at fast.
+     - ``model_agreement`` on the pending list, ``doc/notes/model-agreement.md``.
+   * - M3
+     - The sequencer reads a tap memory behind the next-address increment in half a period,
+       and its falling-edge registers see the clock about 2.5 ns after the clkp/clkn
+       crossing at slow, so setup misses by 1.76 ns in the routed design.
+     - high
+     - See ``doc/notes/sequencer-timing.md``.
+     - ``sequencer_setup_slack`` on the pending list.
+

@@ -70,8 +70,7 @@ largest shares are the 43 window transients (about 160 CPU-minutes) and the 16 `
 (about 45), ten of which are the mismatch samples of `pulse_width_match`. Every run of either
 pays the netlist expansion of the extracted array's 796 kit devices, of which the 272 dummy
 resistors (262 short ones at the resistor ends and 10 full-length columns) do nothing
-electrically. Drawing the short dummies as plain poly, outside the kit's resistor layers, is the
-next step to cut that cost.
+electrically.
 
 Each window bench starts all its transients at once, so its own serial chain is one transient,
 but under CI's load a bench waits for cores behind the others. In the run of b9440b3 the
@@ -88,3 +87,26 @@ Two commands took longer than 15 minutes, and the longest stayed 4.4 minutes ins
 command's 30-minute limit for one command. The cores are handed out in no particular order, so
 a bench that starts early can still wait behind later ones. Handing them out in the order of
 request would bound each bench's wait by the work that started before it.
+
+## Third circuit
+
+Drawing the dummies as plain poly would not have paid. With `rusage all` on the `pulse_gap` deck
+at typical, the netlist loaded and expanded in 38 CPU-seconds with the extracted array, 37 with
+its 272 dummy resistors deleted from the netlist, and 21 without the array. The array alone, in a
+deck of its own, loads in under 4 seconds, so the expansion grows faster than the device count,
+and the dummies are not what costs. A preloaded window run stopped after 2 ns still took 50
+CPU-seconds, which is this fixed cost of a whole-scanner deck.
+
+A window run is not held back by its step limit either: the lowpass bench's 100 MHz run at
+typical took 288 CPU-seconds with `tran 100p` and 288 with `tran 250p`, both at eight runs at
+once.
+
+`pulse_gap` had run on the default sparse solver. With `.options klu bypass=1`, as in the window
+decks, the same deck took 97 CPU-seconds against 127 (23 % less), with the gap 336.56 against
+336.54 ps and each pulse width within 0.12 ps. At 85 C and its own 10 ps step the gap was
+350.67 against 350.70 ps and the width difference 1.80 against 1.81 ps. The deck now uses KLU.
+
+The model's block decks first held two copies of the extracted array in one deck (the static
+one for the DC and AC figures and the pulsed one). Split into a deck for each, the model bench
+took 99 CPU-seconds against 149 at typical.
+

@@ -1,0 +1,44 @@
+# Model against transistors at the fast corner
+
+The lowpass bench compares the model's 2 MHz against 100 MHz rejection with its own transistor
+figure at the same corner (`model_agreement_db`, at most 3 dB). The rejection is the worse of
+the two cap sets, each tone's phasor taken from one settled window at 0 and at 90 degrees.
+
+| corner | transistors, set 0 / set 1 | model, set 0 / set 1 | difference | run |
+|---|---|---|---|---|
+| tt | 63.47 / 60.36 dB | 62.4 / 62.4 dB | 2.03 dB | `signoff sim signoff/becora.toml lowpass --corner tt` |
+| fast | 59.97 / 63.43 dB | 55.3 / 55.2 dB | 4.75 dB | `signoff sim signoff/becora.toml lowpass --corner fast` |
+
+The pass gains agree within 0.6 % at both corners (0.8067 against 0.8112 at tt, 0.8389 against
+0.8344 at fast), so the model's unit conductance, C1, cap sets and output lines hold. The miss
+is in the 100 MHz residue, about 1/1000 of the passband.
+
+## Attempts
+
+1. The model as built, one pulse width per DAC from a code-63 pulse: 4.75 dB at fast.
+2. Each branch's own pulse width, from one pulse of that branch alone through the real clock
+   path and drivers (a one-hot code in each of six cycles), weighting each branch's conductance
+   in the resistive share. The widths spread by up to 6 % on branch 0 (DAC A 2.27 ns, DAC B
+   2.33 ns, against 2.19 ns on branch 5), but the model then gave 54.77 dB at fast, 5.2 dB off,
+   and the pulse bench took 60 % more CPU time, so the change was not kept.
+3. The C1 share driven by the input averaged over the pulse in place of its value at the pulse
+   start: 55.1 dB at fast, no nearer.
+
+A sensitivity run of the model on the fast corner's parameters moved the figure by less than
+0.6 dB for the series resistance (0 to 150 ohm), the pulse width (3 %), a 20 ps skew or width
+difference between the DACs, and the output lines taken as fixed capacitance. Only a smaller
+conductance per pulse moved it toward the transistors (10 % more cap set gave 57.3 dB, no C1
+gave 59.9 dB), and the pass gain rules both out.
+
+## Held offsets
+
+A window of the fast corner's lowpass bench run with no input (amplitude 0, the stop run's
+deck otherwise unchanged) holds -76.0 uV on set 0 and +26.5 uV on set 1 at the output. The 0 and
+90 degree windows carry the same offset, so it enters the transistors' stop phasor whole, next to
+a 100 MHz response of 86 to 126 uV. Taking the offset out of the stop windows gives 55.95 dB on
+set 0, 0.7 dB from the model, and 66.6 dB on set 1. The set-0 figure agrees with the model; the
+set-1 figure does not, and no model parameter tried explains it.
+
+The remaining step is to give the model the circuit's held offset of each set from a block
+simulation (the charge that the select, reset and read switches leave on a set), and to
+compare like with like. It is not done, so the row stays open.
