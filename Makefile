@@ -3,7 +3,7 @@ CONFIG := signoff/becora.toml
 CORNER ?= tt
 
 .PHONY: all setup rtl layout taps test scan signoff sim crossed dnl-slow dnl-ss-low-res bandpass60-mismatch \
-	taps-check model-wide model-mismatch logic flow timing clean
+	taps-check model-wide model-mismatch logic flow timing plots clean
 
 all: rtl layout
 
@@ -93,6 +93,15 @@ model-mismatch: layout
 	signoff sim $(CONFIG) rdac_dnl --corner tt --samples 0 --out build/sweeps/model_mismatch/nominal
 	signoff sim $(CONFIG) rdac_dnl --corner tt --samples 30 --out build/sweeps/model_mismatch/samples
 	signoff sim sweeps/model.toml model_mismatch --corner tt --out build/sweeps/model_mismatch/model
+
+# datasheet plots: switch-gate waveforms from their own bench, and the model's sweep with the
+# rejection rows of a whole-IP sign-off run at typical
+PLOT_RUN ?= build/signoff/becora
+
+plots: layout
+	signoff sim sweeps/plots.toml pulse_waveforms --corner tt --out build/plots/pulse_waveforms
+	$(PYTHON) doc/plots.py pulses --waveforms build/plots/pulse_waveforms/spec/pulse_waveforms/tt/pulses.dat --out doc/switch_pulses.png
+	$(PYTHON) doc/plots.py settings --sweep $(PLOT_RUN)/spec/model/tt/sweep.txt --values $(PLOT_RUN)/spec/values.csv --corner tt --out doc/settings_response.png
 
 clean:
 	rm -rf build

@@ -88,7 +88,7 @@ def main(argv):
             stop_index = results[name]["tones"].index(stop_tone, 1)
             figures[name].append(model.worst_rejection_db(results[name]["magnitudes"], 0, [stop_index]))
             stopbands[name].append(results[name]["stopband_db"])
-        print(f"sample{index}_source = {path}")
+        print(f"# sample {index}: {path}")
 
     print(f"samples = {len(paths)}")
     for name in SETTINGS:

@@ -1,0 +1,1008 @@
+Becora datasheet
+================
+
+Becora is a programmable spectrum-scanning filter for the sensing path of a cognitive-radio
+receiver. It is designed at transistor level on SKY130 (sky130A, 1.8 V devices) and tunes its
+passband anywhere from 0 to 150 MHz.
+
+The filter is a sampled, linear, periodically time-varying RC filter. A differential input is
+integrated onto a 4 pF capacitor per side through a resistor DAC whose conductance changes at
+every tap, and the capacitor is read once per window. Each output sample is therefore one 32-tap
+FIR response of the input, and the harmonics of the time variation alias back onto the sampled
+output. The taps are a lowpass window, or a lowpass window multiplied by a sampled sine, which
+moves the passband to the frequency of that sine.
+
+Two time-interleaved resistor DACs (A and B) run at 200 MHz each, half a period apart, for
+400 MS/s of taps. DAC A plays the even taps and DAC B the odd ones. Each DAC conducts only during
+its own switch pulse of about 2.2 ns and is fully open between pulses (return-to-infinity
+switching). The junction capacitance C1 between each unit resistor and its switches is then
+recharged to the input before every pulse and acts as a linear conductance in parallel with the
+unit, so it scales the taps without bending the impulse response. A window of 32 taps lasts
+80 ns, so samples leave at 12.5 MS/s.
+
+The technique and the tap equation follow "Design of a 0-3 GHz Spectrum Scanner Using Sampled
+Linear and Periodically Time Varying Circuit" (J. Yang, M.S. thesis, UCLA, 2018), chapters 2 to
+4. A tap weight follows from the charge balance on the integrating capacitor C:
+
+.. math::
+
+   h[k] = \frac{1}{R[k] C} \prod_{n > k} \left( 1 - \frac{T_P}{R[n] C} \right)
+
+R[k] is the DAC resistance at tap k in series with the source and the select switch, and T_P is
+the switch pulse width. C1 raises each unit's conductance by about C1/T_P.
+
+Block diagram
+-------------
+
+::
+
+    clkp/clkn -> cml_buffer -> nonoverlap -> phase_a -> rz_driver A --+
+                     |                    -> phase_b -> rz_driver B --+ switch gates
+                     +-> clk_dig -> sequencer -> codes, selects ------+
+                                      |
+    inp/inn -> rdac_pair (A, B: 2 x 63 units a side, drawn) -> pingpong (2 cap sets, 4 pF a side)
+                                      +- rd, rst -> sampler -> output_buffer -> outp/outn (1 pF ADC)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 60 24
+
+   * - Block
+     - Function
+     - Simulated as
+   * - ``cml_buffer``
+     - Differential clock receiver with its tail from ``ibias``, and two matched CML-to-CMOS
+       converters that give ``clk``, ``clk_b`` and ``clk_dig``
+     - schematic
+   * - ``nonoverlap``
+     - Cross-coupled NAND non-overlap generator giving ``phase_a`` and ``phase_b``
+     - schematic
+   * - ``rz_driver``
+     - One per DAC. Latches the DAC's code and cap-set select while the other DAC's phase is
+       high, gates every code bit and the sign with its own phase, and drives the 24 switch-gate
+       lines
+     - schematic
+   * - ``rdac_pair``
+     - Two DACs of six binary branches (1 to 32 units of ``res_high_po_0p35``, about 100 kohm)
+       per side, with a straight and a crossed transmission-gate set per group of units, chosen
+       by the sign bit
+     - drawn layout, extracted with capacitance only
+   * - ``pingpong``
+     - Select switches onto two cap sets of 4 pF ``cap_mim_m3_1`` per side, and their resets
+       to ``vcm``
+     - schematic
+   * - ``sampler``
+     - Read-out gates from the resting cap set to the follower gates, which are held at
+       ``vcm`` between read-outs
+     - schematic
+   * - ``output_buffer``
+     - PMOS source followers with 5 pF of MIM on each output, into the 1 pF ADC load
+     - schematic
+   * - ``sequencer``
+     - Tap memories, window counter and the select, reset, read-out and ``out_valid`` signals
+     - SystemVerilog, co-simulated in ngspice behind kit standard cells
+
+The switch-gate pulses of both DACs at typical are shown below. The figure was drawn by
+``doc/plots.py`` from the bench ``benches/pulse_waveforms.sp`` (clock path, both drivers and the
+extracted RDAC pair as the load of ``pulse_gap``, with every code held at +63), run at tt and
+27 C by ``signoff sim sweeps/plots.toml pulse_waveforms --corner tt`` on revision 5467d60. Its
+source is extracted. The gap marked in it is the least one between the branch 5 NMOS gates at
+half supply within the two cycles shown (341 ps). The bench itself prints 339.1 ps over cycles 2
+to 4 (``branch5_gap_ps``). The ``pulse_gap`` row is judged on branches 0 and 5 at -40 and
+85 C.
+
+.. figure:: switch_pulses.png
+   :width: 800
+
+   Clock and switch-gate pulses of DAC A and DAC B at tt and 27 C (extracted). The time axis
+   starts 10 ns into the transient.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity
+     - Least
+     - Typical
+     - Greatest
+   * - Supplies ``vdda`` and ``vddd``
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - Input common mode
+     -
+     - 0.55 V
+     -
+   * - Input swing, differential full scale
+     -
+     -
+     - 300 mVpp
+   * - Clock frequency
+     -
+     - 200 MHz
+     -
+   * - Clock input, differential
+     -
+     - 400 mVpp at 0.9 V common mode
+     -
+   * - Bias current sunk at ``ibias``
+     -
+     - 20 uA
+     -
+   * - Reset reference ``vcm``
+     -
+     - 0.55 V
+     -
+   * - Source resistance of the signal and clock inputs, per side
+     -
+     - 50 ohm
+     -
+   * - ADC load, per output
+     -
+     - 1 pF
+     -
+
+Every figure in this datasheet is taken at one of three corners. A row whose bench sets its own
+temperature gives that temperature beside its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 36
+
+   * - Corner
+     - Transistors
+     - Supplies
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - nominal
+   * - slow
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - fast
+     - ff
+     - 1.98 V
+     - 85 C
+     - low
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Port
+     - Direction
+     - Description
+   * - ``inp``, ``inn``
+     - input
+     - Differential signal, 0.55 V common mode, 300 mVpp differential full scale
+   * - ``outp``, ``outn``
+     - output
+     - Held differential sample into the ADC, 1 pF per side
+   * - ``out_valid``
+     - output
+     - High while the held sample is settled
+   * - ``clkp``, ``clkn``
+     - input
+     - 200 MHz differential clock, 0.9 V common mode, 400 mVpp differential
+   * - ``vcm``
+     - input
+     - 0.55 V reset reference
+   * - ``ibias``
+     - input
+     - 20 uA bias current sunk by the IP
+   * - ``rst_n``
+     - input
+     - Sequencer reset, active low
+   * - ``run``
+     - input
+     - Scan enable
+   * - ``tap_we``, ``tap_addr[4:0]``, ``tap_data[6:0]``
+     - input
+     - Tap write port, sampled on the rising clock while ``run`` is low
+   * - ``vdda``, ``vddd``, ``vss``
+     - supply
+     - 1.8 V analog and logic supplies, and ground
+
+Tap word and write port
+-----------------------
+
+A setting is 32 signed taps, written one word per clock cycle through the write port. The port
+is sampled on the rising clock edge. Writes are taken only while ``run`` is low and are ignored
+while it is high, so a setting can never change within a scan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - ``tap_data`` bits
+     - Meaning
+   * - 6
+     - Sign, 1 for a negative tap (the crossed switch set conducts)
+   * - 5 to 0
+     - Magnitude, 0 to 63 units
+
+Address k writes tap k. Even addresses fill the memory of DAC A and odd ones that of DAC B, each
+16 words of 7 bits. The memories' clock is gated, so their registers clock only on writes.
+
+Window timing
+-------------
+
+While ``run`` is low both cap sets are held at ``vcm``. After ``run`` rises, one lead-in cycle
+precedes the first window. A window lasts 16 clock cycles. In cycle c of a window DAC A plays
+tap 2c and DAC B tap 2c + 1 into the integrating cap set, while the other set rests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Cycles of the window
+     - Resting cap set
+   * - 0 to 9
+     - Connected to the output buffer by the sampler
+   * - 6 to 9
+     - ``out_valid`` is high, after the buffer has settled to 0.1 %
+   * - 10 to 14
+     - Reset to ``vcm``
+   * - 15
+     - Idle, one cycle before its next window
+
+The two sets swap at every window. ``out_valid`` rises only for a set that has integrated a
+complete window, so the first valid sample is held in cycles 6 to 9 of the second window after
+the lead-in cycle. The select switches of DAC A change between its tap 30 and tap 0, and those
+of DAC B between its tap 31 and tap 1. Each ``rz_driver`` relatches its select with its code
+while the other DAC's phase is high, so neither select moves while current flows, whatever the
+delay of the logic.
+
+Results
+-------
+
+The figures below were printed by ``signoff run`` in the CI run of revision b9440b3 on a clean
+clone (``bash .ci/run``), unless a row names another run. In the source column, "extracted"
+means a bench with the drawn RDAC pair in it, extracted with capacitance only, and "schematic" a
+bench without it, whose blocks carry junction areas and estimated wire loads. "Model" means the
+real-number model with block parameters simulated at the same corner. Rejection figures are the
+worse of the two cap sets. Model and logic figures are pending the CI run that builds them.
+
+.. list-table:: Runs
+   :header-rows: 1
+   :widths: 22 58 20
+
+   * - Run
+     - What was run
+     - Revision
+   * - CI b9440b3
+     - ``bash .ci/run`` on a clean clone, which runs ``signoff run`` on ``signoff/becora.toml``
+       and ``signoff/rdac_pair.toml``
+     - b9440b3
+   * - make dnl-slow, make dnl-ss-low-res
+     - ``rdac_dnl`` with 30 mismatch samples on the drawn array at slow, and with ss transistors
+       on low-resistance poly at 1.62 V and -40 C
+     - recorded in 3162df7
+   * - make bandpass60-mismatch
+     - ``bandpass60`` with three mismatch samples at tt and at fast on the drawn array
+     - 8faa1a6
+   * - make crossed
+     - each block's shortest bench at six crossed corners, schematic
+     - e6e8749
+   * - final CI
+     - the CI run that holds the model and the logic
+     - pending
+
+Specification rows
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 11 11 11 10 13 10
+
+   * - Row and figure
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+     - Bench
+     - Run
+   * - ``lowpass_rejection``, lowpass setting, 2 MHz against 100 MHz
+     - >= 35 dB
+     - 60.4 dB
+     - 62.5 dB
+     - 60.0 dB
+     - extracted
+     - ``lowpass``
+     - CI b9440b3
+   * - ``bandpass60_rejection``, 60 MHz setting, 60 MHz against 100 MHz
+     - >= 30 dB
+     - 48.7 dB
+     - 50.5 dB
+     - 47.9 dB
+     - extracted
+     - ``bandpass60``
+     - CI b9440b3
+   * - ``scan_typical``, 150 MHz setting, 150 MHz against 100 MHz
+     - >= 35 dB
+     - 55.9 dB
+     - not judged
+     - not judged
+     - extracted
+     - ``scan150``
+     - CI b9440b3
+   * - ``scan_corners``, the same figure at every corner
+     - >= 35 dB
+     - 55.9 dB
+     - 54.7 dB
+     - 44.4 dB
+     - extracted
+     - ``scan150``
+     - CI b9440b3
+   * - ``dac_dnl``, conductance DNL, worst of 30 mismatch samples
+     - <= 0.5 LSB
+     - 0.052 LSB
+     - not judged
+     - not judged
+     - extracted
+     - ``rdac_dnl``
+     - CI b9440b3
+   * - ``pulse_gap``, gap between the two DACs' switch pulses, -40 C / 85 C
+     - >= 150 ps
+     - 310 / 351 ps
+     - 492 / 518 ps
+     - 208 / 241 ps
+     - extracted
+     - ``pulse_gap``
+     - CI b9440b3
+   * - ``output_noise``, differential output noise at 85 C, estimate from .noise plus kT/C
+     - <= 80 uV
+     - 62.1 uV
+     - 59.0 uV
+     - 65.4 uV
+     - schematic
+     - ``noise``
+     - CI b9440b3
+   * - ``power``, at 400 MS/s
+     - <= 10 mW
+     - 3.72 mW
+     - not judged
+     - not judged
+     - extracted
+     - ``power``
+     - CI b9440b3
+   * - ``model_agreement``, model against transistors on the lowpass rejection
+     - <= 3 dB
+     - pending
+     - pending
+     - pending
+     - model and extracted
+     - ``lowpass``
+     - pending
+
+The specification states power at the typical corner, and ``scan_typical`` shows the whole
+scanner at typical alone, so neither is judged at slow or fast. ``dac_dnl`` is a mismatch row
+run at typical. Its slow-corner record is under `Mismatch and crossed corners`_. The noise figure
+is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a
+transient.
+
+.. list-table:: Stretch rows, printed and gating nothing
+   :header-rows: 1
+   :widths: 30 10 12 12 12 12 12
+
+   * - Row and figure
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+     - Run
+   * - ``model_stopband``, worst stopband rejection of every setting over 0 to 200 MHz
+     - >= 45 dB
+     - pending
+     - pending
+     - pending
+     - model
+     - pending
+   * - ``model_h3_image``, image of the third LO harmonic
+     - <= -30 dBc
+     - pending
+     - pending
+     - pending
+     - model
+     - pending
+
+Project rows
+~~~~~~~~~~~~
+
+These rows are the project's own, held beside the specification's in ``signoff/becora.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 11 11 11 10 13 10
+
+   * - Row and figure
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+     - Bench
+     - Run
+   * - ``bandpass60_image``, 60 MHz setting, 60 MHz against its 140 MHz image
+     - >= 35 dB
+     - 42.9 dB
+     - 53.1 dB
+     - 42.9 dB
+     - extracted
+     - ``bandpass60``
+     - CI b9440b3
+   * - ``pulse_stray``, switch-gate pulses outside their own phase, -40 C / 85 C
+     - 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - extracted
+     - ``pulse_gap``
+     - CI b9440b3
+   * - ``pulse_width_match``, DAC A and B pulse-width difference, worst of 10 mismatch samples
+     - <= 46 ps
+     - 40.7 ps
+     - not judged
+     - not judged
+     - extracted
+     - ``pulse_gap``
+     - CI b9440b3
+   * - ``lowpass_sets``, passband agreement of the two cap sets, lowpass setting
+     - <= 10 %
+     - 3.1 %
+     - 4.8 %
+     - 2.2 %
+     - extracted
+     - ``lowpass``
+     - CI b9440b3
+   * - ``scan_sets``, the same at the 150 MHz setting
+     - <= 10 %
+     - 5.1 %
+     - 6.1 %
+     - 2.1 %
+     - extracted
+     - ``scan150``
+     - CI b9440b3
+   * - ``lowpass_reset``, residue of each cap set's reset while running, lowpass setting
+     - <= 1 mV
+     - 4.2 uV
+     - 1.5 uV
+     - 0.1 uV
+     - extracted
+     - ``lowpass``
+     - CI b9440b3
+   * - ``scan_reset``, the same at the 150 MHz setting
+     - <= 1 mV
+     - 2.2 uV
+     - 0.2 uV
+     - 1.3 uV
+     - extracted
+     - ``scan150``
+     - CI b9440b3
+   * - ``readout_memory``, change of a held sample per volt of the one before it, -40 C / 85 C
+     - <= 100 ppm
+     - 0.003 / 0.022 ppm
+     - 0.91 / 35.2 ppm
+     - 0.003 / 0.28 ppm
+     - schematic
+     - ``sampler_memory``
+     - CI b9440b3
+   * - ``c1_recharge``, R_unit C1 of the worst unit
+     - <= 0.6 ns
+     - 0.47 ns
+     - 0.56 ns
+     - 0.38 ns
+     - extracted
+     - ``c1_charge``
+     - CI b9440b3
+   * - ``c1_branch_scaling``, C1 of branch 5 over 32 times that of branch 0
+     - 0.9 to 1.1
+     - 0.974
+     - 0.976
+     - 0.973
+     - extracted
+     - ``c1_charge``
+     - CI b9440b3
+   * - ``settings_stopband``, worst rejection over the whole stopband of every setting
+     - >= 35 dB
+     - pending
+     - pending
+     - pending
+     - model
+     - ``model``
+     - pending
+   * - Least V_SD of the follower current sources with a full-scale tone, printed and held by
+       no row
+     - >= 0.2 V
+     - 0.80 V
+     - 0.41 V
+     - 1.17 V
+     - extracted
+     - ``lowpass``
+     - CI b9440b3
+
+The limit of ``pulse_width_match`` is the difference at which the image that the widths alone
+cause stays 6 dB above the 35 dB of ``bandpass60_image``. The headroom limit is a budget of the
+architecture.
+
+Mismatch and crossed corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 40 12 12
+
+   * - Record
+     - Result
+     - Run
+     - Source
+   * - Conductance DNL, 30 samples at slow
+     - 0.395 LSB worst
+     - make dnl-slow
+     - extracted
+   * - Conductance DNL, 30 samples, ss transistors on low-resistance poly at 1.62 V and -40 C
+     - 0.5002 LSB worst, 1 of 30 samples over the 0.5 LSB limit, open
+     - make dnl-ss-low-res
+     - extracted
+   * - 60 MHz setting, 60 MHz against 100 MHz, 3 samples
+     - 34.7 to 42.1 dB at tt, 34.3 to 42.4 dB at fast, against 30 dB
+     - make bandpass60-mismatch
+     - extracted
+   * - 60 MHz setting, 60 MHz against its 140 MHz image, 3 samples
+     - 33.1 to 36.6 dB at tt, 33.4 to 35.2 dB at fast, below 35 dB in 3 of 6 samples, open
+     - make bandpass60-mismatch
+     - extracted
+
+Each block's shortest bench was also run at six corners that cross the locked pairings of
+process, supply, temperature and passives (``make crossed``, schematic). Every row held at every
+crossed corner. The worst figures are below, with their full tables in the design note "Crossed
+corners".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 16 36
+
+   * - Figure
+     - Worst
+     - Limit
+     - Corner
+   * - Pulse gap
+     - 191.9 ps
+     - >= 150 ps
+     - ff, 1.98 V, -40 C, high R and C
+   * - R_unit C1
+     - 0.508 ns
+     - <= 0.6 ns
+     - ff, 1.98 V, 85 C, high R and C
+   * - Output noise at 85 C
+     - 65.6 uV
+     - <= 80 uV
+     - ss, 1.62 V, low R and C
+   * - Read-out memory
+     - 38.0 ppm
+     - <= 100 ppm
+     - ss, 1.62 V, 85 C, nominal R and C
+   * - Unit switch at mid-supply, share of R_unit
+     - 23.6 %
+     - 3 %, design review DR2
+     - ss, 1.62 V, -40 C, low R and C
+   * - Select switch at mid-supply
+     - 46.2 ohm
+     - 40 ohm, design review DR10
+     - ss, 1.62 V, 85 C, low R and C
+
+The two switch figures are budgets of the design review, not rows, and both are missed. The unit
+switch also misses 3 % at the locked slow corner (11 to 27 % over 30 samples). Three recorded
+attempts reach 3 % only with R_unit C1 of 0.9 to 1.3 ns against 0.6 ns, so the switch is left as
+it is (design note "Unit switch resistance at mid-supply, slow corner").
+
+The drawn RDAC pair
+-------------------
+
+The pair is drawn in Magic by ``layout/rdac_pair.tcl`` as two rows of 126 unit columns at a 4 um
+pitch, the second row the point reflection of the first, with dummy columns at the row ends and
+at the centre and short dummies at the resistor ends. Each branch's units sit in groups of four
+with their own switch set beside them (branch 1 as a pair, branch 0 single), and the groups of
+DAC A, DAC B and every branch are placed about one centroid. The DAC outputs run between vss
+shields on tracks that are alike for all four, and both rows share one set of gate tracks. The
+GDS is built by ``make layout`` and is not committed.
+
+The figures below are from ``signoff run signoff/rdac_pair.toml`` in CI b9440b3, which ended in
+SIGNOFF PASS. Every figure comes from the drawn layout, and the electrical ones from its extracted
+netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - DRC, KLayout deck and Magic
+     - clean
+     -
+     -
+   * - LVS
+     - match, 524 devices
+     -
+     -
+   * - Area
+     - 181,080 um2 (546.8 x 330.9 um)
+     -
+     -
+   * - C1 per unit, mean (least to most)
+     - 4.58 (4.58 to 4.70) fF
+     - 5.09 (5.08 to 5.21) fF
+     - 4.07 (4.07 to 4.19) fF
+   * - R_unit
+     - 100.5 kohm
+     - 107.5 kohm
+     - 91.6 kohm
+   * - ``extracted_output_balance``, largest difference between the four outputs' capacitances
+       (limit 3 fF)
+     - 0.91 fF
+     -
+     -
+   * - ``extracted_output_cross_coupling``, largest coupling between a DAC A and a DAC B output
+       (limit 2 fF)
+     - 1.80 fF
+     -
+     -
+   * - ``extracted_c1_recharge`` (limit 0.6 ns) and ``extracted_c1_branch_scaling`` (0.9 to 1.1)
+     - met, figure not recorded
+     - met, figure not recorded
+     - met, figure not recorded
+
+The two capacitance rows read the extracted netlist, which no corner changes, so they are judged
+at tt only.
+
+.. figure:: rdac_pair_layout.png
+   :width: 800
+
+   The drawn RDAC pair, rendered from ``build/layout/rdac_pair.gds`` by ``layout/png.py``.
+
+Settings bank
+-------------
+
+The bank holds a lowpass setting and a bandpass setting every 10 MHz from 10 to 150 MHz. Each
+table is 32 signed codes, generated by the tap designer in ``taps/`` and committed beside it.
+The codes are searched for the best worst case over a spread of the in-circuit unit
+conductance g_LSB around 4.4e-3, the figure that the ``lowpass`` bench fits on the extracted
+array at tt. The figures in the table come from the model with the block parameters of each
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 18 8 8 8 10 10 10
+
+   * - Setting
+     - Centre
+     - Stopband (MHz)
+     - Pass gain, tt
+     - Pass gain, slow
+     - Pass gain, fast
+     - Worst stopband, tt
+     - Worst stopband, slow
+     - Worst stopband, fast
+   * - lowpass
+     - 0
+     - 50 to 200
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+   * - bp10
+     - 10 MHz
+     - 60 to 200
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+   * - bp20
+     - 20 MHz
+     - 70 to 200
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+   * - bp30
+     - 30 MHz
+     - 80 to 200
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+   * - bp40
+     - 40 MHz
+     - 90 to 200
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+   * - bp50
+     - 50 MHz
+     - 0, 100 to 200
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+   * - bp60
+     - 60 MHz
+     - 0 to 20, 100 to 200
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+   * - bp70
+     - 70 MHz
+     - 0 to 20, 120 to 200
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+   * - bp80
+     - 80 MHz
+     - 0 to 30, 130 to 200
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+   * - bp90
+     - 90 MHz
+     - 0 to 40, 140 to 200
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+   * - bp100
+     - 100 MHz
+     - 0 to 50, 150 to 200
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+   * - bp110
+     - 110 MHz
+     - 0 to 60, 160 to 200
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+   * - bp120
+     - 120 MHz
+     - 0 to 70, 170 to 200
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+   * - bp130
+     - 130 MHz
+     - 0 to 80, 180 to 200
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+   * - bp140
+     - 140 MHz
+     - 0 to 90, 190 to 200
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+   * - bp150
+     - 150 MHz
+     - 0 to 100
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+     - pending
+
+The pass gain is taken at 2 MHz for the lowpass setting and at the centre for a bandpass
+setting. The stopband of each table is written in its header by the tap designer. It lies at
+least 50 MHz from the centre and from its mirror at minus the centre (40 MHz for the 60 MHz
+setting), up to 200 MHz. The worst stopband is the pass tone against the largest tone of the
+stopband, for the worse cap set.
+
+The plot below shows each setting's response from the model, relative to its own pass gain, with
+the transistor points of the three whole-scanner benches at tt in the colour of their setting. A
+pass point lies at 0 dB by definition, and a stop point at minus the bench's rejection. The plot
+was drawn by ``doc/plots.py settings`` from runs on the tree of revisions 5467d60 to da69e54, in
+which the circuits and the codes of these three settings are those of b9440b3. The model curves
+come from a run of the ``model`` bench at tt on the 16 tables of da69e54, made before the model
+was last changed in 3d56510. The points come from ``signoff sim`` runs of
+``lowpass``, ``bandpass60`` and ``scan150`` at tt (extracted), which gave the same figures as
+CI b9440b3. The plot will be redrawn from the final CI run.
+
+.. figure:: settings_response.png
+   :width: 800
+
+   Response of every setting from the model at tt (worse cap set), with the pass and stop tones
+   of the extracted benches at tt.
+
+Logic
+-----
+
+The sequencer is ``rtl/sequencer.sv``. It holds the two tap memories, counts cycles and windows,
+and drives the DAC codes and the cap-set controls. In ngspice it runs under ``d_cosim``
+(Icarus), and its outputs reach the analog blocks through kit standard-cell buffers on
+``vddd``. Code A changes on the falling clock edge and code B on the rising one, and each
+``rz_driver`` latches them again, so the hand-over between taps is ordered by the transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Description
+   * - ``clk``
+     - input
+     - 200 MHz clock (``clk_dig`` from ``cml_buffer``)
+   * - ``rst_n``, ``run``
+     - input
+     - Reset, active low, and scan enable
+   * - ``tap_we``, ``tap_addr[4:0]``, ``tap_data[6:0]``
+     - input
+     - Write port
+   * - ``code_a[6:0]``, ``code_b[6:0]``
+     - output
+     - Sign and magnitude of the next tap of DAC A and DAC B, zero while not running
+   * - ``sel_a``, ``sel_b``
+     - output
+     - Cap set that each DAC integrates onto
+   * - ``rst0``, ``rst1``
+     - output
+     - Reset of cap set 0 and cap set 1, high while ``run`` is low
+   * - ``rd0``, ``rd1``
+     - output
+     - Read-out of cap set 0 and cap set 1
+   * - ``out_valid``
+     - output
+     - The held sample is settled
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 14 14
+
+   * - Row and figure
+     - Limit
+     - Result
+     - Source
+     - Run
+   * - ``sequencer_bench``, failed checks of the self-checking bench and unknown outputs after
+       reset, in Icarus
+     - 0
+     - pending
+     - RTL
+     - pending
+   * - ``sequencer_setup_slack``, worst setup slack at slow and fast with a 5 % derate, routed
+     - >= 0 ns
+     - pending
+     - flow
+     - pending
+   * - ``sequencer_hold_slack``, worst hold slack at slow and fast with a 5 % derate, routed
+     - >= 0 ns
+     - pending
+     - flow
+     - pending
+   * - ``sequencer_route``, routing and DRC violations left by the stock flow
+     - 0
+     - pending
+     - flow
+     - pending
+
+Power
+-----
+
+Power is taken at tt by the ``power`` bench, the whole scanner running the 150 MHz setting at
+400 MS/s on the extracted RDAC pair, in CI b9440b3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Part
+     - Power
+     - Source
+   * - ``vdda``, the analog blocks
+     - 1.60 mW
+     - extracted
+   * - ``vddd``, clock converters, switch drivers and standard cells
+     - 1.40 mW
+     - extracted
+   * - Sequencer, estimated by OpenSTA from its synthesized netlist and the activity of the
+       same workload, without a clock tree
+     - 0.72 mW
+     - synthesized netlist
+   * - Total (limit 10 mW)
+     - 3.72 mW
+     -
+
+The co-simulated sequencer draws nothing in ngspice, which is why its share is estimated
+separately. The estimate holds no clock tree.
+
+Open items
+----------
+
+The items below are open in ``signoff/pending``, which CI prints. No release can be cut while
+one of them stands, except a row that analysis and three recorded attempts show out of reach.
+Their figures will be taken from the final CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - State
+   * - ``model_agreement``
+     - The model and the transistors differ on the lowpass rejection by more than 3 dB at the
+       fast corner. The transistors' stop tone holds offsets that the linear model has no term
+       for. The attempts are recorded in the design note "Model against transistors at the fast
+       corner".
+   * - ``sequencer_setup_slack``
+     - The routed sequencer has negative setup slack at the slow corner, on the memory read and
+       on code A into the latch of ``rz_driver`` A (design note "Sequencer timing").
+   * - ``datasheet``
+     - This datasheet still holds pending model and logic figures.
+   * - ``dr2:unit_switch_slow``
+     - The unit switch is 11.8 to 29.2 kohm (11 to 27 % of R_unit) at mid-supply at slow,
+       against 3 %.
+   * - ``crossing:dnl_ss_low_res``
+     - The DNL reaches 0.5002 LSB in 1 of 30 samples with ss transistors on low-resistance
+       poly at -40 C, against 0.5 LSB.
+   * - ``mismatch:bandpass60_image``
+     - The 140 MHz image of the 60 MHz setting falls to 33.1 dB under mismatch, against the
+       35 dB that ``bandpass60_image`` holds at the nominal corners.
+
+CI itself took 13,043 CPU-seconds (217 CPU-minutes) in CI b9440b3, above the 200 CPU-minutes
+that keep it within its limit on a two-core machine.

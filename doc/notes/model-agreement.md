@@ -39,6 +39,14 @@ a 100 MHz response of 86 to 126 uV. Taking the offset out of the stop windows gi
 set 0, 0.7 dB from the model, and 66.6 dB on set 1. The set-0 figure agrees with the model; the
 set-1 figure does not, and no model parameter tried explains it.
 
-The remaining step is to give the model the circuit's held offset of each set from a block
-simulation (the charge that the select, reset and read switches leave on a set), and to
-compare like with like. It is not done, so the row stays open.
+The offset is not charge that the window leaves on a set. In the same run set 0 stays within
+4 uV of zero through its own window (cycles 4 to 19) and reads -0.3 uV at its end, and then
+drifts while it is read out and the other set integrates: -8.5 uV at the read's start, -42 uV
+four cycles later and -102 uV after eight. Set 1 does the same in its own read-out (+41 uV at
+its sixth cycle). A 48 um select switch that is off conducts 26 pA at fast and 85 C with 10 mV
+across it (387 Mohm), so leakage through the select switches is not the path. The coupling
+from the integrating set's activity into the set being read is not found yet.
+
+The remaining steps are to find that path, to fix it in the circuit or give the model its term
+from a block simulation, and to compare like with like. They are not done, so the row stays
+open.
