@@ -142,7 +142,9 @@ follows two windows after the start.
 ## Tools and commands
 
 The project needs ngspice (with XSPICE and `d_cosim`), Icarus Verilog, Yosys with `read_slang`,
-OpenSTA (`sta`), Magic, Netgen and KLayout, Python 3 with numpy and pytest, the sky130A kit under
+OpenSTA (`sta`), OpenROAD with the stock OpenROAD flow scripts at `$FLOW_HOME`, Magic, Netgen
+and KLayout (with its Python module, which draws the layout picture and the datasheet's plots,
+because matplotlib is not installed here), Python 3 with numpy and pytest, the sky130A kit under
 `$PDK_ROOT`, and the sign-off command `signoff`. Only a run of `signoff run` whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
@@ -160,7 +162,13 @@ Run the tests, the same as CI (unit tests, then `signoff run` on every configura
 | `make layout` | the Magic script that draws `rdac_pair` into `build/layout/rdac_pair.gds` |
 | `make sim BENCH=lowpass CORNER=slow` | one bench at one corner |
 | `make signoff` | `signoff run` on both configurations |
-| `make taps` | the tap designer, which rewrites the committed tables |
+| `make taps`, `make taps-check` | every tap table from its own header's command, in place or into `build/taps/check` with a byte-for-byte comparison |
+| `make logic` | the sequencer's self-checking bench and reset test |
+| `make flow` | the sequencer through the stock OpenROAD flow, timed at slow and fast |
+| `make timing` | the clock, phase, latch and buffer delays at slow and fast that the flow's output constraints take |
+| `make model-wide` | the model at typical swept from 0 to 800 MHz |
+| `make model-mismatch` | the model under the 30 `rdac_dnl` mismatch samples at typical |
+| `make plots` | the datasheet's plots, from a sign-off run in `build/signoff/becora` |
 | `make crossed` | each block's shortest bench at the crossed corners of `sweeps/crossed.toml` |
 | `make dnl-slow`, `make dnl-ss-low-res` | `rdac_dnl` with 30 mismatch samples at the slow corner and with ss transistors on low-resistance poly |
 | `make bandpass60-mismatch` | the whole scanner at 60 MHz with three mismatch samples at typical and fast |
@@ -172,12 +180,14 @@ Run the tests, the same as CI (unit tests, then `signoff run` on every configura
 | `spice/` | one subcircuit a file: `cml_buffer`, `nonoverlap`, `rz_driver`, `rdac_pair`, `pingpong`, `sampler`, `output_buffer`, the sequencer interface `sequencer_io` and the top level `becora` |
 | `layout/` | the Magic script of `rdac_pair`, its picture script, the output-balance and gate-load checkers, and the planted layout fault |
 | `rtl/` | `sequencer.sv` and its `d_cosim` wrapper |
-| `taps/` | the tap designer and its generated tables |
+| `model/` | the real-number model of the signal path and its sweep testbench |
+| `verif/` | the sequencer's self-checking testbench, its reset test and their runner |
+| `flow/` | the OpenROAD flow of the sequencer with its constraints, and its synthesis and power estimate |
+| `taps/` | the tap designer, its bank check and the generated tables |
 | `benches/` | ngspice decks of the block benches and the whole-scanner bench |
-| `becora/` | measurement code and the runner of the whole-scanner benches |
-| `flow/` | synthesis and power estimate of the sequencer |
+| `becora/` | measurement code, the runner of the whole-scanner benches and the model's bench |
 | `signoff/` | sign-off configurations (`becora` for the whole IP, `rdac_pair` for the drawn block), the locked limits and the pending list |
-| `sweeps/` | the crossed-corner configuration, outside CI |
-| `faults/` | planted circuit faults |
+| `sweeps/` | the crossed-corner, model, timing and plot configurations, outside CI |
+| `faults/` | planted circuit and logic faults |
 | `tests/` | unit tests, with their own inputs in `tests/cases/` |
-| `doc/` | design review, design notes and the layout picture |
+| `doc/` | datasheet and its plot script, design review, design notes and pictures |
