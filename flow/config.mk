@@ -24,3 +24,8 @@ export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.6
+
+# clock tree
+# the registers' tree is not delayed to match the memories' gated trees, because code_a and
+# sel_a leave falling-edge registers with less than half a period to reach rz_driver A
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay

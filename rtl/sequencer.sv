@@ -34,98 +34,122 @@ module sequencer (
     always_ff @(posedge clock_b) memory_b[tap_addr[4:1]] <= tap_data;
 
     // window state
-    logic       running;
-    logic       lead_in;
-    logic [3:0] cycle;
-    logic       set;
-    logic       primed;
-    logic [3:0] cycle_next;
-    logic       set_next;
-    logic       primed_next;
+    // cycle_next is the cycle that the next rising edge starts, registered so that each memory
+    // read starts from a register, and select_a marks the one after it (one-hot)
+    logic        running;
+    logic        lead_in;
+    logic [3:0]  cycle_next;
+    logic [15:0] select_a;
+    logic        set;
+    logic        primed;
+    logic        set_next;
+    logic        primed_next;
+    logic        window_end;
+
+    assign window_end = cycle_next == 4'd0;
 
     always_comb begin
         if (lead_in) begin
-            cycle_next  = 4'd0;
             set_next    = 1'b0;
             primed_next = 1'b0;
         end else begin
-            cycle_next  = cycle + 4'd1;
-            set_next    = set ^ (cycle == 4'd15);
-            primed_next = primed | (cycle == 4'd15);
+            set_next    = set ^ window_end;
+            primed_next = primed | window_end;
         end
     end
 
     // rising edge, dac b and cap control
+    logic sel_a_ahead;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            running   <= 1'b0;
-            lead_in   <= 1'b0;
-            cycle     <= 4'd0;
-            set       <= 1'b0;
-            primed    <= 1'b0;
-            code_b    <= 7'd0;
-            sel_b     <= 1'b0;
-            rst0      <= 1'b1;
-            rst1      <= 1'b1;
-            rd0       <= 1'b0;
-            rd1       <= 1'b0;
-            out_valid <= 1'b0;
+            running     <= 1'b0;
+            lead_in     <= 1'b0;
+            cycle_next  <= 4'd0;
+            select_a    <= 16'd1;
+            set         <= 1'b0;
+            primed      <= 1'b0;
+            code_b      <= 7'd0;
+            sel_b       <= 1'b0;
+            sel_a_ahead <= 1'b0;
+            rst0        <= 1'b1;
+            rst1        <= 1'b1;
+            rd0         <= 1'b0;
+            rd1         <= 1'b0;
+            out_valid   <= 1'b0;
         end else if (!run) begin
-            running   <= 1'b0;
-            lead_in   <= 1'b0;
-            cycle     <= 4'd0;
-            set       <= 1'b0;
-            primed    <= 1'b0;
-            code_b    <= 7'd0;
-            sel_b     <= 1'b0;
-            rst0      <= 1'b1;
-            rst1      <= 1'b1;
-            rd0       <= 1'b0;
-            rd1       <= 1'b0;
-            out_valid <= 1'b0;
+            running     <= 1'b0;
+            lead_in     <= 1'b0;
+            cycle_next  <= 4'd0;
+            select_a    <= 16'd1;
+            set         <= 1'b0;
+            primed      <= 1'b0;
+            code_b      <= 7'd0;
+            sel_b       <= 1'b0;
+            sel_a_ahead <= 1'b0;
+            rst0        <= 1'b1;
+            rst1        <= 1'b1;
+            rd0         <= 1'b0;
+            rd1         <= 1'b0;
+            out_valid   <= 1'b0;
         end else if (!running) begin
-            running <= 1'b1;
-            lead_in <= 1'b1;
-            rst0    <= 1'b0;
-            rst1    <= 1'b0;
+            running     <= 1'b1;
+            lead_in     <= 1'b1;
+            select_a    <= 16'd2;
+            sel_a_ahead <= 1'b0;
+            rst0        <= 1'b0;
+            rst1        <= 1'b0;
         end else begin
-            lead_in   <= 1'b0;
-            cycle     <= cycle_next;
-            set       <= set_next;
-            primed    <= primed_next;
-            code_b    <= memory_b[cycle_next];
-            sel_b     <= set_next;
-            rd0       <= primed_next & set_next & (cycle_next <= 4'd9);
-            rd1       <= primed_next & ~set_next & (cycle_next <= 4'd9);
-            out_valid <= primed_next & (cycle_next >= 4'd6) & (cycle_next <= 4'd9);
-            rst0      <= set_next & (cycle_next >= 4'd10) & (cycle_next <= 4'd14);
-            rst1      <= ~set_next & (cycle_next >= 4'd10) & (cycle_next <= 4'd14);
+            lead_in     <= 1'b0;
+            cycle_next  <= cycle_next + 4'd1;
+            select_a    <= {select_a[14:0], select_a[15]};
+            set         <= set_next;
+            primed      <= primed_next;
+            code_b      <= memory_b[cycle_next];
+            sel_b       <= set_next;
+            sel_a_ahead <= set_next ^ select_a[0];
+            rd0         <= primed_next & set_next & (cycle_next <= 4'd9);
+            rd1         <= primed_next & ~set_next & (cycle_next <= 4'd9);
+            out_valid   <= primed_next & (cycle_next >= 4'd6) & (cycle_next <= 4'd9);
+            rst0        <= set_next & (cycle_next >= 4'd10) & (cycle_next <= 4'd14);
+            rst1        <= ~set_next & (cycle_next >= 4'd10) & (cycle_next <= 4'd14);
         end
     end
 
-    // falling edge, next dac a tap
-    logic [6:0] code_a_held;
-    logic       sel_a_held;
+    // next dac a tap, read half a cycle early
+    // the memories' gated clocks arrive late, so each half of memory a is read as an and-or of
+    // its words and registered apart, and the falling edge takes their or. select_a marks word 0
+    // while idle, so the lead-in edge reads tap 0.
+    logic [6:0] read_low, read_high;
+    logic [6:0] word_low, word_high;
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            code_a_held <= 7'd0;
-            sel_a_held  <= 1'b0;
-        end else if (!running) begin
-            code_a_held <= 7'd0;
-            sel_a_held  <= 1'b0;
-        end else if (lead_in) begin
-            code_a_held <= memory_a[0];
-            sel_a_held  <= 1'b0;
-        end else begin
-            code_a_held <= memory_a[cycle + 4'd1];
-            sel_a_held  <= set ^ (cycle == 4'd15);
+    always_comb begin
+        word_low  = 7'd0;
+        word_high = 7'd0;
+        for (int word = 0; word < 8; word++) begin
+            word_low  = word_low | (memory_a[word] & {7{select_a[word]}});
+            word_high = word_high | (memory_a[word + 8] & {7{select_a[word + 8]}});
         end
     end
 
-    // dac a goes idle on the same rising edge as the rest, not half a cycle later
-    assign code_a = code_a_held & {7{running}};
-    assign sel_a  = sel_a_held & running;
+    always_ff @(posedge clk) begin
+        read_low  <= word_low;
+        read_high <= word_high;
+    end
+
+    // falling edge, dac a
+    // running clears these registers asynchronously, so that code_a and sel_a go idle on the
+    // rising edge that stops the run with no gate between the registers and the outputs. rst_n
+    // reaches them through running.
+    always_ff @(negedge clk or negedge running) begin
+        if (!running) begin
+            code_a <= 7'd0;
+            sel_a  <= 1'b0;
+        end else begin
+            code_a <= read_low | read_high;
+            sel_a  <= sel_a_ahead;
+        end
+    end
 
 endmodule
 

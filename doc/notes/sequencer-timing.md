@@ -59,27 +59,76 @@ corner with only that corner's Liberty and figures loaded, with a 5 % derate on 
 wire delay. The slow corner is ss_n40C_1v60 and the fast one ff_100C_1v95, the kit's Liberty
 nearest to the slow (1.62 V, -40 C) and fast (1.98 V, 85 C) corners of the specification.
 
+## Registers
+
+Every memory read starts from a register and ends in a rising-edge register, so no path holds an
+increment and a read together, and none holds a read in half a period. The tap memories are
+written on gated clocks, which reach them about 1.2 ns after the registers' clock at slow (the
+clock gate and two buffer levels). Memory A is therefore read as an AND-OR of its words through a
+one-hot select, in two halves registered apart, and the falling edge only takes their OR.
+
+| register | edge | contents |
+|---|---|---|
+| `cycle_next` | rising | cycle that the next rising edge starts, 0 while idle and in the lead-in |
+| `select_a` | rising | word of memory A that the next rising edge reads (one-hot), word 0 while idle |
+| `read_low`, `read_high` | rising | selected word of memory A from words 0 to 7 and 8 to 15, zero in the half that holds no selected word |
+| `sel_a_ahead` | rising | set that DAC A plays from the next falling edge |
+| `code_b`, `sel_b` | rising | memory B at `cycle_next`, and the set of DAC B |
+| `code_a`, `sel_a` | falling | OR of `read_low` and `read_high`, and `sel_a_ahead` |
+
+`running` clears `code_a` and `sel_a` asynchronously, and `rst_n` reaches them through `running`.
+DAC A therefore goes idle on the rising edge that stops a run with no gate after its registers. The release
+of that clear is timed as a recovery check against the falling edge. Every output changes on the
+same edge and to the same value as in the structure that read memory A on the falling edge.
+
+## Clock tree
+
+The flow builds the clock tree with `-no_insertion_delay` (`CTS_ARGS` in `flow/config.mk`). By
+default TritonCTS treats the two clock gates as macros, moves the registers onto a net of their
+own behind one more buffer, and delays that net until it matches the latency through the gates
+and their trees. In the first route this put four clkbuf_16 ahead of every register, about 1.2 ns
+of the 1.9 ns that the tree added at the falling edge at slow. Without the balancing, the
+registers and the gates share one tree of two levels (about 0.7 ns at slow), and the memories'
+clocks arrive about 1.2 ns after the registers' clock. Every memory read is timed with that skew.
+Note that `-delay_buffer_derate 0` does not stop the balancing in the OpenROAD release installed
+here.
+
 ## Results
 
-`flow/run.sh build/logic/flow` printed the figures below. The route is clean, and hold is met at
-both corners.
+`flow/run.sh build/timing/flow5` printed the figures below. The route is clean, and setup and
+hold are met at both corners.
 
 | figure | slow | fast |
 |---|---|---|
-| setup slack | -1.761 ns | 1.259 ns |
-| hold slack | 0.978 ns | 0.315 ns |
+| setup slack | 0.166 ns | 1.481 ns |
+| hold slack | 0.798 ns | 0.312 ns |
 | routing and antenna violations | 0 | |
 
-The slow corner misses setup on three groups of paths, and no constraint can recover them:
+At slow the smallest setup slacks are those of DAC B's outputs and of the read of memory B into
+`code_b` (about 0.17 to 0.19 ns). DAC A's outputs keep about 0.2 ns, the read of memory A about
+1.2 ns and the falling-edge OR about 0.5 ns.
 
-| endpoint | slack | path |
-|---|---|---|
-| code_a_held (falling edge) | -1.76 ns | cycle counter, next-address increment and the 16-word read of memory A in half a period |
-| code_a, sel_a (outputs) | -1.25 ns | 2.5 ns clock latency at the falling edge (0.63 ns of it before the pin), clock to Q and the output wire, against rz_driver A's close |
-| code_b (rising edge) | -0.97 ns | next-address increment and the 16-word read of memory B in one period |
+## Attempts
 
-At ss, 1.6 V and -40 C a register's clock to Q is about 1.2 ns and the clock tree about 1.9 ns, so
-the half-period read of memory A and a code launched on the falling edge do not fit. Closing them
-takes a change of the sequencer's structure (for example a read address counted one cycle ahead,
-and code_a launched from a register a full cycle before its latch closes), which was not made here
-because it changes the cycle timing that the co-simulated benches rely on.
+Each attempt ran the whole flow through `flow/run.sh`, on a machine shared with other work, so
+wall times vary with its load. Slacks are in ns. Attempt 0 is the structure and flow that first
+routed (`build/logic/flow`), whose wall time was not recorded. Its steps took 519 s.
+
+| attempt | change | setup slow | setup fast | hold slow | hold fast | violations | wall time |
+|---|---|---|---|---|---|---|---|
+| 0 | none | -1.761 | 1.259 | 0.978 | 0.315 | 0 | |
+| 1 | registered look-ahead address, memory A read on the rising edge, asynchronous clear of DAC A, `-delay_buffer_derate 0` | -0.805 | 1.439 | 0.962 | 0.313 | 0 | 5 min 9 s |
+| 2 | as 1 with `-no_insertion_delay` in place of the derate | -0.359 | 1.531 | 0.886 | 0.316 | 0 | 4 min 55 s |
+| 3 | as 2 with memory A read as an AND-OR through a one-hot select | -0.250 | 1.478 | 0.840 | 0.307 | 0 | 6 min 46 s |
+| 4 | as 3 with the two halves of memory A registered apart | 0.166 | 1.481 | 0.798 | 0.312 | 0 | 6 min 2 s |
+| 5 | as 4, with comments and alignment changed only | 0.166 | 1.481 | 0.798 | 0.312 | 0 | 7 min 34 s |
+
+In attempt 1 the derate left the three delay buffers in place, and DAC A's outputs missed by up
+to 0.81 ns. In attempt 2 those outputs passed, and the read of memory A through two levels of
+mux4 missed by up to 0.36 ns against the late memory clock. In attempt 3 the AND-OR still ended in
+a weak gate driving a long wire. The repair after the tree could not upsize it, because the
+sky130hd platform allows only cells of the same footprint there (`MATCH_CELL_FOOTPRINT = 1`), and
+the read missed by 0.25 ns. Registering the two halves apart removed one gate level from the read.
+
+Each RTL change printed no failures in `verif/run.sh`. The power estimate of
+`flow/sequencer_power.sh` rose from 0.717 mW to 0.829 mW with the added registers.
