@@ -89,7 +89,7 @@ def branch_deck(header, netlist, vddd):
         f"vbn dbn 0 dc {INPUT_CM} ac 0",
         "xstatic inp inn dap dan dbp dbn " + " ".join(f"g_{port}" for port in gates) + " vdda 0 rdac_pair",
         "",
-        ".options klu bypass=1",
+        ".options klu",
         ".control",
         "set num_threads=1",
     ]
@@ -186,7 +186,7 @@ def pulse_deck(header, netlist, vddd):
         f"vbn2 dbn2 0 {INPUT_CM}",
         "xpulsed inp2 inn2 dap2 dan2 dbp2 dbn2 " + " ".join(f"p_{port}" for port in gates) + " vdda 0 rdac_pair",
         "",
-        ".options klu bypass=1",
+        ".options klu",
         ".control",
         "set num_threads=1",
     ]

@@ -31,10 +31,11 @@ xdut inp inn outp outn out_valid clkp clkn vcm ibias rst_n run tap_we
 cadcp outp 0 1p
 cadcn outn 0 1p
 
-* klu with device bypass, and the kit's default truncation tolerance back for the analog part:
-* ngspice cuts trtol to 1 whenever xspice devices are present, which tripled the cpu time
-* of a window run for no change in the held samples (see doc/notes/simulation-time.md)
-.options klu bypass=1 xtrtol=7
+* klu, and the kit's default truncation tolerance back for the analog part: ngspice cuts trtol
+* to 1 whenever xspice devices are present, which tripled the cpu time of a window run. device
+* bypass stays off, because at fast it left up to 75 uV of false offset on a held sample
+* (see doc/notes/simulation-time.md)
+.options klu xtrtol=7
 
 .control
 set num_threads=1

@@ -315,16 +315,23 @@ bench.
        within 0.6 % of the transistors' at tt and fast.
      - ``model_agreement`` and ``doc/notes/model.md``.
    * - M2
-     - The stop tone's phasor of a window bench carries the held offset of each cap set
-       (-76 and +27 uV at fast with no input), beside a 100 MHz response of about 100 uV.
-     - medium
-     - Not fixed. The model has no offset term, so the model agreement misses at fast.
-     - ``model_agreement`` on the pending list, ``doc/notes/model-agreement.md``.
-   * - M3
-     - The sequencer reads a tap memory behind the next-address increment in half a period,
-       and its falling-edge registers see the clock about 2.5 ns after the clkp/clkn
-       crossing at slow, so setup misses by 1.76 ns in the routed design.
+     - With device bypass, the window decks left false offsets on the held samples (-75 and
+       +26 uV at fast with no input) beside a 100 MHz response of about 100 uV, so the stop
+       tone's phasor was the simulator's as much as the circuit's.
      - high
-     - See ``doc/notes/sequencer-timing.md``.
-     - ``sequencer_setup_slack`` on the pending list.
+     - The window decks and the model's block decks run without bypass, which holds the
+       offsets at -5 uV for 12 % more CPU time. The model still misses the transistors' 100 MHz
+       residue at fast by 4.17 dB.
+     - ``doc/notes/simulation-time.md`` and ``doc/notes/model-agreement.md``.
+       ``model_agreement`` stands on the pending list.
+   * - M3
+     - The sequencer read a tap memory behind the next-address increment in half a period,
+       and its falling-edge registers saw the clock about 2.5 ns after the clkp/clkn
+       crossing at slow, so setup missed by 1.76 ns in the routed design.
+     - high
+     - Look-ahead read addresses and memory A read on the rising edge in two registered
+       halves, and a clock tree built without insertion-delay balancing, with outputs
+       cycle-identical to before. Setup is met by 0.166 ns at slow.
+     - ``flow`` with ``sequencer_setup_slack``, ``verif/run.sh``, and the attempts in
+       ``doc/notes/sequencer-timing.md``.
 

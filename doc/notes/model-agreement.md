@@ -15,6 +15,8 @@ is in the 100 MHz residue, about 1/1000 of the passband.
 
 ## Attempts
 
+Attempt 4 is under "Held offsets" below.
+
 1. The model as built, one pulse width per DAC from a code-63 pulse: 4.75 dB at fast.
 2. Each branch's own pulse width, from one pulse of that branch alone through the real clock
    path and drivers (a one-hot code in each of six cycles), weighting each branch's conductance
@@ -33,20 +35,19 @@ gave 59.9 dB), and the pass gain rules both out.
 ## Held offsets
 
 A window of the fast corner's lowpass bench run with no input (amplitude 0, the stop run's
-deck otherwise unchanged) holds -76.0 uV on set 0 and +26.5 uV on set 1 at the output. The 0 and
-90 degree windows carry the same offset, so it enters the transistors' stop phasor whole, next to
-a 100 MHz response of 86 to 126 uV. Taking the offset out of the stop windows gives 55.95 dB on
-set 0, 0.7 dB from the model, and 66.6 dB on set 1. The set-0 figure agrees with the model; the
-set-1 figure does not, and no model parameter tried explains it.
+deck otherwise unchanged) held -74.7 uV on set 0 and +25.5 uV on set 1 at the output, and the
+set being read drifted by up to 100 uV during its read-out. The same deck without device bypass
+holds -5.3 and -5.4 uV, as it does with `reltol=1e-5` (see "Whole-scanner transient too slow"),
+so the offsets were the simulator's, not the circuit's. The 0 and 90 degree windows carry the
+same offset, so it had entered the transistors' stop phasor whole, next to a 100 MHz response
+of 86 to 126 uV.
 
-The offset is not charge that the window leaves on a set. In the same run set 0 stays within
-4 uV of zero through its own window (cycles 4 to 19) and reads -0.3 uV at its end, and then
-drifts while it is read out and the other set integrates: -8.5 uV at the read's start, -42 uV
-four cycles later and -102 uV after eight. Set 1 does the same in its own read-out (+41 uV at
-its sixth cycle). A 48 um select switch that is off conducts 26 pA at fast and 85 C with 10 mV
-across it (387 Mohm), so leakage through the select switches is not the path. The coupling
-from the integrating set's activity into the set being read is not found yet.
+4. The window decks and the model's block decks without device bypass: the transistors give
+   59.40 dB (set 0) and 62.15 dB (set 1) at fast and the model 55.22 dB, 4.17 dB apart
+   (`signoff sim signoff/becora.toml lowpass --corner fast`). The accuracy fix is kept, and the
+   row is still missed.
 
-The remaining steps are to find that path, to fix it in the circuit or give the model its term
-from a block simulation, and to compare like with like. They are not done, so the row stays
-open.
+The pass gains agree and the stop-tone residue does not, so the model misses a term that
+shapes the 100 MHz residue at fast by about 1.6 times, or a term that differs between the two
+sets (the transistors' sets differ by 2.8 dB, the model's by 0.05 dB). The row stays open with
+these records.

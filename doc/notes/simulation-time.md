@@ -110,3 +110,13 @@ The model's block decks first held two copies of the extracted array in one deck
 one for the DC and AC figures and the pulsed one). Split into a deck for each, the model bench
 took 99 CPU-seconds against 149 at typical.
 
+Device bypass left false offsets on the held samples at fast. The fast corner's lowpass stop run,
+with its tone amplitude set to zero and the deck otherwise unchanged, held -74.7 uV on set 0 and
++25.5 uV on set 1 with `.options klu bypass=1 xtrtol=7`, and the follower gates wandered by up to
+570 uV while the hold stack held them. The same run held -5.3 and -5.4 uV without bypass (324
+CPU-seconds against about 290), -5.2 and -5.4 uV with bypass and `reltol=1e-4` (646
+CPU-seconds), and -5.6 and -5.3 uV with `reltol=1e-5 abstol=1e-14 vntol=1e-9` and no bypass.
+Those offsets stood beside a 100 MHz response of about 100 uV, so they moved the lowpass
+rejection by several dB. The window decks and the model's block decks now run without bypass,
+for about 12 % more CPU time.
+
