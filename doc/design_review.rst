@@ -320,8 +320,8 @@ bench.
        tone's phasor was the simulator's as much as the circuit's.
      - high
      - The window decks and the model's block decks run without bypass, which holds the
-       offsets at -5 uV for 12 % more CPU time. The model still misses the transistors' 100 MHz
-       residue at fast by 4.17 dB.
+       offsets at -5 uV for 12 % more CPU time. The transistors' lowpass rejection then moved by
+       up to 10 dB (70.0 dB at tt, 55.2 dB at slow), and the model misses it by 4.2 to 9.0 dB.
      - ``doc/notes/simulation-time.md`` and ``doc/notes/model-agreement.md``.
        ``model_agreement`` stands on the pending list.
    * - M3

@@ -26,40 +26,51 @@ Periodically Time Varying Circuit" (J. Yang, M.S. thesis, UCLA, 2018), chapters 
 
 ## Results
 
-The figures below were printed by `signoff run` in the `.ci/run` of revision b9440b3 on a clean
+The figures below were printed by `signoff run` in a `.ci/run` of revision 1f68549 on a clean
 clone, where each bench runs at tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast
 (ff, 1.98 V, 85 C, low R and C). `rdac_pair` is simulated from its drawn layout, extracted with
 capacitance only. Every other analog block is its schematic with junction areas and estimated
 wire loads, and the sequencer is co-simulated behind kit standard cells. In the source column,
-"extracted" means a bench with the drawn RDAC pair in it and "schematic" one without it.
-Rejection figures are the worse of the two cap sets. No figure comes from the model yet.
+"extracted" means a bench with the drawn RDAC pair in it, "schematic" one without it, and
+"model" the real-number model with block parameters simulated at the same corner on the
+extracted array. Rejection figures are the worse of the two cap sets. In that run the
+`bandpass60` and `scan150` commands at slow and `scan150` at tt ran past the 45 minutes that
+the configuration then allowed a command, so their cells hold the figures of the run of
+b9440b3, marked (b). That run kept device bypass in the window decks, which the note
+"Whole-scanner transient too slow" shows to leave false offsets on the held samples.
 
 | figure | limit | tt | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
-| lowpass, 2 MHz against 100 MHz | >= 35 dB | 60.4 dB | 62.5 dB | 60.0 dB | extracted | `lowpass` |
-| 60 MHz setting, 60 MHz against 100 MHz | >= 30 dB | 48.7 dB | 50.5 dB | 47.9 dB | extracted | `bandpass60` |
-| 60 MHz setting, 60 MHz against its 140 MHz image | >= 35 dB | 42.9 dB | 53.1 dB | 42.9 dB | extracted | `bandpass60` |
-| 150 MHz setting, 150 MHz against 100 MHz | >= 35 dB | 55.9 dB | 54.7 dB | 44.4 dB | extracted | `scan150` |
-| pulse gap at the switch gates, -40 C / 85 C | >= 150 ps | 310 / 351 ps | 492 / 518 ps | 208 / 241 ps | extracted | `pulse_gap` |
+| lowpass, 2 MHz against 100 MHz | >= 35 dB | 70.0 dB | 55.2 dB | 59.4 dB | extracted | `lowpass` |
+| 60 MHz setting, 60 MHz against 100 MHz | >= 30 dB | 49.8 dB | 50.5 dB (b) | 48.0 dB | extracted | `bandpass60` |
+| 60 MHz setting, 60 MHz against its 140 MHz image | >= 35 dB | 44.0 dB | 53.1 dB (b) | 43.0 dB | extracted | `bandpass60` |
+| 150 MHz setting, 150 MHz against 100 MHz | >= 35 dB | 55.9 dB (b) | 54.7 dB (b) | 48.4 dB | extracted | `scan150` |
+| model against transistors, lowpass rejection | <= 3 dB | 7.62 dB | 9.04 dB | 4.17 dB | model and extracted | `lowpass` |
+| worst whole-stopband rejection of every setting | >= 35 dB | 36.7 dB | 37.0 dB | 36.4 dB | model | `model` |
+| stretch: the same | >= 45 dB | 36.7 dB | 37.0 dB | 36.4 dB | model | `model` |
+| stretch: LO third-harmonic image, worst setting | <= -30 dBc | -8.0 dBc | -5.8 dBc | -9.1 dBc | model | `model` |
+| pulse gap at the switch gates, -40 C / 85 C | >= 150 ps | 310 / 351 ps | 492 / 517 ps | 208 / 241 ps | extracted | `pulse_gap` |
 | switch-gate pulses outside their phase | 0 | 0 | 0 | 0 | extracted | `pulse_gap` |
 | DAC A and B pulse-width difference, worst of 10 mismatch samples | <= 46 ps | 40.7 ps | | | extracted | `pulse_gap` |
 | output noise at 85 C, estimate from .noise plus kT/C | <= 80 uV | 62.1 uV | 59.0 uV | 65.4 uV | schematic | `noise` |
 | conductance DNL, worst of 30 mismatch samples | <= 0.5 LSB | 0.052 LSB | | | extracted | `rdac_dnl` |
-| power at 400 MS/s | <= 10 mW | 3.72 mW | | | extracted | `power` |
+| power at 400 MS/s | <= 10 mW | 3.83 mW | | | extracted | `power` |
 | read-out memory, -40 C / 85 C | <= 100 ppm | 0.003 / 0.022 | 0.91 / 35.2 | 0.003 / 0.28 | schematic | `sampler_memory` |
-| cap-set agreement, lowpass / 150 MHz | <= 10 % | 3.1 / 5.1 % | 4.8 / 6.1 % | 2.2 / 2.1 % | extracted | `lowpass`, `scan150` |
-| residue of each cap set's reset while running, lowpass / 150 MHz | <= 1 mV | 4.2 / 2.2 uV | 1.5 / 0.2 uV | 0.1 / 1.3 uV | extracted | `lowpass`, `scan150` |
+| cap-set agreement, lowpass / 150 MHz | <= 10 % | 3.3 / 5.1 (b) % | 4.8 / 6.1 (b) % | 2.3 / 2.1 % | extracted | `lowpass`, `scan150` |
 | R_unit C1 of the worst unit | <= 0.6 ns | 0.47 ns | 0.56 ns | 0.38 ns | extracted | `c1_charge` |
 | C1 of branch 5 over 32 times branch 0 | 0.9 to 1.1 | 0.974 | 0.976 | 0.973 | extracted | `c1_charge` |
-| least V_SD of the follower current sources, full-scale tone | >= 0.2 V | 0.80 V | 0.41 V | 1.17 V | extracted | `lowpass` |
+| least V_SD of the follower current sources, full-scale tone | >= 0.2 V | 0.80 V | 0.41 V | 1.18 V | extracted | `lowpass` |
+| sequencer bench and reset test, failed checks | 0 | 0 | | | RTL and model | `sequencer` |
+| sequencer setup and hold slack, routed, 5 % derate | >= 0 ns | setup 0.166 ns (slow), hold 0.312 ns (fast) | | | routed netlist | `flow` |
+| routing and DRC violations of the flow | 0 | 0 | | | routed netlist | `flow` |
 
 The power figure holds 1.60 mW from `vdda`, 1.40 mW from `vddd` (clock converters, switch
-drivers and standard cells) and 0.72 mW for the sequencer, estimated by OpenSTA from its
-synthesized netlist and the activity of the same workload, without a clock tree. The 140 MHz
-image, the pulse-width difference, the read-out memory, the cap sets' agreement and reset, C1
-and the follower headroom are rows of the project's own beside the specification's, except the
-headroom, which is printed and held by no row. Open items stand in `signoff/pending`, which CI
-prints.
+drivers and standard cells) and 0.83 mW for the sequencer, estimated by OpenSTA from its
+synthesized netlist and the activity of the same workload, without a clock tree. The model's
+figure of every setting, its parameters and its sweeps are in the datasheet
+(`doc/datasheet.rst`) and in the notes "Real-number model" and "Model sweeps beyond CI". The
+model misses the transistors' lowpass rejection by 4.2 to 9.0 dB, although the pass gains agree
+within 3 %, and the row stands open (note "Model against transistors at the fast corner").
 
 ### The drawn RDAC pair
 
@@ -83,19 +94,32 @@ are from `signoff run signoff/rdac_pair.toml` in the same CI run, which ended in
 
 ![rdac_pair layout](doc/rdac_pair_layout.png)
 
-### Tap tables
+### Settings bank
 
-The tables are searched for their worst case over a g_LSB spread of 0.70 to 1.42 of 4.4e-3, the
-in-circuit figure that the lowpass bench fits on the extracted array (`g_lsb_from_gain`: 3.36e-3
-at slow, 4.38e-3 at tt, 5.26e-3 at fast). The ideal tap model's worst case over that spread,
-from the tables' headers, is below. The stopband away from the named tone falls up to 12 dB
-below it, which no row of the circuit holds yet.
+Sixteen tap tables are committed: the lowpass and a bandpass every 10 MHz from 10 to 150 MHz,
+each generated by the tap designer with its own command in its header (`make taps-check`
+regenerates all 16 byte for byte). The model gives each setting's pass gain and its worst
+rejection over the whole stopband, every frequency from 0 to 200 MHz at least 50 MHz (40 MHz at
+60 MHz) from the centre and from its mirror, in the CI run of 1f68549:
 
-| setting | named tone | whole stopband |
+| setting | pass gain, tt | worst stopband, tt / slow / fast |
 |---|---|---|
-| lowpass, 100 MHz / 50 to 200 MHz | 52.8 dB | 40.7 dB |
-| 60 MHz, 100 MHz / 0 to 20 and 100 to 200 MHz | 49.3 dB | 36.8 dB |
-| 150 MHz, 100 MHz / 0 to 100 MHz | 49.4 dB | 37.1 dB |
+| lowpass | 0.811 | 41.9 / 41.6 / 42.0 dB |
+| bp10 | 0.744 | 43.7 / 44.0 / 41.7 dB |
+| bp20 | 0.658 | 42.5 / 41.5 / 39.2 dB |
+| bp30 | 0.567 | 42.8 / 44.0 / 39.5 dB |
+| bp40 | 0.677 | 44.1 / 43.7 / 40.4 dB |
+| bp50 | 0.660 | 42.5 / 42.6 / 40.5 dB |
+| bp60 | 0.658 | 39.5 / 39.1 / 39.0 dB |
+| bp70 | 0.663 | 41.7 / 40.8 / 41.5 dB |
+| bp80 | 0.640 | 42.6 / 42.8 / 41.9 dB |
+| bp90 | 0.648 | 42.0 / 43.2 / 39.5 dB |
+| bp100 | 0.586 | 41.2 / 41.5 / 40.4 dB |
+| bp110 | 0.625 | 41.3 / 41.9 / 39.5 dB |
+| bp120 | 0.618 | 41.2 / 41.5 / 38.0 dB |
+| bp130 | 0.583 | 41.9 / 42.7 / 40.3 dB |
+| bp140 | 0.572 | 39.7 / 39.9 / 37.6 dB |
+| bp150 | 0.477 | 36.7 / 37.0 / 36.4 dB |
 
 ### Mismatch and crossed corners
 
@@ -113,10 +137,13 @@ The records are in `doc/notes/crossed-corners.md` and `doc/notes/unit-switch-at-
 
 ### CI time
 
-The CI run above took 28 min 23 s on eight cores and 13,043 CPU-seconds (217 CPU-minutes) in
-all. The largest transient of each preloaded bench took 195 to 244 CPU-seconds with eight running
-at once, and the port-written run of `scan150` 316 to 338. The total is above the 200 CPU-minutes that keep CI
-within its limit on a two-core machine (see `doc/notes/simulation-time.md`).
+The CI run of 1f68549 took 13:22 to about 14:15 on eight cores, above the 30-minute aim and
+the 45-minute ceiling, and three whole-scanner commands ran past the 45 minutes that they were
+then allowed. The window transients now run without device bypass (12 % more CPU time each),
+and the model, the lowpass bench's own block simulations, the sequencer's flow and the planted
+faults were added. The commands may now take 60 minutes each. The total CPU time is above the
+200 CPU-minutes that keep CI within its limit on a two-core machine (see the note
+"Whole-scanner transient too slow").
 
 ## Ports
 

@@ -6,8 +6,8 @@ the two cap sets, each tone's phasor taken from one settled window at 0 and at 9
 
 | corner | transistors, set 0 / set 1 | model, set 0 / set 1 | difference | run |
 |---|---|---|---|---|
-| tt | 63.47 / 60.36 dB | 62.4 / 62.4 dB | 2.03 dB | `signoff sim signoff/becora.toml lowpass --corner tt` |
-| fast | 59.97 / 63.43 dB | 55.3 / 55.2 dB | 4.75 dB | `signoff sim signoff/becora.toml lowpass --corner fast` |
+| tt | 63.47 / 60.36 dB | 62.4 / 62.4 dB | 2.03 dB | `signoff sim signoff/becora.toml lowpass --corner tt`, with device bypass |
+| fast | 59.97 / 63.43 dB | 55.3 / 55.2 dB | 4.75 dB | `signoff sim signoff/becora.toml lowpass --corner fast`, with device bypass |
 
 The pass gains agree within 0.6 % at both corners (0.8067 against 0.8112 at tt, 0.8389 against
 0.8344 at fast), so the model's unit conductance, C1, cap sets and output lines hold. The miss
@@ -47,7 +47,20 @@ of 86 to 126 uV.
    (`signoff sim signoff/becora.toml lowpass --corner fast`). The accuracy fix is kept, and the
    row is still missed.
 
-The pass gains agree and the stop-tone residue does not, so the model misses a term that
-shapes the 100 MHz residue at fast by about 1.6 times, or a term that differs between the two
-sets (the transistors' sets differ by 2.8 dB, the model's by 0.05 dB). The row stays open with
-these records.
+## Without bypass at every corner
+
+The CI run of revision 1f68549 ran every window without bypass:
+
+| corner | transistors, set 0 / set 1 | model | difference | pass gain, transistors / model |
+|---|---|---|---|---|
+| tt | 71.81 / 70.00 dB | 62.38 dB | 7.62 dB | 0.8078 / 0.8112 |
+| slow | 56.91 / 55.16 dB | 64.20 dB | 9.04 dB | 0.7252 / 0.7460 |
+| fast | 59.40 / 62.15 dB | 55.22 dB | 4.17 dB | 0.8378 / 0.8344 |
+
+Taking bypass out moved the transistors' lowpass rejection from 60.4 to 70.0 dB at tt and from
+62.5 to 55.2 dB at slow, while the pass gains moved by less than 0.2 %. The 100 MHz residue
+(about 1/1000 of the passband, 40 to 250 uV at the output) is therefore as sensitive to the
+simulator as to the circuit, and the model misses it by up to 9 dB either way. The next steps
+are a check of the transistors' residue against tight tolerances (`reltol=1e-5`, five times the
+CPU time) at each corner, and then the model's term for whatever remains. The row stays open
+with these records.
