@@ -301,8 +301,7 @@ worse of the two cap sets. Model and logic figures come from CI 1f68549.
      - e6e8749
    * - CI 1f68549
      - ``bash .ci/run`` on a clean clone, with the model, the logic and the window decks
-       without device bypass; ``bandpass60`` and ``scan150`` at slow and ``scan150`` at tt ran
-       past their 45-minute limit there
+       without device bypass; ``bandpass60`` at slow ran past its 45-minute limit there
      - 1f68549
 
 Specification rows
@@ -1004,6 +1003,6 @@ Their figures will be taken from the final CI run.
      - The 140 MHz image of the 60 MHz setting falls to 33.1 dB under mismatch, against the
        35 dB that ``bandpass60_image`` holds at the nominal corners.
 
-CI took 13,043 CPU-seconds (217 CPU-minutes) in CI b9440b3, and more in CI 1f68549, which ran
-about 53 minutes on eight cores, above the 200 CPU-minutes and the 45 minutes that keep it
+CI took 13,043 CPU-seconds (217 CPU-minutes) in CI b9440b3, and 355 CPU-minutes in 52 min
+16 s on eight cores in CI 1f68549, above the 200 CPU-minutes and the 45 minutes that keep it
 within its limit on a two-core machine.

@@ -34,17 +34,19 @@ wire loads, and the sequencer is co-simulated behind kit standard cells. In the 
 "extracted" means a bench with the drawn RDAC pair in it, "schematic" one without it, and
 "model" the real-number model with block parameters simulated at the same corner on the
 extracted array. Rejection figures are the worse of the two cap sets. In that run the
-`bandpass60` and `scan150` commands at slow and `scan150` at tt ran past the 45 minutes that
-the configuration then allowed a command, so their cells hold the figures of the run of
-b9440b3, marked (b). That run kept device bypass in the window decks, which the note
-"Whole-scanner transient too slow" shows to leave false offsets on the held samples.
+`bandpass60` command at slow ran past the 45 minutes that the configuration then allowed a
+command, so its cells hold the figures of the run of b9440b3, marked (b). That run kept device
+bypass in the window decks, which the note "Whole-scanner transient too slow" shows to leave
+false offsets on the held samples. The run ended in SIGNOFF FAIL on those two rows alone, with
+`model_agreement` open on the pending list and every other row, the three planted faults and
+`signoff/rdac_pair.toml` (SIGNOFF PASS) met.
 
 | figure | limit | tt | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
 | lowpass, 2 MHz against 100 MHz | >= 35 dB | 70.0 dB | 55.2 dB | 59.4 dB | extracted | `lowpass` |
 | 60 MHz setting, 60 MHz against 100 MHz | >= 30 dB | 49.8 dB | 50.5 dB (b) | 48.0 dB | extracted | `bandpass60` |
 | 60 MHz setting, 60 MHz against its 140 MHz image | >= 35 dB | 44.0 dB | 53.1 dB (b) | 43.0 dB | extracted | `bandpass60` |
-| 150 MHz setting, 150 MHz against 100 MHz | >= 35 dB | 55.9 dB (b) | 54.7 dB (b) | 48.4 dB | extracted | `scan150` |
+| 150 MHz setting, 150 MHz against 100 MHz | >= 35 dB | 61.2 dB | 55.4 dB | 48.4 dB | extracted | `scan150` |
 | model against transistors, lowpass rejection | <= 3 dB | 7.62 dB | 9.04 dB | 4.17 dB | model and extracted | `lowpass` |
 | worst whole-stopband rejection of every setting | >= 35 dB | 36.7 dB | 37.0 dB | 36.4 dB | model | `model` |
 | stretch: the same | >= 45 dB | 36.7 dB | 37.0 dB | 36.4 dB | model | `model` |
@@ -56,7 +58,7 @@ b9440b3, marked (b). That run kept device bypass in the window decks, which the 
 | conductance DNL, worst of 30 mismatch samples | <= 0.5 LSB | 0.052 LSB | | | extracted | `rdac_dnl` |
 | power at 400 MS/s | <= 10 mW | 3.83 mW | | | extracted | `power` |
 | read-out memory, -40 C / 85 C | <= 100 ppm | 0.003 / 0.022 | 0.91 / 35.2 | 0.003 / 0.28 | schematic | `sampler_memory` |
-| cap-set agreement, lowpass / 150 MHz | <= 10 % | 3.3 / 5.1 (b) % | 4.8 / 6.1 (b) % | 2.3 / 2.1 % | extracted | `lowpass`, `scan150` |
+| cap-set agreement, lowpass / 150 MHz | <= 10 % | 3.3 / 5.0 % | 4.8 / 6.0 % | 2.3 / 2.1 % | extracted | `lowpass`, `scan150` |
 | R_unit C1 of the worst unit | <= 0.6 ns | 0.47 ns | 0.56 ns | 0.38 ns | extracted | `c1_charge` |
 | C1 of branch 5 over 32 times branch 0 | 0.9 to 1.1 | 0.974 | 0.976 | 0.973 | extracted | `c1_charge` |
 | least V_SD of the follower current sources, full-scale tone | >= 0.2 V | 0.80 V | 0.41 V | 1.18 V | extracted | `lowpass` |
@@ -137,9 +139,9 @@ The records are in `doc/notes/crossed-corners.md` and `doc/notes/unit-switch-at-
 
 ### CI time
 
-The CI run of 1f68549 took 13:22 to about 14:15 on eight cores, above the 30-minute aim and
-the 45-minute ceiling, and three whole-scanner commands ran past the 45 minutes that they were
-then allowed. The window transients now run without device bypass (12 % more CPU time each),
+The CI run of 1f68549 took 52 min 16 s on eight cores and 355 CPU-minutes, above the 30-minute
+aim, the 45-minute ceiling and the 200 CPU-minutes, and `bandpass60` at slow ran past the 45
+minutes that a command was then allowed. The window transients now run without device bypass (12 % more CPU time each),
 and the model, the lowpass bench's own block simulations, the sequencer's flow and the planted
 faults were added. The commands may now take 60 minutes each. The total CPU time is above the
 200 CPU-minutes that keep CI within its limit on a two-core machine (see the note
