@@ -337,20 +337,20 @@ Specification rows
      - CI 1f68549
    * - ``scan_typical``, 150 MHz setting, 150 MHz against 100 MHz
      - >= 35 dB
-     - 55.9 dB
+     - 61.2 dB
      - not judged
      - not judged
      - extracted
      - ``scan150``
-     - CI b9440b3
+     - CI 1f68549
    * - ``scan_corners``, the same figure at every corner
      - >= 35 dB
-     - 55.9 dB
-     - 54.7 dB
-     - 44.4 dB
+     - 61.2 dB
+     - 55.4 dB
+     - 48.4 dB
      - extracted
      - ``scan150``
-     - CI b9440b3
+     - CI 1f68549
    * - ``dac_dnl``, conductance DNL, worst of 30 mismatch samples
      - <= 0.5 LSB
      - 0.052 LSB
