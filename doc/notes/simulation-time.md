@@ -120,3 +120,9 @@ Those offsets stood beside a 100 MHz response of about 100 uV, so they moved the
 rejection by several dB. The window decks and the model's block decks now run without bypass,
 for about 12 % more CPU time.
 
+The `.ci/run` of revision 1f68549 on a clean clone took 52 min 16 s on eight cores and 355
+CPU-minutes (user time). Every bench started at once, so the whole-scanner commands waited for
+cores behind the model's block decks, the `pulse_gap` samples and the sequencer's flow, and
+`bandpass60` at slow ran past the 45 minutes then allowed a command (its sixth transient had not
+finished). The whole-scanner commands may now take 60 minutes. CI misses its 30-minute aim, its
+45-minute ceiling and the 200 CPU-minutes, and a two-core machine would need about three hours.
