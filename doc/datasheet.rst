@@ -861,10 +861,12 @@ the transistor points of the three whole-scanner benches at tt in the colour of 
 pass point lies at 0 dB by definition, and a stop point at minus the bench's rejection. The plot
 was drawn by ``doc/plots.py settings`` from runs on the tree of revisions 5467d60 to da69e54, in
 which the circuits and the codes of these three settings are those of b9440b3. The model curves
-come from a run of the ``model`` bench at tt on the 16 tables of da69e54, made before the model
-was last changed in 3d56510. The points come from ``signoff sim`` runs of
-``lowpass``, ``bandpass60`` and ``scan150`` at tt (extracted), which gave the same figures as
-CI b9440b3. The plot will be redrawn from the final CI run.
+come from a run of the ``model`` bench at tt on the 16 tables of da69e54, with device bypass
+in its block decks. The points come from ``signoff sim`` runs of ``lowpass``, ``bandpass60``
+and ``scan150`` at tt (extracted) with device bypass in the window decks, which gave the same
+figures as CI b9440b3. The plot was not redrawn from CI 1f68549, because ``doc/plots.py``
+found no ``bandpass60`` figures in that run's ``values.csv`` after the bench's time-out at
+slow, and it refuses a partial set unless told.
 
 .. figure:: settings_response.png
    :width: 800
