@@ -330,7 +330,7 @@ Specification rows
    * - ``bandpass60_rejection``, 60 MHz setting, 60 MHz against 100 MHz
      - >= 30 dB
      - 49.8 dB
-     - 50.5 dB (CI b9440b3)
+     - 47.2 dB (run alone on 7bb917f)
      - 48.0 dB
      - extracted
      - ``bandpass60``
@@ -443,12 +443,12 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - Run
    * - ``bandpass60_image``, 60 MHz setting, 60 MHz against its 140 MHz image
      - >= 35 dB
-     - 42.9 dB
-     - 53.1 dB
-     - 42.9 dB
+     - 44.0 dB
+     - 57.7 dB (run alone on 7bb917f)
+     - 43.0 dB
      - extracted
      - ``bandpass60``
-     - CI b9440b3
+     - CI 1f68549
    * - ``pulse_stray``, switch-gate pulses outside their own phase, -40 C / 85 C
      - 0
      - 0 / 0

@@ -35,17 +35,16 @@ wire loads, and the sequencer is co-simulated behind kit standard cells. In the 
 "model" the real-number model with block parameters simulated at the same corner on the
 extracted array. Rejection figures are the worse of the two cap sets. In that run the
 `bandpass60` command at slow ran past the 45 minutes that the configuration then allowed a
-command, so its cells hold the figures of the run of b9440b3, marked (b). That run kept device
-bypass in the window decks, which the note "Whole-scanner transient too slow" shows to leave
-false offsets on the held samples. The run ended in SIGNOFF FAIL on those two rows alone, with
+command, so its cells, marked (s), hold the figures of `signoff sim signoff/becora.toml
+bandpass60 --corner slow` run alone on revision 7bb917f (the same circuit and decks). The run ended in SIGNOFF FAIL on those two rows alone, with
 `model_agreement` open on the pending list and every other row, the three planted faults and
 `signoff/rdac_pair.toml` (SIGNOFF PASS) met.
 
 | figure | limit | tt | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
 | lowpass, 2 MHz against 100 MHz | >= 35 dB | 70.0 dB | 55.2 dB | 59.4 dB | extracted | `lowpass` |
-| 60 MHz setting, 60 MHz against 100 MHz | >= 30 dB | 49.8 dB | 50.5 dB (b) | 48.0 dB | extracted | `bandpass60` |
-| 60 MHz setting, 60 MHz against its 140 MHz image | >= 35 dB | 44.0 dB | 53.1 dB (b) | 43.0 dB | extracted | `bandpass60` |
+| 60 MHz setting, 60 MHz against 100 MHz | >= 30 dB | 49.8 dB | 47.2 dB (s) | 48.0 dB | extracted | `bandpass60` |
+| 60 MHz setting, 60 MHz against its 140 MHz image | >= 35 dB | 44.0 dB | 57.7 dB (s) | 43.0 dB | extracted | `bandpass60` |
 | 150 MHz setting, 150 MHz against 100 MHz | >= 35 dB | 61.2 dB | 55.4 dB | 48.4 dB | extracted | `scan150` |
 | model against transistors, lowpass rejection | <= 3 dB | 7.62 dB | 9.04 dB | 4.17 dB | model and extracted | `lowpass` |
 | worst whole-stopband rejection of every setting | >= 35 dB | 36.7 dB | 37.0 dB | 36.4 dB | model | `model` |
