@@ -242,7 +242,7 @@ Address k writes tap k. Even addresses fill the memory of DAC A and odd ones tha
 Window timing
 -------------
 
-While ``run`` is low both cap sets are held at ``vcm``. After ``run`` rises, one lead-in cycle
+While ``run`` is low both cap sets are held at ``vcm``. After ``run`` rises, one start cycle
 precedes the first window. A window lasts 16 clock cycles. In cycle c of a window DAC A plays
 tap 2c and DAC B tap 2c + 1 into the integrating cap set, while the other set rests.
 
@@ -263,7 +263,7 @@ tap 2c and DAC B tap 2c + 1 into the integrating cap set, while the other set re
 
 The two sets swap at every window. ``out_valid`` rises only for a set that has integrated a
 complete window, so the first valid sample is held in cycles 6 to 9 of the second window after
-the lead-in cycle. The select switches of DAC A change between its tap 30 and tap 0, and those
+the start cycle. The select switches of DAC A change between its tap 30 and tap 0, and those
 of DAC B between its tap 31 and tap 1. Each ``rz_driver`` relatches its select with its code
 while the other DAC's phase is high, so neither select moves while current flows, whatever the
 delay of the logic.

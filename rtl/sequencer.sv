@@ -119,7 +119,7 @@ module sequencer (
     // next dac a tap, read half a cycle early
     // the memories' gated clocks arrive late, so each half of memory a is read as an and-or of
     // its words and registered apart, and the falling edge takes their or. select_a marks word 0
-    // while idle, so the lead-in edge reads tap 0.
+    // while idle, so the start-cycle edge reads tap 0.
     logic [6:0] read_low, read_high;
     logic [6:0] word_low, word_high;
 

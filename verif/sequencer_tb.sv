@@ -34,7 +34,7 @@ module sequencer_tb;
     endtask
 
     // expected memory contents and run position
-    // since_run counts rising edges from the one that first samples run high (the lead-in edge);
+    // since_run counts rising edges from the one that first samples run high (the start-cycle edge);
     // it is -1 while idle or in reset
     logic [6:0] memory [TAPS];
     integer     since_run = -1;
@@ -81,7 +81,7 @@ module sequencer_tb;
         expected_rst[0] = 1'b0;
         expected_rst[1] = 1'b0;
         if (since_run == 0) begin
-            // lead-in: dac a gets tap 0 for the first pulse of window 0
+            // start cycle: dac a gets tap 0 for the first pulse of window 0
             if (!high)
                 expected_code_a = memory[0];
             return;
@@ -269,7 +269,7 @@ module sequencer_tb;
         repeat (count) @(negedge clk);
     endtask
 
-    // a run of whole windows: run high, the lead-in, then the windows and one read-out
+    // a run of whole windows: run high, the start cycle, then the windows and one read-out
     task automatic run_windows(input integer windows);
         set_run(1'b1);
         wait_cycles(1 + windows * WINDOW + 10);

@@ -69,7 +69,7 @@ one-hot select, in two halves registered apart, and the falling edge only takes 
 
 | register | edge | contents |
 |---|---|---|
-| `cycle_next` | rising | cycle that the next rising edge starts, 0 while idle and in the lead-in |
+| `cycle_next` | rising | cycle that the next rising edge starts, 0 while idle and in the start cycle |
 | `select_a` | rising | word of memory A that the next rising edge reads (one-hot), word 0 while idle |
 | `read_low`, `read_high` | rising | selected word of memory A from words 0 to 7 and 8 to 15, zero in the half that holds no selected word |
 | `sel_a_ahead` | rising | set that DAC A plays from the next falling edge |
