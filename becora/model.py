@@ -59,20 +59,16 @@ def gate_ports(dac):
     return [f"{dac}_{kind}{branch}{suffix}" for branch in BRANCHES for kind in SIGNS for suffix in ("", "_b")]
 
 
+def deck_head(title, header, netlist):
+    return [f"* model parameters: {title}", f".include {header}", f".include {netlist}", "",
+            "* supplies and levels", "vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}", "vlow zero 0 0",
+            "vhigh one 0 {vddd}", ""]
+
+
 def branch_deck(header, netlist, vddd):
     """Extracted rdac_pair with static gates: branch conductance, C1 and output line."""
     gates = gate_ports("a") + gate_ports("b")
-    lines = [
-        "* model parameters: rdac_pair branches, c1 and output lines",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        "* supplies and levels",
-        "vdda vdda 0 {vdd}",
-        "vddd vddd 0 {vddd}",
-        "vlow zero 0 0",
-        "vhigh one 0 {vddd}",
-        "",
+    lines = deck_head("rdac_pair branches, c1 and output lines", header, netlist) + [
         "* static gates, every switch open",
     ]
     for port in gates:
@@ -147,17 +143,7 @@ def branch_deck(header, netlist, vddd):
 def pulse_deck(header, netlist, vddd):
     """Clock path and switch drivers on the extracted rdac_pair: pulse width and delay of each dac."""
     gates = gate_ports("a") + gate_ports("b")
-    lines = [
-        "* model parameters: switch pulses of both dacs",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        "* supplies and levels",
-        "vdda vdda 0 {vdd}",
-        "vddd vddd 0 {vddd}",
-        "vlow zero 0 0",
-        "vhigh one 0 {vddd}",
-        "",
+    lines = deck_head("switch pulses of both dacs", header, netlist) + [
         "* clock path and drivers, code 63 on both dacs, cap set 0",
         "vclkp clkp_src 0 pulse(0.8 1.0 0.5n 80p 80p 2.42n 5n)",
         "vclkn clkn_src 0 pulse(1.0 0.8 0.5n 80p 80p 2.42n 5n)",
