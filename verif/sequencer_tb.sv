@@ -280,25 +280,23 @@ module sequencer_tb;
     string  lowpass_path, bp60_path, bp150_path, extreme_path;
     integer seed = 20240611;
 
+    // count cycles with run at the given level and random writes on the port
+    task automatic random_cycles(input logic run_level, input integer count);
+        integer index;
+        for (index = 0; index < count; index++) begin
+            @(negedge clk);
+            run      = run_level;
+            tap_we   = {$random(seed)} % 2;
+            tap_addr = $random(seed);
+            tap_data = $random(seed);
+        end
+    endtask
+
     task automatic random_phase(input integer rounds);
-        integer round, count, index;
+        integer round;
         for (round = 0; round < rounds; round++) begin
-            count = 1 + {$random(seed)} % 4;
-            for (index = 0; index < count; index++) begin
-                @(negedge clk);
-                run      = 1'b0;
-                tap_we   = {$random(seed)} % 2;
-                tap_addr = $random(seed);
-                tap_data = $random(seed);
-            end
-            count = 1 + {$random(seed)} % 60;
-            for (index = 0; index < count; index++) begin
-                @(negedge clk);
-                run      = 1'b1;
-                tap_we   = {$random(seed)} % 2;
-                tap_addr = $random(seed);
-                tap_data = $random(seed);
-            end
+            random_cycles(1'b0, 1 + {$random(seed)} % 4);
+            random_cycles(1'b1, 1 + {$random(seed)} % 60);
         end
         @(negedge clk);
         run    = 1'b0;
