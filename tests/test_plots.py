@@ -145,11 +145,6 @@ def test_values_garbled_fails(tmp_path, text):
         plots.read_values(write(tmp_path, "values.csv", text))
 
 
-def test_values_missing_fails(tmp_path):
-    with pytest.raises(plots.PlotError, match="missing"):
-        plots.read_values(tmp_path / "values.csv")
-
-
 # pulse waveforms
 
 def pulse_train(starts, width, step=10e-12, stop=20e-9, high=1.8, edge=100e-12):
@@ -186,9 +181,10 @@ def test_waveforms_garbled_fails(tmp_path, text):
         plots.read_waveforms(write(tmp_path, "pulses.dat", text))
 
 
-def test_waveforms_missing_fails(tmp_path):
+@pytest.mark.parametrize("reader", [plots.read_values, plots.read_waveforms])
+def test_reader_missing_file_fails(tmp_path, reader):
     with pytest.raises(plots.PlotError, match="missing"):
-        plots.read_waveforms(tmp_path / "pulses.dat")
+        reader(tmp_path / "absent")
 
 
 def test_crossings_interpolate_each_direction():
