@@ -345,16 +345,19 @@ def write_parameters(path, params, corner):
 
 
 def simulate(deck, slot=contextlib.nullcontext):
+    """ngspice in batch on one deck in its own folder, inside slot: its log and the CPU seconds it took."""
     folder = deck.parent
     with slot(), open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
     text = (folder / "ngspice.log").read_text(errors="replace")
-    if done.returncode != 0:
-        raise ModelError(f"ngspice failed in {folder} (exit {done.returncode}); see ngspice.log")
+    if code != 0:
+        raise ModelError(f"ngspice failed in {folder} (exit {code}); see ngspice.log")
     for fatal in ("Error:", "error:", "Timestep too small", "aborted"):
         if fatal in text:
             raise ModelError(f"ngspice reported '{fatal}' in {folder}; see ngspice.log")
-    return text
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def block_parameters(folder, header, netlist, corner, vddd, runner=simulate):
@@ -367,7 +370,7 @@ def block_parameters(folder, header, netlist, corner, vddd, runner=simulate):
         (run / "run.sp").write_text(text)
         decks[name] = run / "run.sp"
     with ThreadPoolExecutor(len(decks)) as pool:
-        logs = dict(zip(decks, pool.map(runner, decks.values())))
+        logs = {name: text for name, (text, _) in zip(decks, pool.map(runner, decks.values()))}
     params = dac_figures_from(logs["branches"] + logs["pulses"])
     params.update(read_figures_from(logs["read"]))
     path = folder / "model_params.txt"

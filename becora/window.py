@@ -48,7 +48,7 @@ def schedule(writes=True, reset_checks=True):
     others stop once set 1 has been read out.
     """
     run_cycle = WRITE_START + 32 if writes else RESET_CYCLES
-    window0 = run_cycle + 2          # run is sampled at run_cycle + 1, one lead-in cycle follows
+    window0 = run_cycle + 2          # run is sampled at run_cycle + 1, one start cycle follows
     return {
         "writes": writes,
         "run_cycle": run_cycle,
@@ -165,20 +165,8 @@ def ngspice_slot():
         time.sleep(1.0)
 
 
-def simulate(deck):
-    folder = deck.parent
-    with ngspice_slot(), open(folder / "ngspice.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    if process.returncode != 0:
-        raise BenchError(f"ngspice failed in {folder} (exit {process.returncode}); see ngspice.log")
-    for fatal in ("Error:", "error:", "Timestep too small", "aborted"):
-        if fatal in text:
-            raise BenchError(f"ngspice reported '{fatal}' in {folder}; see ngspice.log")
-    return text, cpu
+def run_in_slot(deck):
+    return model.simulate(deck, slot=ngspice_slot)
 
 
 def sequencer_power(folder):
@@ -266,8 +254,8 @@ def main(argv):
         if name == "lowpass":
             corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
             blocks = pool.submit(model.block_parameters, folder / "model", header, netlist, corner, vddd,
-                                 runner=lambda deck: model.simulate(deck, slot=ngspice_slot))
-        results = dict(zip(runs, pool.map(simulate, runs.values())))
+                                 runner=run_in_slot)
+        results = dict(zip(runs, pool.map(run_in_slot, runs.values())))
         parameters = blocks.result() if blocks else None
     cpu_max = max(cpu for _, cpu in results.values())
 
