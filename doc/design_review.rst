@@ -140,7 +140,7 @@ Findings of the second reading
        ``run`` rises reads a cap set that integrated nothing, with ``out_valid`` high.
      - medium
      - Writes are taken only while ``run`` is low. Both cap sets are held in reset while
-       ``run`` is low, one lead-in cycle precedes tap 0, and ``out_valid`` rises only for a
+       ``run`` is low, one start cycle precedes tap 0, and ``out_valid`` rises only for a
        set that has integrated a complete window.
      - The window benches fail unless exactly two held samples appear, the first at its
        expected time.

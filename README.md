@@ -163,7 +163,7 @@ faults were added. The commands may now take 60 minutes each. The total CPU time
 A tap word holds the sign in bit 6 (1 for a negative tap) and the magnitude in bits 5 to 0.
 Address k writes tap k, so even addresses fill DAC A's memory and odd ones DAC B's. Writes are
 ignored while `run` is high. While `run` is low both cap sets are held at `vcm`. After `run`
-rises, one lead-in cycle precedes the first window, and `out_valid` is asserted for cycles 6 to 9
+rises, one start cycle precedes the first window, and `out_valid` is asserted for cycles 6 to 9
 of each window that reads a cap set holding a complete window, so the first valid sample
 follows two windows after the start.
 

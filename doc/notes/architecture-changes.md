@@ -6,7 +6,7 @@ The first circuit departs from the block plan in these places.
 |---|---|
 | Each `rz_driver` relatches the DAC's cap-set select with its codes, while the other DAC's phase is high | With only the codes relatched, a slow routed sequencer could move DAC A's select 0.3 ns into tap 0. Both selects now move only in their own DAC's off time, whatever the logic's delay. |
 | Tap writes are taken only while `run` is low, and both cap sets are held at `vcm` while it is low | A retune while running mixed two settings in up to three windows, all marked valid. |
-| One lead-in cycle follows `run`, and `out_valid` rises only for a cap set that has integrated a whole window | The first window after `run` rose read a set that had integrated nothing. |
+| One start cycle follows `run`, and `out_valid` rises only for a cap set that has integrated a whole window | The first window after `run` rose read a set that had integrated nothing. |
 | Mixer and select switches are low-threshold devices (`nfet_01v8_lvt`, `pfet_01v8_lvt`) | The standard-threshold unit NMOS is 221 kohm at mid-supply at ss and -40 C, and 2.5 kohm at 0.55 V there. |
 | The output buffer carries 5 pF of MIM on each output, 6 pF with the ADC load | The read-out noise came to 65 uV with 4 pF in the first sizing, against 50 uV in the budget. |
 | The tap designer uses the simulated g_LSB of 5.6e-3 rather than 7e-3 | See `tap-tables-centre.md`. |
