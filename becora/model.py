@@ -382,7 +382,7 @@ def block_parameters(folder, header, netlist, corner, vddd, runner=simulate):
 
 def compile_model(folder, tones):
     binary = folder / f"scanner_tb_{tones}.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-P", f"scanner_tb.TONES={tones}", "-s", "scanner_tb",
+    done = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "verif"), "-P", f"scanner_tb.TONES={tones}", "-s", "scanner_tb",
                            "-o", str(binary), str(ROOT / "model" / "scanner_tb.sv"),
                            str(ROOT / "model" / "scanner_model.sv"), str(ROOT / "rtl" / "sequencer.sv")],
                           capture_output=True, text=True)

@@ -11,7 +11,7 @@ cd "$root"
 SEQUENCER_NETLIST="$out/sequencer_syn.v" yosys -q -l "$out/synth.log" -c flow/synth.tcl
 python3 -m taps.tables bp150 > "$out/words.hex"
 
-iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.05 \
+iverilog -g2012 -I verif -DFUNCTIONAL -DUNIT_DELAY=#0.05 \
   -DWORDS="\"$out/words.hex\"" -DVCD="\"$out/sequencer.vcd\"" \
   -o "$out/workload.vvp" \
   "$cells/verilog/primitives.v" "$cells/verilog/sky130_fd_sc_hd.v" \

@@ -4,21 +4,9 @@
 // of each cap set; every held sample goes to +model_out as 'set tone frequency cos sin'
 module scanner_tb #(parameter int TONES = 1);
 
-    logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
-    logic       run = 1'b0;
-    logic       tap_we = 1'b0;
-    logic [4:0] tap_addr = 5'd0;
-    logic [6:0] tap_data = 7'd0;
-    logic [6:0] code_a, code_b;
-    logic       sel_a, sel_b, rst0, rst1, rd0, rd1, out_valid;
-    logic [6:0] words [32];
-
-    sequencer dut (.*);
+`include "table_port.svh"
 
     scanner_model #(.TONES(TONES)) path (.*);
-
-    always #2.5 clk = ~clk;
 
     integer out;
     string  words_path, out_path;
@@ -33,18 +21,7 @@ module scanner_tb #(parameter int TONES = 1);
         out = $fopen(out_path, "w");
         if (out == 0) $fatal(1, "scanner_tb: %s cannot be written", out_path);
 
-        // inputs move on the falling edge, away from the sampling edge
-        repeat (2) @(negedge clk);
-        rst_n = 1'b1;
-        for (int index = 0; index < 32; index++) begin
-            @(negedge clk);
-            tap_we   = 1'b1;
-            tap_addr = index[4:0];
-            tap_data = words[index];
-        end
-        @(negedge clk);
-        tap_we = 1'b0;
-        run    = 1'b1;
+        write_table_and_run();
 
         repeat (2) begin
             @(path.held);
