@@ -21,9 +21,12 @@ proc device_cell {device changes} {
 
 cellname create rdac_draw
 load rdac_draw
+# nmos width of each group: 1.3 um per unit, and 1.5 um for the single unit, whose narrow
+# device conducts less per unit near cut-off (see spice/rdac_pair.spice)
+array set nfet_w {1 1.5 2 2.6 4 5.2}
 foreach units {1 2 4} {
-    set nfet($units) [device_cell sky130_fd_pr__nfet_01v8_lvt [list w [expr {1.3 * $units}] l 0.15 guard 0 topc 0 botc 1 viadrn 0]]
-    set nfet_top_gate($units) [device_cell sky130_fd_pr__nfet_01v8_lvt [list w [expr {1.3 * $units}] l 0.15 guard 0 topc 1 botc 0 viadrn 0]]
+    set nfet($units) [device_cell sky130_fd_pr__nfet_01v8_lvt [list w $nfet_w($units) l 0.15 guard 0 topc 0 botc 1 viadrn 0]]
+    set nfet_top_gate($units) [device_cell sky130_fd_pr__nfet_01v8_lvt [list w $nfet_w($units) l 0.15 guard 0 topc 1 botc 0 viadrn 0]]
     set pfet($units) [device_cell sky130_fd_pr__pfet_01v8_lvt [list w [expr {0.65 * $units}] l 0.35 guard 0 topc 0 botc 1 viadrn 0]]
 }
 set resistor [device_cell sky130_fd_pr__res_high_po_0p35 {w 0.35 l 100 guard 0 vias 0}]
@@ -216,7 +219,7 @@ set output_bottom [expr {[index_y 7] - 0.17}]
 
 # group of units, x0 is its left edge
 proc group {x0 units dac side branch instance} {
-    global nfet nfet_top_gate pfet resistor nfet_top resistor_bottom resistor_centre lift riser_x reflect
+    global nfet nfet_w nfet_top_gate pfet resistor nfet_top resistor_bottom resistor_centre lift riser_x reflect
     set gate_s ${dac}_s$branch
     set gate_x ${dac}_x$branch
     if {$side eq "p"} {
@@ -230,15 +233,15 @@ proc group {x0 units dac side branch instance} {
     }
 
     set xc [expr {$x0 + 2.0 * $units}]
-    set nfet_bottom [expr {$nfet_top - 1.3 * $units}]
+    set nfet_bottom [expr {$nfet_top - $nfet_w($units)}]
     set pfet_top [expr {$nfet_bottom - 1.2}]
     set pfet_bottom [expr {$pfet_top - 0.65 * $units}]
     set yp [expr {$pfet_top - 0.325 * $units - 0.18}]
 
     # the straight and crossed switches of each type share their c1
     # diffusion, which cuts the junction on c1
-    place $nfet($units) [expr {$xc - 0.27}] [expr {$nfet_top - 0.65 * $units - 0.155}] 1
-    place $nfet_top_gate($units) [expr {$xc + 0.27}] [expr {$nfet_top - 0.65 * $units + 0.155}]
+    place $nfet($units) [expr {$xc - 0.27}] [expr {$nfet_top - $nfet_w($units) / 2.0 - 0.155}] 1
+    place $nfet_top_gate($units) [expr {$xc + 0.27}] [expr {$nfet_top - $nfet_w($units) / 2.0 + 0.155}]
     place $pfet($units) [expr {$xc - 0.32}] $yp 1
     place $pfet($units) [expr {$xc + 0.32}] $yp
     rect nwell $x0 1.1 [expr {$x0 + 4.0 * $units}] [expr {$pfet_top + 0.395}]
@@ -373,7 +376,7 @@ set frames [lsort -real [concat $frames $dummies]]
 set left [lindex $frames 0]
 set right [expr {[lindex $frames end] + $pitch}]
 proc half {row} {
-    global blocks name columns pitch left right outputs gates reflect lift resistor_bottom riser_x frames dummies nfet_top stub_x
+    global blocks name columns pitch left right outputs gates reflect lift resistor_bottom riser_x frames dummies nfet_top nfet_w stub_x
     set reflect $row
     set riser_x($row) {}
     foreach x0 $frames {
@@ -392,7 +395,7 @@ proc half {row} {
     # The two stubs of one group are 3.32 um apart and belong to one dac,
     # and every dac has the same groups, so they are left unshielded.
     set shield_bottom [index_y 8]
-    set stub_top [expr {$nfet_top - 1.3 - 1.2 + 0.6 + 0.17}]
+    set stub_top [expr {$nfet_top - $nfet_w(1) - 1.2 + 0.6 + 0.17}]
     set previous ""
     foreach x [lsort -real $stub_x] {
         if {$previous ne "" && $x - $previous > 3.4 && $x - $previous < 7.0} {
