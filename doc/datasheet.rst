@@ -555,11 +555,12 @@ Mismatch and crossed corners
      - Run
      - Source
    * - Conductance DNL, 30 samples at slow
-     - 0.395 LSB worst
+     - 0.321 LSB worst (revision 7c3ad80)
      - make dnl-slow
      - extracted
    * - Conductance DNL, 30 samples, ss transistors on low-resistance poly at 1.62 V and -40 C
-     - 0.5002 LSB worst, 1 of 30 samples over the 0.5 LSB limit, open
+     - 0.412 LSB worst (revision 7c3ad80); 0.5002 LSB before the single unit's switch was
+       widened from 1.3 to 1.5 um
      - make dnl-ss-low-res
      - extracted
    * - 60 MHz setting, 60 MHz against 100 MHz, 3 samples
@@ -610,9 +611,11 @@ corners".
      - ss, 1.62 V, 85 C, low R and C
 
 The two switch figures are budgets of the design review, not rows, and both are missed. The unit
-switch also misses 3 % at the locked slow corner (11 to 27 % over 30 samples). Three recorded
-attempts reach 3 % only with R_unit C1 of 0.9 to 1.3 ns against 0.6 ns, so the switch is left as
-it is (design note "Unit switch resistance at mid-supply, slow corner").
+switch also misses 3 % at the locked slow corner (9 to 21 % over 30 samples, make dnl-slow at
+revision 7c3ad80). Three recorded attempts reach 3 % only with R_unit C1 of 0.9 to 1.3 ns
+against 0.6 ns, so the switch stays near its least size; only the single unit's NMOS is 1.5 um
+in place of 1.3 um, for the DNL (design note "Unit switch resistance at mid-supply, slow
+corner").
 
 The drawn RDAC pair
 -------------------
@@ -996,11 +999,8 @@ Their figures will be taken from the final CI run.
        decks moved the transistors' figure by up to 10 dB. The attempts are recorded in the
        design note "Model against transistors at the fast corner".
    * - ``dr2:unit_switch_slow``
-     - The unit switch is 11.8 to 29.2 kohm (11 to 27 % of R_unit) at mid-supply at slow,
+     - The single unit's switch is 9.6 to 22.2 kohm (9 to 21 % of R_unit) at mid-supply at slow,
        against 3 %.
-   * - ``crossing:dnl_ss_low_res``
-     - The DNL reaches 0.5002 LSB in 1 of 30 samples with ss transistors on low-resistance
-       poly at -40 C, against 0.5 LSB.
    * - ``mismatch:bandpass60_image``
      - The 140 MHz image of the 60 MHz setting falls to 33.1 dB under mismatch, against the
        35 dB that ``bandpass60_image`` holds at the nominal corners.

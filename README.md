@@ -126,8 +126,8 @@ rejection over the whole stopband, every frequency from 0 to 200 MHz at least 50
 
 | record | result | run | source |
 |---|---|---|---|
-| conductance DNL, 30 samples at slow | 0.395 LSB worst | `make dnl-slow` | extracted |
-| conductance DNL, 30 samples, ss with low-resistance poly at -40 C | 0.5002 LSB worst, 1 of 30 samples over 0.5, on the pending list | `make dnl-ss-low-res` | extracted |
+| conductance DNL, 30 samples at slow | 0.321 LSB worst (revision 7c3ad80) | `make dnl-slow` | extracted |
+| conductance DNL, 30 samples, ss with low-resistance poly at -40 C | 0.412 LSB worst (revision 7c3ad80; 0.5002 before the single unit's switch was widened) | `make dnl-ss-low-res` | extracted |
 | the 60 MHz setting, 60 MHz against 100 MHz, 3 samples | 34.7 to 42.1 dB at tt, 34.3 to 42.4 dB at fast (limit 30 dB) | `make bandpass60-mismatch` | extracted |
 | the 60 MHz setting, 60 MHz against its 140 MHz image, 3 samples | 33.1 to 36.6 dB at tt, 33.4 to 35.2 dB at fast, below the nominal row's 35 dB in 3 of 6 samples, on the pending list | `make bandpass60-mismatch` | extracted |
 

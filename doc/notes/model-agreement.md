@@ -64,3 +64,25 @@ simulator as to the circuit, and the model misses it by up to 9 dB either way. T
 are a check of the transistors' residue against tight tolerances (`reltol=1e-5`, five times the
 CPU time) at each corner, and then the model's term for whatever remains. The row stays open
 with these records.
+
+## Transistors against tight tolerances
+
+5. The lowpass bench's two 100 MHz runs at tt (revision 5ecbde3, `signoff sim
+   signoff/becora.toml lowpass --corner tt`) were run again by hand from their run folders with
+   only the options line changed, to `reltol=1e-4` and to `reltol=1e-5`, each with
+   `abstol=1e-14 vntol=1e-9`, no bypass, and `xtrtol=7` as before. The pass phasors are the
+   bench's own.
+
+| options | 100 MHz response, set 0 / set 1 | rejection, set 0 / set 1 | CPU seconds per run, four runs at once |
+|---|---|---|---|
+| bench (`reltol` 1e-3) | 31.1 / 39.1 uV | 71.81 / 70.00 dB | about 360 |
+| `reltol=1e-4` | 25.1 / 23.8 uV | 73.67 / 74.32 dB | 645 to 661 |
+| `reltol=1e-5` | 23.6 / 24.6 uV | 74.19 / 74.02 dB | 1,290 to 1,296 |
+
+The two tight runs agree within 0.6 dB, so the transistors' lowpass rejection at tt is about
+74.0 dB, and the bench's 70.0 dB carries about 4 dB of the simulator's error, on the low side
+here. Against 74.0 dB the model's 62.38 dB is 11.7 dB off, further than the 7.62 dB that the
+bench prints. The transistors' 100 MHz residue is thus smaller than the model's by a factor of
+about four, and the miss lies in the model, not in the bench's tolerance. The row stays open.
+Running the bench's stop runs at `reltol=1e-4` would nearly double their CPU time, so the bench
+keeps its options, and its figure is read with this 4 dB in mind.

@@ -37,11 +37,26 @@ simulate the extracted array.
 | `make dnl-slow` | slow | 0.395 (sample 26) | 15.0 to 31.6 kohm | extracted |
 | `make dnl-ss-low-res` | ss_low_rc_cold | 0.5002 (sample 26) | 15.1 to 31.6 kohm | extracted |
 
-The crossed corner misses the 0.5 LSB of the `dac_dnl` row in one sample of 30, and stands on
-the pending list with that figure. Widening the one-unit group's switch to match a four-unit
-group's conductance per unit would lift that unit's C1, which already sets the worst R_unit C1
-of the array (0.56 ns at slow against 0.6 ns), and a switch of 1.3 um per unit in every group
-would bring back the simulated device count of `rdac-unit-groups.md`.
+The crossed corner missed the 0.5 LSB of the `dac_dnl` row in one sample of 30.
+
+## The single unit's switch widened
+
+Matching a four-unit group's conductance per unit would need about 2.5 um on the single unit's
+NMOS, and its C1, which sets the worst R_unit C1 of the array, allows less. Widening it part of
+the way was tried in a copy of the project, schematic and drawing together, each drawing DRC and
+LVS clean (`signoff run signoff/rdac_pair.toml --only drc,lvs,pex`), then on the extracted array:
+
+| single unit's NMOS | DNL, 30 samples, `make dnl-ss-low-res` | R_unit C1 at slow, `c1_charge` | branch 0 C1 at slow | C1 branch ratio at slow |
+|---|---|---|---|---|
+| 1.3 um (as it was) | 0.5002 LSB | 0.560 ns | 5.21 fF | 0.976 |
+| 1.6 um | 0.4305 LSB | 0.603 ns, over the 0.6 ns of `c1_recharge` | 5.61 fF | 0.906 |
+| 1.5 um | 0.4124 LSB | 0.589 ns | 5.48 fF | 0.928 |
+
+The single unit's NMOS is now 1.5 um (revision 7c3ad80). On the project itself, `make
+dnl-ss-low-res` gives 0.4124 LSB (sample 16) and `make dnl-slow` 0.3214 LSB (sample 16), with
+the single unit's switch at 9.6 to 22.2 kohm at slow against 15.0 to 31.6 kohm before. R_unit C1
+keeps 2 % to its limit at slow, and the branch ratio 0.028 to its 0.9. The two-unit and
+four-unit groups keep 1.3 um per unit.
 
 ## Cause
 
