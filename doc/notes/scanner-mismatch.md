@@ -22,3 +22,17 @@ samples, which stands on the pending list. The widths of the two DACs' pulses al
 the image at 41 dB or more for the worst of the ten samples of `pulse_width_match` (40.7 ps), so
 the rest of the image comes from the mismatch of the units, switches and drivers between DAC A
 and DAC B, which no bench has yet separated.
+
+## Where the loss under mismatch comes from
+
+The model, fed the per-code conductances of the 30 `rdac_dnl` mismatch samples (`make
+model-mismatch`, design note "Model sweeps"), holds the 60 MHz setting's 60 MHz against 100 MHz
+at 51.1 to 52.5 dB, while the transistors under mismatch fall from 48.7 to 34.7 dB. The samples
+are not the same draws, but the spread is of another size: the DAC units' and switches' DC
+conductances do not explain the loss. A gain or width difference between DAC A and DAC B
+alone moves the 140 MHz image and leaves the 100 MHz tone, since the two DACs alternate at
+400 MS/s and their difference folds a tone at f to 200 MHz - f. So the 100 MHz loss comes from
+a tap error that differs from branch to branch within a DAC, which the DC conductances do not
+hold: the candidates are each branch's own pulse width through its driver, and the charge that
+each branch's switches inject. `pulse_gap` measures branches 0 and 5 only, so no bench has yet
+separated them, and no fix has been tried.
