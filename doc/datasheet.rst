@@ -85,9 +85,9 @@ Block diagram
 The switch-gate pulses of both DACs at typical are shown below. The figure was drawn by
 ``doc/plots.py`` from the bench ``benches/pulse_waveforms.sp`` (clock path, both drivers and the
 extracted RDAC pair as the load of ``pulse_gap``, with every code held at +63), run at tt and
-27 C by ``signoff sim sweeps/plots.toml pulse_waveforms --corner tt`` on revision 5467d60. Its
-source is extracted. The gap marked in it is the least one between the branch 5 NMOS gates at
-half supply within the two cycles shown (341 ps). The bench itself prints 339.1 ps over cycles 2
+27 C by ``signoff sim sweeps/plots.toml pulse_waveforms --corner tt`` on the circuits of
+revision e83450e. Its source is extracted. The gap marked in it is the least one between the
+branch 5 NMOS gates at half supply within the two cycles shown (341 ps). The bench itself prints 339.1 ps over cycles 2
 to 4 (``branch5_gap_ps``). The ``pulse_gap`` row is judged on branches 0 and 5 at -40 and
 85 C.
 
@@ -271,12 +271,12 @@ delay of the logic.
 Results
 -------
 
-The figures below were printed by ``signoff run`` in the CI run of revision b9440b3 on a clean
+The figures below were printed by ``signoff run`` in the CI run of revision e83450e on a clean
 clone (``bash .ci/run``), unless a row names another run. In the source column, "extracted"
 means a bench with the drawn RDAC pair in it, extracted with capacitance only, and "schematic" a
 bench without it, whose blocks carry junction areas and estimated wire loads. "Model" means the
 real-number model with block parameters simulated at the same corner. Rejection figures are the
-worse of the two cap sets. Model and logic figures come from CI 1f68549.
+worse of the two cap sets.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -285,24 +285,24 @@ worse of the two cap sets. Model and logic figures come from CI 1f68549.
    * - Run
      - What was run
      - Revision
-   * - CI b9440b3
+   * - CI e83450e
      - ``bash .ci/run`` on a clean clone, which runs ``signoff run`` on ``signoff/becora.toml``
-       and ``signoff/rdac_pair.toml``
-     - b9440b3
+       (SIGNOFF OPEN, with ``model_agreement`` alone failing, on the pending list) and
+       ``signoff/rdac_pair.toml`` (SIGNOFF PASS)
+     - e83450e
    * - make dnl-slow, make dnl-ss-low-res
      - ``rdac_dnl`` with 30 mismatch samples on the drawn array at slow, and with ss transistors
        on low-resistance poly at 1.62 V and -40 C
-     - recorded in 3162df7
+     - 7c3ad80
    * - make bandpass60-mismatch
      - ``bandpass60`` with three mismatch samples at tt and at fast on the drawn array
      - 8faa1a6
    * - make crossed
      - each block's shortest bench at six crossed corners, schematic
      - e6e8749
-   * - CI 1f68549
-     - ``bash .ci/run`` on a clean clone, with the model, the logic and the window decks
-       without device bypass; ``bandpass60`` at slow ran past its 45-minute limit there
-     - 1f68549
+
+The make targets' records name their own revisions. ``make bandpass60-mismatch`` and ``make
+crossed`` ran before the single unit's switch was widened in 7c3ad80 and were not run again.
 
 Specification rows
 ~~~~~~~~~~~~~~~~~~
@@ -321,52 +321,52 @@ Specification rows
      - Run
    * - ``lowpass_rejection``, lowpass setting, 2 MHz against 100 MHz
      - >= 35 dB
-     - 70.0 dB
-     - 55.2 dB
+     - 70.2 dB
+     - 56.1 dB
      - 59.4 dB
      - extracted
      - ``lowpass``
-     - CI 1f68549
+     - CI e83450e
    * - ``bandpass60_rejection``, 60 MHz setting, 60 MHz against 100 MHz
      - >= 30 dB
-     - 49.8 dB
-     - 47.2 dB (run alone on 7bb917f)
+     - 49.6 dB
      - 48.0 dB
+     - 48.1 dB
      - extracted
      - ``bandpass60``
-     - CI 1f68549
+     - CI e83450e
    * - ``scan_typical``, 150 MHz setting, 150 MHz against 100 MHz
      - >= 35 dB
-     - 61.2 dB
+     - 62.0 dB
      - not judged
      - not judged
      - extracted
      - ``scan150``
-     - CI 1f68549
+     - CI e83450e
    * - ``scan_corners``, the same figure at every corner
      - >= 35 dB
-     - 61.2 dB
-     - 55.4 dB
-     - 48.4 dB
+     - 62.0 dB
+     - 54.6 dB
+     - 48.8 dB
      - extracted
      - ``scan150``
-     - CI 1f68549
+     - CI e83450e
    * - ``dac_dnl``, conductance DNL, worst of 30 mismatch samples
      - <= 0.5 LSB
-     - 0.052 LSB
+     - 0.043 LSB
      - not judged
      - not judged
      - extracted
      - ``rdac_dnl``
-     - CI b9440b3
+     - CI e83450e
    * - ``pulse_gap``, gap between the two DACs' switch pulses, -40 C / 85 C
      - >= 150 ps
      - 310 / 351 ps
-     - 492 / 518 ps
+     - 492 / 517 ps
      - 208 / 241 ps
      - extracted
      - ``pulse_gap``
-     - CI b9440b3
+     - CI e83450e
    * - ``output_noise``, differential output noise at 85 C, estimate from .noise plus kT/C
      - <= 80 uV
      - 62.1 uV
@@ -374,7 +374,7 @@ Specification rows
      - 65.4 uV
      - schematic
      - ``noise``
-     - CI b9440b3
+     - CI e83450e
    * - ``power``, at 400 MS/s
      - <= 10 mW
      - 3.83 mW
@@ -382,15 +382,15 @@ Specification rows
      - not judged
      - extracted
      - ``power``
-     - CI 1f68549
+     - CI e83450e
    * - ``model_agreement``, model against transistors on the lowpass rejection
      - <= 3 dB
-     - 7.62 dB
-     - 9.04 dB
-     - 4.17 dB
+     - 7.32 dB
+     - 8.46 dB
+     - 4.20 dB
      - model and extracted
      - ``lowpass``
-     - CI 1f68549
+     - CI e83450e
 
 The specification states power at the typical corner, and ``scan_typical`` shows the whole
 scanner at typical alone, so neither is judged at slow or fast. ``dac_dnl`` is a mismatch row
@@ -415,14 +415,14 @@ transient.
      - 37.0 dB
      - 36.4 dB
      - model
-     - CI 1f68549
+     - CI e83450e
    * - ``model_h3_image``, image of the third LO harmonic
      - <= -30 dBc
      - -8.0 dBc
      - -5.8 dBc
      - -9.1 dBc
      - model
-     - CI 1f68549
+     - CI e83450e
 
 Project rows
 ~~~~~~~~~~~~
@@ -443,12 +443,12 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - Run
    * - ``bandpass60_image``, 60 MHz setting, 60 MHz against its 140 MHz image
      - >= 35 dB
-     - 44.0 dB
-     - 57.7 dB (run alone on 7bb917f)
-     - 43.0 dB
+     - 44.3 dB
+     - 58.4 dB
+     - 43.1 dB
      - extracted
      - ``bandpass60``
-     - CI 1f68549
+     - CI e83450e
    * - ``pulse_stray``, switch-gate pulses outside their own phase, -40 C / 85 C
      - 0
      - 0 / 0
@@ -456,47 +456,47 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - 0 / 0
      - extracted
      - ``pulse_gap``
-     - CI b9440b3
+     - CI e83450e
    * - ``pulse_width_match``, DAC A and B pulse-width difference, worst of 10 mismatch samples
      - <= 46 ps
-     - 40.7 ps
+     - 40.6 ps
      - not judged
      - not judged
      - extracted
      - ``pulse_gap``
-     - CI b9440b3
+     - CI e83450e
    * - ``lowpass_sets``, passband agreement of the two cap sets, lowpass setting
      - <= 10 %
-     - 3.1 %
-     - 4.8 %
-     - 2.2 %
+     - 3.3 %
+     - 4.7 %
+     - 2.3 %
      - extracted
      - ``lowpass``
-     - CI b9440b3
+     - CI e83450e
    * - ``scan_sets``, the same at the 150 MHz setting
      - <= 10 %
-     - 5.1 %
-     - 6.1 %
+     - 5.0 %
+     - 6.0 %
      - 2.1 %
      - extracted
      - ``scan150``
-     - CI b9440b3
+     - CI e83450e
    * - ``lowpass_reset``, residue of each cap set's reset while running, lowpass setting
      - <= 1 mV
-     - 4.2 uV
-     - 1.5 uV
+     - below 0.05 uV
+     - 0.1 uV
      - 0.1 uV
      - extracted
      - ``lowpass``
-     - CI b9440b3
+     - CI e83450e
    * - ``scan_reset``, the same at the 150 MHz setting
      - <= 1 mV
-     - 2.2 uV
-     - 0.2 uV
-     - 1.3 uV
+     - below 0.05 uV
+     - 0.1 uV
+     - 0.1 uV
      - extracted
      - ``scan150``
-     - CI b9440b3
+     - CI e83450e
    * - ``readout_memory``, change of a held sample per volt of the one before it, -40 C / 85 C
      - <= 100 ppm
      - 0.003 / 0.022 ppm
@@ -504,23 +504,23 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - 0.003 / 0.28 ppm
      - schematic
      - ``sampler_memory``
-     - CI b9440b3
+     - CI e83450e
    * - ``c1_recharge``, R_unit C1 of the worst unit
      - <= 0.6 ns
-     - 0.47 ns
-     - 0.56 ns
-     - 0.38 ns
+     - 0.50 ns
+     - 0.59 ns
+     - 0.41 ns
      - extracted
      - ``c1_charge``
-     - CI b9440b3
+     - CI e83450e
    * - ``c1_branch_scaling``, C1 of branch 5 over 32 times that of branch 0
      - 0.9 to 1.1
-     - 0.974
-     - 0.976
-     - 0.973
+     - 0.924
+     - 0.928
+     - 0.920
      - extracted
      - ``c1_charge``
-     - CI b9440b3
+     - CI e83450e
    * - ``settings_stopband``, worst rejection over the whole stopband of every setting
      - >= 35 dB
      - 36.7 dB
@@ -528,16 +528,16 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - 36.4 dB
      - model
      - ``model``
-     - CI 1f68549
+     - CI e83450e
    * - Least V_SD of the follower current sources with a full-scale tone, printed and held by
        no row
      - >= 0.2 V
      - 0.80 V
      - 0.41 V
-     - 1.17 V
+     - 1.18 V
      - extracted
      - ``lowpass``
-     - CI b9440b3
+     - CI e83450e
 
 The limit of ``pulse_width_match`` is the difference at which the image that the widths alone
 cause stays 6 dB above the 35 dB of ``bandpass60_image``. The headroom limit is a budget of the
@@ -623,12 +623,12 @@ The drawn RDAC pair
 The pair is drawn in Magic by ``layout/rdac_pair.tcl`` as two rows of 126 unit columns at a 4 um
 pitch, the second row the point reflection of the first, with dummy columns at the row ends and
 at the centre and short dummies at the resistor ends. Each branch's units sit in groups of four
-with their own switch set beside them (branch 1 as a pair, branch 0 single), and the groups of
-DAC A, DAC B and every branch are placed about one centroid. The DAC outputs run between vss
-shields on tracks that are alike for all four, and both rows share one set of gate tracks. The
-GDS is built by ``make layout`` and is not committed.
+with their own switch set beside them (branch 1 as a pair, branch 0 single, its NMOS 1.5 um
+wide), and the groups of DAC A, DAC B and every branch are placed about one centroid. The DAC
+outputs run between vss shields on tracks that are alike for all four, and both rows share one
+set of gate tracks. The GDS is built by ``make layout`` and is not committed.
 
-The figures below are from ``signoff run signoff/rdac_pair.toml`` in CI b9440b3, which ended in
+The figures below are from ``signoff run signoff/rdac_pair.toml`` in CI e83450e, which ended in
 SIGNOFF PASS. Every figure comes from the drawn layout, and the electrical ones from its extracted
 netlist.
 
@@ -652,10 +652,10 @@ netlist.
      - 181,080 um2 (546.8 x 330.9 um)
      -
      -
-   * - C1 per unit, mean (least to most)
-     - 4.58 (4.58 to 4.70) fF
-     - 5.09 (5.08 to 5.21) fF
-     - 4.07 (4.07 to 4.19) fF
+   * - C1 per unit, mean (least to most, the most on the single unit)
+     - 4.58 (4.58 to 4.95) fF
+     - 5.09 (5.08 to 5.48) fF
+     - 4.08 (4.07 to 4.43) fF
    * - R_unit
      - 100.5 kohm
      - 107.5 kohm
@@ -671,9 +671,9 @@ netlist.
      -
      -
    * - ``extracted_c1_recharge`` (limit 0.6 ns) and ``extracted_c1_branch_scaling`` (0.9 to 1.1)
-     - met, figure not recorded
-     - met, figure not recorded
-     - met, figure not recorded
+     - 0.50 ns, 0.924
+     - 0.59 ns, 0.928
+     - 0.41 ns, 0.920
 
 The two capacitance rows read the extracted netlist, which no corner changes, so they are judged
 at tt only.
@@ -691,7 +691,7 @@ table is 32 signed codes, generated by the tap designer in ``taps/`` and committ
 The codes are searched for the best worst case over a spread of the in-circuit unit
 conductance g_LSB around 4.4e-3, the figure that the ``lowpass`` bench fits on the extracted
 array at tt. The figures in the table come from the model with the block parameters of each
-corner (``model`` bench, final CI run). The stopband of a setting is every frequency from 0 to
+corner (``model`` bench, CI e83450e). The stopband of a setting is every frequency from 0 to
 200 MHz at least its guard band (50 MHz, 40 MHz for the 60 MHz setting) from its centre and
 from its mirror.
 
@@ -714,9 +714,9 @@ from its mirror.
      - 0.811
      - 0.746
      - 0.834
+     - 41.7 dB
+     - 41.4 dB
      - 41.9 dB
-     - 41.6 dB
-     - 42.0 dB
    * - bp10
      - 10 MHz
      - 60 to 200
@@ -732,34 +732,34 @@ from its mirror.
      - 0.658
      - 0.610
      - 0.672
-     - 42.5 dB
-     - 41.5 dB
-     - 39.2 dB
+     - 42.3 dB
+     - 41.4 dB
+     - 39.3 dB
    * - bp30
      - 30 MHz
      - 80 to 200
      - 0.567
      - 0.502
      - 0.603
-     - 42.8 dB
-     - 44.0 dB
-     - 39.5 dB
+     - 42.7 dB
+     - 43.8 dB
+     - 39.6 dB
    * - bp40
      - 40 MHz
      - 90 to 200
      - 0.677
      - 0.631
      - 0.689
-     - 44.1 dB
-     - 43.7 dB
-     - 40.4 dB
+     - 44.0 dB
+     - 43.6 dB
+     - 40.1 dB
    * - bp50
      - 50 MHz
      - 0, 100 to 200
      - 0.660
      - 0.629
      - 0.660
-     - 42.5 dB
+     - 42.6 dB
      - 42.6 dB
      - 40.5 dB
    * - bp60
@@ -768,9 +768,9 @@ from its mirror.
      - 0.658
      - 0.622
      - 0.663
-     - 39.5 dB
+     - 39.6 dB
+     - 39.2 dB
      - 39.1 dB
-     - 39.0 dB
    * - bp70
      - 70 MHz
      - 0 to 20, 120 to 200
@@ -795,9 +795,9 @@ from its mirror.
      - 0.648
      - 0.629
      - 0.643
-     - 42.0 dB
-     - 43.2 dB
-     - 39.5 dB
+     - 42.1 dB
+     - 43.3 dB
+     - 39.6 dB
    * - bp100
      - 100 MHz
      - 0 to 50, 150 to 200
@@ -813,8 +813,8 @@ from its mirror.
      - 0.625
      - 0.614
      - 0.617
-     - 41.3 dB
-     - 41.9 dB
+     - 41.5 dB
+     - 42.1 dB
      - 39.5 dB
    * - bp120
      - 120 MHz
@@ -822,8 +822,8 @@ from its mirror.
      - 0.618
      - 0.598
      - 0.616
-     - 41.2 dB
-     - 41.5 dB
+     - 41.0 dB
+     - 41.7 dB
      - 38.0 dB
    * - bp130
      - 130 MHz
@@ -831,9 +831,9 @@ from its mirror.
      - 0.583
      - 0.569
      - 0.579
-     - 41.9 dB
-     - 42.7 dB
-     - 40.3 dB
+     - 41.8 dB
+     - 42.6 dB
+     - 40.2 dB
    * - bp140
      - 140 MHz
      - 0 to 90, 190 to 200
@@ -842,7 +842,7 @@ from its mirror.
      - 0.566
      - 39.7 dB
      - 39.9 dB
-     - 37.6 dB
+     - 37.7 dB
    * - bp150
      - 150 MHz
      - 0 to 100, 200
@@ -862,14 +862,8 @@ stopband, for the worse cap set.
 The plot below shows each setting's response from the model, relative to its own pass gain, with
 the transistor points of the three whole-scanner benches at tt in the colour of their setting. A
 pass point lies at 0 dB by definition, and a stop point at minus the bench's rejection. The plot
-was drawn by ``doc/plots.py settings`` from runs on the tree of revisions 5467d60 to da69e54, in
-which the circuits and the codes of these three settings are those of b9440b3. The model curves
-come from a run of the ``model`` bench at tt on the 16 tables of da69e54, with device bypass
-in its block decks. The points come from ``signoff sim`` runs of ``lowpass``, ``bandpass60``
-and ``scan150`` at tt (extracted) with device bypass in the window decks, which gave the same
-figures as CI b9440b3. The plot was not redrawn from CI 1f68549, because ``doc/plots.py``
-found no ``bandpass60`` figures in that run's ``values.csv`` after the bench's time-out at
-slow, and it refuses a partial set unless told.
+was drawn by ``make plots PLOT_RUN=...`` (``doc/plots.py settings``) from the ``model`` bench's
+sweep at tt and the ``values.csv`` of CI e83450e.
 
 .. figure:: settings_response.png
    :width: 800
@@ -932,28 +926,28 @@ and drives the DAC codes and the cap-set controls. In ngspice it runs under ``d_
      - 0
      - 0
      - RTL
-     - CI 1f68549
+     - CI e83450e
    * - ``sequencer_setup_slack``, worst setup slack at slow and fast with a 5 % derate, routed
      - >= 0 ns
-     - 0.166 ns (slow)
+     - 0.111 ns (slow)
      - flow
-     - CI 1f68549
+     - CI e83450e
    * - ``sequencer_hold_slack``, worst hold slack at slow and fast with a 5 % derate, routed
      - >= 0 ns
      - 0.312 ns (fast)
      - flow
-     - CI 1f68549
+     - CI e83450e
    * - ``sequencer_route``, routing and DRC violations left by the stock flow
      - 0
      - 0
      - flow
-     - CI 1f68549
+     - CI e83450e
 
 Power
 -----
 
 Power is taken at tt by the ``power`` bench, the whole scanner running the 150 MHz setting at
-400 MS/s on the extracted RDAC pair, in CI 1f68549.
+400 MS/s on the extracted RDAC pair, in CI e83450e.
 
 .. list-table::
    :header-rows: 1
@@ -984,7 +978,6 @@ Open items
 
 The items below are open in ``signoff/pending``, which CI prints. No release can be cut while
 one of them stands, except a row that analysis and three recorded attempts show out of reach.
-Their figures will be taken from the final CI run.
 
 .. list-table::
    :header-rows: 1
@@ -993,18 +986,20 @@ Their figures will be taken from the final CI run.
    * - Item
      - State
    * - ``model_agreement``
-     - The model and the transistors differ on the lowpass rejection by 7.62, 9.04 and 4.17 dB
-       at tt, slow and fast, against 3 dB, while the pass gains agree within 3 %. The 100 MHz
-       residue is about 1/1000 of the passband, and taking device bypass out of the window
-       decks moved the transistors' figure by up to 10 dB. The attempts are recorded in the
-       design note "Model against transistors at the fast corner".
+     - The model and the transistors differ on the lowpass rejection by 7.32, 8.46 and 4.20 dB
+       at tt, slow and fast in CI e83450e, against 3 dB, while the pass gains agree within 3 %.
+       The 100 MHz residue is about 1/1000 of the passband. Against tight tolerances the
+       transistors' figure at tt rises by 4 dB, away from the model, so the miss lies in the
+       model. Five attempts are recorded in the design note "Model against transistors at the
+       fast corner".
    * - ``dr2:unit_switch_slow``
      - The single unit's switch is 9.6 to 22.2 kohm (9 to 21 % of R_unit) at mid-supply at slow,
        against 3 %.
    * - ``mismatch:bandpass60_image``
      - The 140 MHz image of the 60 MHz setting falls to 33.1 dB under mismatch, against the
-       35 dB that ``bandpass60_image`` holds at the nominal corners.
+       35 dB that ``bandpass60_image`` holds at the nominal corners. No fix has been tried; the
+       loss lies outside the DAC's DC conductances (design note "Whole scanner under
+       mismatch").
 
-CI took 13,043 CPU-seconds (217 CPU-minutes) in CI b9440b3, and 355 CPU-minutes in 52 min
-16 s on eight cores in CI 1f68549, above the 200 CPU-minutes and the 45 minutes that keep it
-within its limit on a two-core machine.
+CI e83450e took 46 min 31 s on eight cores and 338 CPU-minutes, above the 30-minute aim, the
+45-minute ceiling and the 200 CPU-minutes that keep it within its limit on a two-core machine.

@@ -26,43 +26,41 @@ Periodically Time Varying Circuit" (J. Yang, M.S. thesis, UCLA, 2018), chapters 
 
 ## Results
 
-The figures below were printed by `signoff run` in a `.ci/run` of revision 1f68549 on a clean
+The figures below were printed by `signoff run` in a `.ci/run` of revision e83450e on a clean
 clone, where each bench runs at tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast
 (ff, 1.98 V, 85 C, low R and C). `rdac_pair` is simulated from its drawn layout, extracted with
 capacitance only. Every other analog block is its schematic with junction areas and estimated
 wire loads, and the sequencer is co-simulated behind kit standard cells. In the source column,
 "extracted" means a bench with the drawn RDAC pair in it, "schematic" one without it, and
 "model" the real-number model with block parameters simulated at the same corner on the
-extracted array. Rejection figures are the worse of the two cap sets. In that run the
-`bandpass60` command at slow ran past the 45 minutes that the configuration then allowed a
-command, so its cells, marked (s), hold the figures of `signoff sim signoff/becora.toml
-bandpass60 --corner slow` run alone on revision 7bb917f (the same circuit and decks). The run ended in SIGNOFF FAIL on those two rows alone, with
-`model_agreement` open on the pending list and every other row, the three planted faults and
-`signoff/rdac_pair.toml` (SIGNOFF PASS) met.
+extracted array. Rejection figures are the worse of the two cap sets. The run ended in SIGNOFF
+OPEN for `signoff/becora.toml`, where `model_agreement` alone failed and stands open on the
+pending list, while every other row and the three planted faults were met, and in SIGNOFF PASS
+for `signoff/rdac_pair.toml`.
 
 | figure | limit | tt | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
-| lowpass, 2 MHz against 100 MHz | >= 35 dB | 70.0 dB | 55.2 dB | 59.4 dB | extracted | `lowpass` |
-| 60 MHz setting, 60 MHz against 100 MHz | >= 30 dB | 49.8 dB | 47.2 dB (s) | 48.0 dB | extracted | `bandpass60` |
-| 60 MHz setting, 60 MHz against its 140 MHz image | >= 35 dB | 44.0 dB | 57.7 dB (s) | 43.0 dB | extracted | `bandpass60` |
-| 150 MHz setting, 150 MHz against 100 MHz | >= 35 dB | 61.2 dB | 55.4 dB | 48.4 dB | extracted | `scan150` |
-| model against transistors, lowpass rejection | <= 3 dB | 7.62 dB | 9.04 dB | 4.17 dB | model and extracted | `lowpass` |
+| lowpass, 2 MHz against 100 MHz | >= 35 dB | 70.2 dB | 56.1 dB | 59.4 dB | extracted | `lowpass` |
+| 60 MHz setting, 60 MHz against 100 MHz | >= 30 dB | 49.6 dB | 48.0 dB | 48.1 dB | extracted | `bandpass60` |
+| 60 MHz setting, 60 MHz against its 140 MHz image | >= 35 dB | 44.3 dB | 58.4 dB | 43.1 dB | extracted | `bandpass60` |
+| 150 MHz setting, 150 MHz against 100 MHz | >= 35 dB | 62.0 dB | 54.6 dB | 48.8 dB | extracted | `scan150` |
+| model against transistors, lowpass rejection | <= 3 dB | 7.32 dB | 8.46 dB | 4.20 dB | model and extracted | `lowpass` |
 | worst whole-stopband rejection of every setting | >= 35 dB | 36.7 dB | 37.0 dB | 36.4 dB | model | `model` |
 | stretch: the same | >= 45 dB | 36.7 dB | 37.0 dB | 36.4 dB | model | `model` |
 | stretch: LO third-harmonic image, worst setting | <= -30 dBc | -8.0 dBc | -5.8 dBc | -9.1 dBc | model | `model` |
 | pulse gap at the switch gates, -40 C / 85 C | >= 150 ps | 310 / 351 ps | 492 / 517 ps | 208 / 241 ps | extracted | `pulse_gap` |
 | switch-gate pulses outside their phase | 0 | 0 | 0 | 0 | extracted | `pulse_gap` |
-| DAC A and B pulse-width difference, worst of 10 mismatch samples | <= 46 ps | 40.7 ps | | | extracted | `pulse_gap` |
+| DAC A and B pulse-width difference, worst of 10 mismatch samples | <= 46 ps | 40.6 ps | | | extracted | `pulse_gap` |
 | output noise at 85 C, estimate from .noise plus kT/C | <= 80 uV | 62.1 uV | 59.0 uV | 65.4 uV | schematic | `noise` |
-| conductance DNL, worst of 30 mismatch samples | <= 0.5 LSB | 0.052 LSB | | | extracted | `rdac_dnl` |
+| conductance DNL, worst of 30 mismatch samples | <= 0.5 LSB | 0.043 LSB | | | extracted | `rdac_dnl` |
 | power at 400 MS/s | <= 10 mW | 3.83 mW | | | extracted | `power` |
 | read-out memory, -40 C / 85 C | <= 100 ppm | 0.003 / 0.022 | 0.91 / 35.2 | 0.003 / 0.28 | schematic | `sampler_memory` |
-| cap-set agreement, lowpass / 150 MHz | <= 10 % | 3.3 / 5.0 % | 4.8 / 6.0 % | 2.3 / 2.1 % | extracted | `lowpass`, `scan150` |
-| R_unit C1 of the worst unit | <= 0.6 ns | 0.47 ns | 0.56 ns | 0.38 ns | extracted | `c1_charge` |
-| C1 of branch 5 over 32 times branch 0 | 0.9 to 1.1 | 0.974 | 0.976 | 0.973 | extracted | `c1_charge` |
+| cap-set agreement, lowpass / 150 MHz | <= 10 % | 3.3 / 5.0 % | 4.7 / 6.0 % | 2.3 / 2.1 % | extracted | `lowpass`, `scan150` |
+| R_unit C1 of the worst unit | <= 0.6 ns | 0.50 ns | 0.59 ns | 0.41 ns | extracted | `c1_charge` |
+| C1 of branch 5 over 32 times branch 0 | 0.9 to 1.1 | 0.924 | 0.928 | 0.920 | extracted | `c1_charge` |
 | least V_SD of the follower current sources, full-scale tone | >= 0.2 V | 0.80 V | 0.41 V | 1.18 V | extracted | `lowpass` |
 | sequencer bench and reset test, failed checks | 0 | 0 | | | RTL and model | `sequencer` |
-| sequencer setup and hold slack, routed, 5 % derate | >= 0 ns | setup 0.166 ns (slow), hold 0.312 ns (fast) | | | routed netlist | `flow` |
+| sequencer setup and hold slack, routed, 5 % derate | >= 0 ns | setup 0.111 ns (slow), hold 0.312 ns (fast) | | | routed netlist | `flow` |
 | routing and DRC violations of the flow | 0 | 0 | | | routed netlist | `flow` |
 
 The power figure holds 1.60 mW from `vdda`, 1.40 mW from `vddd` (clock converters, switch
@@ -70,8 +68,10 @@ drivers and standard cells) and 0.83 mW for the sequencer, estimated by OpenSTA 
 synthesized netlist and the activity of the same workload, without a clock tree. The model's
 figure of every setting, its parameters and its sweeps are in the datasheet
 (`doc/datasheet.rst`) and in the notes "Real-number model" and "Model sweeps beyond CI". The
-model misses the transistors' lowpass rejection by 4.2 to 9.0 dB, although the pass gains agree
-within 3 %, and the row stands open (note "Model against transistors at the fast corner").
+model misses the transistors' lowpass rejection by 4.2 to 8.5 dB, although the pass gains agree
+within 3 %, and the row stands open (note "Model against transistors at the fast corner"). The
+transistors' figure itself carries the simulator's error: on revision 5ecbde3, whose bench gave
+70.0 dB at tt, its two 100 MHz runs at tight tolerances gave 74.0 dB, further from the model.
 
 ### The drawn RDAC pair
 
@@ -88,7 +88,7 @@ are from `signoff run signoff/rdac_pair.toml` in the same CI run, which ended in
 | DRC (KLayout deck and Magic) | clean | | |
 | LVS | match, 524 devices | | |
 | area | 181,080 um2 (546.8 x 330.9 um) | | |
-| C1 per unit, mean (least to most) | 4.58 (4.58 to 4.70) fF | 5.09 (5.08 to 5.21) fF | 4.07 (4.07 to 4.19) fF |
+| C1 per unit, mean (least to most, the most on the single unit) | 4.58 (4.58 to 4.95) fF | 5.09 (5.08 to 5.48) fF | 4.08 (4.07 to 4.43) fF |
 | R_unit | 100.5 kohm | 107.5 kohm | 91.6 kohm |
 | largest difference between the four outputs' capacitances | 0.91 fF (limit 3) | | |
 | largest coupling between a DAC A and a DAC B output | 1.80 fF (limit 2) | | |
@@ -101,25 +101,25 @@ Sixteen tap tables are committed: the lowpass and a bandpass every 10 MHz from 1
 each generated by the tap designer with its own command in its header (`make taps-check`
 regenerates all 16 byte for byte). The model gives each setting's pass gain and its worst
 rejection over the whole stopband, every frequency from 0 to 200 MHz at least 50 MHz (40 MHz at
-60 MHz) from the centre and from its mirror, in the CI run of 1f68549:
+60 MHz) from the centre and from its mirror, in the CI run of e83450e:
 
 | setting | pass gain, tt | worst stopband, tt / slow / fast |
 |---|---|---|
-| lowpass | 0.811 | 41.9 / 41.6 / 42.0 dB |
+| lowpass | 0.811 | 41.7 / 41.4 / 41.9 dB |
 | bp10 | 0.744 | 43.7 / 44.0 / 41.7 dB |
-| bp20 | 0.658 | 42.5 / 41.5 / 39.2 dB |
-| bp30 | 0.567 | 42.8 / 44.0 / 39.5 dB |
-| bp40 | 0.677 | 44.1 / 43.7 / 40.4 dB |
-| bp50 | 0.660 | 42.5 / 42.6 / 40.5 dB |
-| bp60 | 0.658 | 39.5 / 39.1 / 39.0 dB |
+| bp20 | 0.658 | 42.3 / 41.4 / 39.3 dB |
+| bp30 | 0.567 | 42.7 / 43.8 / 39.6 dB |
+| bp40 | 0.677 | 44.0 / 43.6 / 40.1 dB |
+| bp50 | 0.660 | 42.6 / 42.6 / 40.5 dB |
+| bp60 | 0.658 | 39.6 / 39.2 / 39.1 dB |
 | bp70 | 0.663 | 41.7 / 40.8 / 41.5 dB |
 | bp80 | 0.640 | 42.6 / 42.8 / 41.9 dB |
-| bp90 | 0.648 | 42.0 / 43.2 / 39.5 dB |
+| bp90 | 0.648 | 42.1 / 43.3 / 39.6 dB |
 | bp100 | 0.586 | 41.2 / 41.5 / 40.4 dB |
-| bp110 | 0.625 | 41.3 / 41.9 / 39.5 dB |
-| bp120 | 0.618 | 41.2 / 41.5 / 38.0 dB |
-| bp130 | 0.583 | 41.9 / 42.7 / 40.3 dB |
-| bp140 | 0.572 | 39.7 / 39.9 / 37.6 dB |
+| bp110 | 0.625 | 41.5 / 42.1 / 39.5 dB |
+| bp120 | 0.618 | 41.0 / 41.7 / 38.0 dB |
+| bp130 | 0.583 | 41.8 / 42.6 / 40.2 dB |
+| bp140 | 0.572 | 39.7 / 39.9 / 37.7 dB |
 | bp150 | 0.477 | 36.7 / 37.0 / 36.4 dB |
 
 ### Mismatch and crossed corners
@@ -138,13 +138,15 @@ The records are in `doc/notes/crossed-corners.md` and `doc/notes/unit-switch-at-
 
 ### CI time
 
-The CI run of 1f68549 took 52 min 16 s on eight cores and 355 CPU-minutes, above the 30-minute
-aim, the 45-minute ceiling and the 200 CPU-minutes, and `bandpass60` at slow ran past the 45
-minutes that a command was then allowed. The window transients now run without device bypass (12 % more CPU time each),
-and the model, the lowpass bench's own block simulations, the sequencer's flow and the planted
-faults were added. The commands may now take 60 minutes each. The total CPU time is above the
-200 CPU-minutes that keep CI within its limit on a two-core machine (see the note
-"Whole-scanner transient too slow").
+The CI run of e83450e took 46 min 31 s on eight cores and 338 CPU-minutes (20,117 s user and
+152 s system time), above the 30-minute aim, the 45-minute ceiling and the 200 CPU-minutes that
+keep CI within its limit on a two-core machine. Its longest command, `bandpass60` at slow, took
+42 minutes of the 60 that a whole-scanner command may take, most of it waiting for cores. The
+largest transient of each whole-scanner command took 320 to 620 CPU-seconds under CI's load; at
+that rate the 43 such transients make about three quarters of the 338 CPU-minutes (an estimate
+from those largest ones, not a sum of each). Each run of such a deck spends about 50 CPU-seconds
+expanding the kit's device subcircuits before its transient starts (see the note "Whole-scanner
+transient too slow").
 
 ## Ports
 

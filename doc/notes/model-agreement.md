@@ -86,3 +86,6 @@ bench prints. The transistors' 100 MHz residue is thus smaller than the model's 
 about four, and the miss lies in the model, not in the bench's tolerance. The row stays open.
 Running the bench's stop runs at `reltol=1e-4` would nearly double their CPU time, so the bench
 keeps its options, and its figure is read with this 4 dB in mind.
+
+The CI run of e83450e, after the single unit's switch was widened, gave 7.32, 8.46 and 4.20 dB
+at tt, slow and fast (transistors 70.15, 56.05 and 59.43 dB; model 62.83, 64.50 and 55.23 dB).

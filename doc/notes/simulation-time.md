@@ -126,3 +126,18 @@ cores behind the model's block decks, the `pulse_gap` samples and the sequencer'
 `bandpass60` at slow ran past the 45 minutes then allowed a command (its sixth transient had not
 finished). The whole-scanner commands may now take 60 minutes. CI misses its 30-minute aim, its
 45-minute ceiling and the 200 CPU-minutes, and a two-core machine would need about three hours.
+
+## CI run of e83450e
+
+The `.ci/run` of revision e83450e on a clean clone, with an empty HOME, took 46 min 31 s on
+eight cores and 338 CPU-minutes (20,117 s user, 152 s system). Every command finished inside its
+limit; `bandpass60` at slow was the longest at 42 minutes, `lowpass` at fast took 36 and `power`
+33, most of it waiting for cores. The largest transient of each whole-scanner command took 322
+to 617 CPU-seconds (`tran_cpu_s`), the port-written runs of `scan150` the most. The flow took 11
+minutes and 11 CPU-minutes on its own run at the same revision's logic, most of it in detailed
+routing on one thread. CI still misses its 30-minute aim, its 45-minute ceiling and the 200
+CPU-minutes.
+
+Two ways to cut the window transients were measured on the lowpass bench's runs at tt and
+dropped: `xtrtol=10` took 17 % less analysis time but moved the held 100 MHz samples by 13 to 29
+uV, as large as the samples themselves, and `method=gear` took more time points, not fewer.
