@@ -139,5 +139,6 @@ routing on one thread. CI still misses its 30-minute aim, its 45-minute ceiling 
 CPU-minutes.
 
 Two ways to cut the window transients were measured on the lowpass bench's runs at tt and
-dropped: `xtrtol=10` took 17 % less analysis time but moved the held 100 MHz samples by 13 to 29
-uV, as large as the samples themselves, and `method=gear` took more time points, not fewer.
+dropped. On a 60 ns slice of one run, `xtrtol=10` took 19 % less analysis time, but on the
+whole runs it moved the held 100 MHz samples by up to 29 uV, as much as the samples themselves,
+and `method=gear` took 65 % more time points, not fewer.
