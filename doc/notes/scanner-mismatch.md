@@ -33,6 +33,9 @@ conductances do not explain the loss. A gain or width difference between DAC A a
 alone moves the 140 MHz image and leaves the 100 MHz tone, since the two DACs alternate at
 400 MS/s and their difference folds a tone at f to 200 MHz - f. So the 100 MHz loss comes from
 a tap error that differs from branch to branch within a DAC, which the DC conductances do not
-hold: the candidates are each branch's own pulse width through its driver, and the charge that
-each branch's switches inject. `pulse_gap` measures branches 0 and 5 only, so no bench has yet
-separated them, and no fix has been tried.
+hold: the candidates are each branch's own pulse width through its driver, the charge that each
+branch's switches inject, and a difference between a branch's straight and crossed paths (its s
+and x gates and switches), which would make positive and negative taps unequal and let the
+table's magnitudes, whose response has lobes at 0 and 120 MHz for this setting, leak in.
+`pulse_gap` measures the envelope of both paths of branches 0 and 5 only, so no bench has yet
+separated these, and no fix has been tried.
