@@ -57,6 +57,20 @@ def set_mismatch(first, second, frequency, window_s=WINDOW_S):
     return abs(second / advance - first) / abs(first)
 
 
+def remove_offset(held, offset):
+    """Held samples of each cap set less that set's held output with no input.
+
+    A tone's phasor takes its 0 and 90 degree samples as Re Z and -Im Z, so an offset common to
+    both would enter it as offset * (1 - j).
+    """
+    if len(held) != len(offset):
+        raise MeasureError(f"{len(held)} held samples against {len(offset)} offsets; need one for each cap set")
+    for value in list(held) + list(offset):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"held value {value!r} is not a finite number")
+    return [value - zero for value, zero in zip(held, offset)]
+
+
 # held samples from a waveform
 
 def held_samples(time, valid, differential, threshold, guard_s=0.2e-9):

@@ -33,6 +33,9 @@ BENCHES = {
     "power": ("bp150", 150e6, None, {}, False),
 }
 
+# run with no input that a mismatch sample adds
+OFFSET = ("offset", 0)
+
 # g_lsb search range of the tap model when it is fitted to a measured pass gain
 G_LSB_RANGE = (1e-3, 1.5e-2)
 
@@ -247,6 +250,15 @@ def main(argv):
         plan = schedule(writes=port_writes and index == 0, reset_checks=index == 0)
         plans[(label, phase)] = plan
         runs[(label, phase)] = write_run(folder / f"{label}_{phase}", header, netlist, tones[label], phase, codes, vddd, plan)
+    # Under mismatch the followers and the sampler hold an output offset of up to a millivolt,
+    # which the 0 and 90 degree samples share and which would enter every phasor, so a mismatch
+    # sample adds a run with no input and takes its held values off. At the nominal corners the
+    # circuit is symmetric: its held offset at tt is 1.6 uV (design note "Whole scanner under
+    # mismatch").
+    sample = os.environ.get("SIGNOFF_SEED", "").strip()
+    if sample and name != "power":
+        plans[OFFSET] = schedule(writes=False, reset_checks=False)
+        runs[OFFSET] = write_run(folder / "offset", header, netlist, passband, 0, codes, vddd, plans[OFFSET], amplitude=0.0)
 
     # the lowpass bench also runs the model from its own block simulations at this corner
     with ThreadPoolExecutor(len(runs) + 1) as pool:
@@ -271,11 +283,17 @@ def main(argv):
         print(f"tran_cpu_s = {cpu_max:.1f}")
         return
 
+    offset, offset_on_sets = [0.0, 0.0], [0.0, 0.0]
+    if OFFSET in runs:
+        offset, offset_on_sets, _, _ = read_window(runs[OFFSET].parent, vdd, plans[OFFSET])
+        print(f"offset_uv = {1e6 * max(abs(value) for value in offset):.1f}")
+
     phasors, on_sets, least_vsd, residues = {}, {}, [], []
     for label in tones:
         windows, sets = {}, {}
         for phase in (0, 90):
             held, held_on_sets, vsd, residue = read_window(runs[(label, phase)].parent, vdd, plans[(label, phase)])
+            held, held_on_sets = measure.remove_offset(held, offset), measure.remove_offset(held_on_sets, offset_on_sets)
             windows[phase], sets[phase] = held, held_on_sets
             least_vsd.append(vsd)
             if residue is not None:

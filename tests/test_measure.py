@@ -186,3 +186,39 @@ def test_printed_figures():
         measure.printed_figures(log, ["set_capacitance_pf"])
     with pytest.raises(MeasureError):
         measure.printed_figures("follower_gain = abc\n", ["follower_gain"])
+
+
+# offset of a mismatch sample
+
+def test_remove_offset_restores_a_stop_phasor():
+    # a 1 mV offset on both sets swamps a 30 uV stop response; taking it off gives 60 dB back
+    wanted, unwanted, offset = complex(0.03, -0.04), complex(30e-6, -40e-6), [1e-3, -0.5e-3]
+    pass_0 = [wanted.real + zero for zero in offset]
+    pass_90 = [-wanted.imag + zero for zero in offset]
+    stop_0 = [unwanted.real + zero for zero in offset]
+    stop_90 = [-unwanted.imag + zero for zero in offset]
+
+    def rejection(corrected):
+        clean = (lambda values: measure.remove_offset(values, offset)) if corrected else (lambda values: values)
+        passband = [measure.tone_phasor(a, b) for a, b in zip(clean(pass_0), clean(pass_90))]
+        stopband = [measure.tone_phasor(a, b) for a, b in zip(clean(stop_0), clean(stop_90))]
+        return measure.rejection_db(passband, stopband)
+
+    assert rejection(True) == pytest.approx(60.0, abs=1e-6)
+    assert rejection(False) < 40.0
+
+
+def test_remove_offset_keeps_each_set_apart():
+    assert measure.remove_offset([0.010, -0.020], [0.001, -0.002]) == pytest.approx([0.009, -0.018])
+    assert measure.remove_offset([0.010, -0.020], [-0.002, 0.001]) == pytest.approx([0.012, -0.021])
+
+
+@pytest.mark.parametrize("held, offset", [
+    ([0.01, 0.02], [0.001]),
+    ([0.01], [0.001, 0.002]),
+    ([0.01, float("nan")], [0.0, 0.0]),
+    ([0.01, 0.02], [0.0, None]),
+])
+def test_remove_offset_refuses_garbled_input(held, offset):
+    with pytest.raises(MeasureError):
+        measure.remove_offset(held, offset)
