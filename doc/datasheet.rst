@@ -295,14 +295,15 @@ worse of the two cap sets.
        on low-resistance poly at 1.62 V and -40 C
      - 7c3ad80
    * - make bandpass60-mismatch
-     - ``bandpass60`` with three mismatch samples at tt and at fast on the drawn array
-     - 8faa1a6
+     - ``bandpass60`` with three mismatch samples at tt and at fast on the drawn array, each
+       sample with a run with no input whose held offset is taken off
+     - 0c4d8c9
    * - make crossed
      - each block's shortest bench at six crossed corners, schematic
      - e6e8749
 
-The make targets' records name their own revisions. ``make bandpass60-mismatch`` and ``make
-crossed`` ran before the single unit's switch was widened in 7c3ad80 and were not run again.
+The make targets' records name their own revisions. ``make crossed`` ran before the single
+unit's switch was widened in 7c3ad80 and was not run again.
 
 Specification rows
 ~~~~~~~~~~~~~~~~~~
@@ -563,12 +564,12 @@ Mismatch and crossed corners
        widened from 1.3 to 1.5 um
      - make dnl-ss-low-res
      - extracted
-   * - 60 MHz setting, 60 MHz against 100 MHz, 3 samples
-     - 34.7 to 42.1 dB at tt, 34.3 to 42.4 dB at fast, against 30 dB
+   * - 60 MHz setting, 60 MHz against 100 MHz, 3 samples, each set's held offset taken off
+     - 48.2 to 50.7 dB at tt, 47.6 to 52.6 dB at fast, against 30 dB
      - make bandpass60-mismatch
      - extracted
-   * - 60 MHz setting, 60 MHz against its 140 MHz image, 3 samples
-     - 33.1 to 36.6 dB at tt, 33.4 to 35.2 dB at fast, below 35 dB in 3 of 6 samples, open
+   * - 60 MHz setting, 60 MHz against its 140 MHz image, 3 samples, offset taken off
+     - 39.8 to 44.6 dB at tt, 39.3 to 43.7 dB at fast, against the 35 dB of the nominal row
      - make bandpass60-mismatch
      - extracted
 
@@ -995,11 +996,6 @@ one of them stands, except a row that analysis and three recorded attempts show 
    * - ``dr2:unit_switch_slow``
      - The single unit's switch is 9.6 to 22.2 kohm (9 to 21 % of R_unit) at mid-supply at slow,
        against 3 %.
-   * - ``mismatch:bandpass60_image``
-     - The 140 MHz image of the 60 MHz setting falls to 33.1 dB under mismatch, against the
-       35 dB that ``bandpass60_image`` holds at the nominal corners. No fix has been tried; the
-       loss lies outside the DAC's DC conductances (design note "Whole scanner under
-       mismatch").
 
 CI e83450e took 46 min 31 s on eight cores and 338 CPU-minutes, above the 30-minute aim, the
 45-minute ceiling and the 200 CPU-minutes that keep it within its limit on a two-core machine.

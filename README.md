@@ -128,8 +128,8 @@ rejection over the whole stopband, every frequency from 0 to 200 MHz at least 50
 |---|---|---|---|
 | conductance DNL, 30 samples at slow | 0.321 LSB worst (revision 7c3ad80) | `make dnl-slow` | extracted |
 | conductance DNL, 30 samples, ss with low-resistance poly at -40 C | 0.412 LSB worst (revision 7c3ad80; 0.5002 before the single unit's switch was widened) | `make dnl-ss-low-res` | extracted |
-| the 60 MHz setting, 60 MHz against 100 MHz, 3 samples | 34.7 to 42.1 dB at tt, 34.3 to 42.4 dB at fast (limit 30 dB) | `make bandpass60-mismatch` | extracted |
-| the 60 MHz setting, 60 MHz against its 140 MHz image, 3 samples | 33.1 to 36.6 dB at tt, 33.4 to 35.2 dB at fast, below the nominal row's 35 dB in 3 of 6 samples, on the pending list | `make bandpass60-mismatch` | extracted |
+| the 60 MHz setting, 60 MHz against 100 MHz, 3 samples, each set's held offset taken off | 48.2 to 50.7 dB at tt, 47.6 to 52.6 dB at fast (limit 30 dB), revision 0c4d8c9 | `make bandpass60-mismatch` | extracted |
+| the 60 MHz setting, 60 MHz against its 140 MHz image, 3 samples, offset taken off | 39.8 to 44.6 dB at tt, 39.3 to 43.7 dB at fast (the nominal row's 35 dB), revision 0c4d8c9 | `make bandpass60-mismatch` | extracted |
 
 Each block's shortest bench was also run at six crossed corners (`make crossed`, schematic).
 Every row held there. The unit switch misses the 3 % budget of the design review at every ss

@@ -53,7 +53,7 @@ that code over the conductance without mismatch. All 30 samples ran.
 
 `rdac_dnl` takes each code's conductance at mid-supply, while the model's branches are taken at
 the input common mode, so the samples enter the model as ratios. The samples hold the RDAC's
-resistor and switch mismatch only. The clock path's pulse-width mismatch, which sets the 140 MHz
-image under mismatch (see "Whole scanner under mismatch"), is not in this record. Without
-mismatch the model puts the 60 MHz setting's 140 MHz response at -44.4 dB against its pass
-gain, beside the transistors' -42.9 dB in the last CI run.
+resistor and switch mismatch only. The clock path's pulse-width mismatch between the DACs,
+which moves the 140 MHz image under mismatch (see "Whole scanner under mismatch"), is not in this
+record. Without mismatch the model puts the 60 MHz setting's 140 MHz response at -44.4 dB
+against its pass gain, beside the transistors' -42.9 dB in the CI run of that time.
