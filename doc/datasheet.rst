@@ -290,6 +290,10 @@ worse of the two cap sets.
        (SIGNOFF OPEN, with ``model_agreement`` alone failing, on the pending list) and
        ``signoff/rdac_pair.toml`` (SIGNOFF PASS)
      - e83450e
+   * - CI 9000cb8
+     - the same, after a window bench was made to take the held offset off a mismatch sample,
+       which no CI bench runs; the same verdicts and the same figures as CI e83450e
+     - 9000cb8
    * - make dnl-slow, make dnl-ss-low-res
      - ``rdac_dnl`` with 30 mismatch samples on the drawn array at slow, and with ss transistors
        on low-resistance poly at 1.62 V and -40 C
@@ -997,5 +1001,6 @@ one of them stands, except a row that analysis and three recorded attempts show 
      - The single unit's switch is 9.6 to 22.2 kohm (9 to 21 % of R_unit) at mid-supply at slow,
        against 3 %.
 
-CI e83450e took 46 min 31 s on eight cores and 338 CPU-minutes, above the 30-minute aim, the
-45-minute ceiling and the 200 CPU-minutes that keep it within its limit on a two-core machine.
+CI e83450e took 46 min 31 s on eight cores and 338 CPU-minutes, and CI 9000cb8 48 min 49 s and
+329 CPU-minutes, above the 30-minute aim, the 45-minute ceiling and the 200 CPU-minutes that keep
+it within its limit on a two-core machine.

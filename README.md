@@ -36,7 +36,9 @@ wire loads, and the sequencer is co-simulated behind kit standard cells. In the 
 extracted array. Rejection figures are the worse of the two cap sets. The run ended in SIGNOFF
 OPEN for `signoff/becora.toml`, where `model_agreement` alone failed and stands open on the
 pending list, while every other row and the three planted faults were met, and in SIGNOFF PASS
-for `signoff/rdac_pair.toml`.
+for `signoff/rdac_pair.toml`. The last CI run, of revision 9000cb8, where a window bench also
+takes the held offset off a mismatch sample (which no CI bench runs), ended the same way and
+printed the same figures.
 
 | figure | limit | tt | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
@@ -139,9 +141,10 @@ The records are in `doc/notes/crossed-corners.md` and `doc/notes/unit-switch-at-
 ### CI time
 
 The CI run of e83450e took 46 min 31 s on eight cores and 338 CPU-minutes (20,117 s user and
-152 s system time), above the 30-minute aim, the 45-minute ceiling and the 200 CPU-minutes that
-keep CI within its limit on a two-core machine. Its longest command, `bandpass60` at slow, took
-42 minutes of the 60 that a whole-scanner command may take, most of it waiting for cores. The
+152 s system time), and that of 9000cb8 48 min 49 s and 329 CPU-minutes (19,596 s and 147 s),
+above the 30-minute aim, the 45-minute ceiling and the 200 CPU-minutes that keep CI within its
+limit on a two-core machine. Its longest command, `bandpass60` at slow, took
+42 minutes of the 60 that a whole-scanner command may take (34 minutes in the run of 9000cb8), most of it waiting for cores. The
 largest transient of each whole-scanner command took 320 to 620 CPU-seconds under CI's load; at
 that rate the 43 such transients make about three quarters of the 338 CPU-minutes (an estimate
 from those largest ones, not a sum of each). Each run of such a deck spends about 50 CPU-seconds

@@ -142,3 +142,7 @@ Two ways to cut the window transients were measured on the lowpass bench's runs 
 dropped. On a 60 ns slice of one run, `xtrtol=10` took 19 % less analysis time, but on the
 whole runs it moved the held 100 MHz samples by up to 29 uV, as much as the samples themselves,
 and `method=gear` took 65 % more time points, not fewer.
+
+The `.ci/run` of revision 9000cb8, the same circuits and nominal benches, took 48 min 49 s and
+329 CPU-minutes (19,596 s user, 147 s system), with its longest command, `bandpass60` at slow,
+at 34 minutes.
