@@ -64,7 +64,7 @@ module sequencer (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             running     <= 1'b0;
-            start_cycle     <= 1'b0;
+            start_cycle <= 1'b0;
             cycle_next  <= 4'd0;
             select_a    <= 16'd1;
             set         <= 1'b0;
@@ -79,7 +79,7 @@ module sequencer (
             out_valid   <= 1'b0;
         end else if (!run) begin
             running     <= 1'b0;
-            start_cycle     <= 1'b0;
+            start_cycle <= 1'b0;
             cycle_next  <= 4'd0;
             select_a    <= 16'd1;
             set         <= 1'b0;
@@ -94,13 +94,13 @@ module sequencer (
             out_valid   <= 1'b0;
         end else if (!running) begin
             running     <= 1'b1;
-            start_cycle     <= 1'b1;
+            start_cycle <= 1'b1;
             select_a    <= 16'd2;
             sel_a_ahead <= 1'b0;
             rst0        <= 1'b0;
             rst1        <= 1'b0;
         end else begin
-            start_cycle     <= 1'b0;
+            start_cycle <= 1'b0;
             cycle_next  <= cycle_next + 4'd1;
             select_a    <= {select_a[14:0], select_a[15]};
             set         <= set_next;
