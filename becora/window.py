@@ -48,18 +48,23 @@ def schedule(writes=True, reset_checks=True):
     """Cycle numbers of a run: writes (or a preloaded memory), run rising, the windows and the end.
 
     A run that checks both cap sets' resets while running lasts until set 1's reset has ended; the
-    others stop once set 1 has been read out.
+    others stop one and a half cycles after set 1's read-out has become valid, so that its held
+    sample is the mean over a whole clock cycle (on the lowpass runs at tt it was within 0.2 uV of
+    the mean over all four valid cycles; design note "Whole-scanner transient too slow").
     """
     run_cycle = WRITE_START + 32 if writes else RESET_CYCLES
     window0 = run_cycle + 2          # run is sampled at run_cycle + 1, one start cycle follows
+    stop = window0 + 32 + (16 if reset_checks else 7.5)
     return {
         "writes": writes,
         "run_cycle": run_cycle,
         "window0": window0,
         # each cap set's reset ends with cycle 14 of windows 1 and 2, before any select reaches it
         "reset_checks": [(window0 + 16 + 15.3) * PERIOD, (window0 + 32 + 15.3) * PERIOD] if reset_checks else [],
-        "stop": (window0 + 32 + (16 if reset_checks else 10.5)) * PERIOD,
-        "power_from": window0 * PERIOD,
+        "stop": stop * PERIOD,
+        # supply currents are averaged over the last two windows' worth of cycles, a whole period
+        # of the two cap sets' integration, read-out and reset
+        "power_from": (stop - 32) * PERIOD,
     }
 
 
@@ -195,6 +200,9 @@ def read_window(folder, vdd, plan):
                for index, moment in enumerate(plan["reset_checks"])]
     if len(samples) != 2:
         raise BenchError(f"{folder}: out_valid marked {len(samples)} held samples, expected 2 (one for each cap set)")
+    for start, end, _ in samples:
+        if end - start < PERIOD:
+            raise BenchError(f"{folder}: a held sample at {start*1e9:.1f} ns lasts {(end-start)*1e9:.2f} ns, less than a clock cycle")
     first_expected = (plan["window0"] + 16 + 6) * PERIOD
     if abs(samples[0][0] - first_expected) > PERIOD / 2 + 1e-9:
         raise BenchError(f"{folder}: first held sample at {samples[0][0]*1e9:.1f} ns, expected near {first_expected*1e9:.1f} ns")
@@ -247,7 +255,7 @@ def main(argv):
     runs, plans = {}, {}
     labels = [("pass", 0)] if name == "power" else [(label, phase) for label in tones for phase in (0, 90)]
     for index, (label, phase) in enumerate(labels):
-        plan = schedule(writes=port_writes and index == 0, reset_checks=index == 0)
+        plan = schedule(writes=port_writes and index == 0, reset_checks=index == 0 and name != "power")
         plans[(label, phase)] = plan
         runs[(label, phase)] = write_run(folder / f"{label}_{phase}", header, netlist, tones[label], phase, codes, vddd, plan)
     # Under mismatch the followers and the sampler hold an output offset of up to a millivolt,

@@ -70,15 +70,19 @@ def test_schedules_fit_the_transient_budget():
         for checks in (True, False):
             plan = window.schedule(writes=writes, reset_checks=checks)
             assert plan["stop"] <= 450e-9
-            last_valid_end = (plan["window0"] + 32 + 10) * PERIOD
-            assert plan["stop"] > last_valid_end
+            # set 1's read-out is valid from cycle 6 after its window: at least one whole cycle of it
+            last_valid_start = (plan["window0"] + 32 + 6) * PERIOD
+            assert plan["stop"] >= last_valid_start + 1.5 * PERIOD
+            # power over a whole period of the two cap sets, after the first window has begun
+            assert plan["power_from"] == pytest.approx(plan["stop"] - 32 * PERIOD)
+            assert plan["power_from"] >= plan["window0"] * PERIOD
             if checks:
                 first_valid = (plan["window0"] + 16 + 6) * PERIOD
                 assert plan["reset_checks"][0] > first_valid + 4 * PERIOD
                 assert plan["reset_checks"][1] < plan["stop"]
             else:
                 assert plan["reset_checks"] == []
-    assert window.schedule(writes=False, reset_checks=False)["stop"] <= 235e-9
+    assert window.schedule(writes=False, reset_checks=False)["stop"] <= 220e-9
 
 
 def test_g_lsb_from_gain_inverts_the_tap_model():
@@ -128,6 +132,14 @@ def write_window(folder, valid_starts, held=(0.05, -0.02), residue=(0.0, 0.0), o
 def expected_starts():
     plan = window.schedule()
     return [(plan["window0"] + 16 + 6) * PERIOD + 0.5e-9, (plan["window0"] + 32 + 6) * PERIOD + 0.5e-9]
+
+
+def test_read_window_refuses_a_held_sample_shorter_than_a_cycle(tmp_path):
+    plan = window.schedule()
+    first, _ = expected_starts()
+    write_window(tmp_path, [first, plan["stop"] - 3e-9])
+    with pytest.raises(window.BenchError, match="less than a clock cycle"):
+        window.read_window(tmp_path, 1.8, plan)
 
 
 def test_read_window_returns_both_sets_in_order(tmp_path):

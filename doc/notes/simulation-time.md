@@ -146,3 +146,91 @@ and `method=gear` took 65 % more time points, not fewer.
 The `.ci/run` of revision 9000cb8, the same circuits and nominal benches, took 48 min 49 s and
 329 CPU-minutes (19,596 s user, 147 s system), with its longest command, `bandpass60` at slow,
 at 34 minutes.
+
+## Fourth pass: where a window transient's time goes
+
+Measured on the lowpass bench's 100 MHz run at 0 degrees at tt, from the run folder of the CI run
+of ff25606, run again alone on an idle machine with `rusage all` (the sign-off command's
+`.spiceinit` in place, nothing else changed): 287 CPU-seconds for 232 ns. Loading, subcircuit
+expansion and parsing took 4.6 s of it, not the 50 s estimated before; the transient took 284 s,
+of which 77 % was device load (the model equations of about 1,150 BSIM4 instances), 9 % matrix
+factoring and 4 % truncation error. The circuit has 6,960 equations. The run took 6,334 time
+points (1,176 of them rejected) and 29,873 Newton iterations, 4.7 a point.
+
+The points are spread evenly over the run, about 110 a clock cycle from the first cycle to the
+last, so a run's cost follows its length in cycles. Within a cycle, each DAC's pulse takes steps
+of 30 to 50 ps for its whole 1 ns, set by the truncation error on the array's unit nodes (R_unit
+C1 is about 0.5 ns), and the quiet stretches between pulses step at the 100 ps limit (about a
+quarter of the points).
+
+Trials, each on this deck or its 25 ns slice, none kept:
+
+| trial | CPU time | held 100 MHz samples, set 0 / set 1 at 0 and 90 degrees |
+|---|---|---|
+| bench as it is | 287 s | +30.2 / +34.6 and +8.8 / +16.6 uV |
+| `reltol=1e-5` (attempt 5 of the note "Model against transistors") | 1,290 s | magnitudes 23.6 / 24.6 uV |
+| `chgtol=1e-13` | 199 s | +49.9 / +54.6 and +50.7 / +45.4 uV |
+| `chgtol=3e-14` | 251 s | +71.6 / +103.6 and +18.7 / +23.4 uV |
+| `tran 250p` (step limit 250 ps) | 305 s, 6,273 points | +11.4 / +13.2 and +10.7 / +7.5 uV |
+| the RDAC's schematic in place of its extraction (slice) | 110 % of the slice | not compared |
+| 200 ps bridge edges in place of 80 ps (slice) | 106 % of the slice | not compared |
+| a clock from a behavioural source with no breakpoints (slice) | 91 % of the slice | not compared |
+| `abstol=1e-10`, `vntol=1e-5`, `itl4=5` (slice) | 89 to 96 % of the slice, the same points | not compared |
+
+The 2, 60 and 150 MHz runs and the 140 MHz image run at tt were also run with `reltol=2e-3`
+(the bench's folders of the same CI run): 8 to 20 % less CPU time, but the held passband
+samples moved by 0.7 to 3.6 % (the 150 MHz set 1 sample from -52.76 to -50.84 mV) and the image
+samples by 20 to 30 %, so the passband runs keep the default tolerances too.
+
+A looser charge tolerance moves the held 100 MHz samples by more than their size, and a longer
+step limit does not shorten the run but moves them by up to 20 uV; the 100 MHz residue, about a
+thousandth of the passband, is as sensitive to the step pattern as the note "Model against
+transistors" found it to tolerances. The extracted array costs no more than the schematic one.
+Eight copies of the slice at once each took 10 % more CPU time than one alone, and whole runs
+took about as much CPU time in CI as alone (the power bench's 150 MHz run: 7.3 CPU-seconds a
+cycle in the CI run of ff25606, 7.6 alone), so sharing the machine is not what makes CI long.
+A passband run costs more than a stopband run (7.6 against 6.2 CPU-seconds a cycle at tt).
+
+`pulse_gap` was also run at other step limits (one mismatch sample at tt, and tt at 85 C; the
+widths are the bench's means over seven cycles):
+
+| step limit | CPU time, sample | gap, sample | width difference, sample | width difference, 85 C |
+|---|---|---|---|---|
+| 5 ps | 314 s | 314.92 ps | 18.81 ps | 1.83 ps |
+| 10 ps (the bench) | 170 s | 315.42 ps | 19.31 ps | 1.77 ps |
+| 20 ps | 99 s | 316.66 ps | 20.19 ps | 1.79 ps |
+| 50 ps | 68 s | 312.68 ps | 16.78 ps | 5.92 ps |
+
+20 ps would save 40 % of the bench for 1.4 ps more error on a figure that stands 5 ps inside
+its 46 ps limit; the bench keeps 10 ps. A sparser floorplan for the sequencer (core utilisation
+25 % and placement density 0.45 in place of 40 % and 0.6) took the same 16 CPU-minutes in the
+flow and missed setup by 0.165 ns at slow, so the flow keeps its floorplan.
+
+Kept:
+
+- A run that does not check the resets while running stops 1.5 cycles after set 1's read-out
+  becomes valid, in place of 4.5 (43.5 cycles in place of 46.5): set 1's held sample is then
+  the mean over one clock cycle of its valid output. On the lowpass runs at tt the shorter mean
+  differs from the four-cycle one by 0.14 uV on the 2 MHz run and by less than 0.01 uV on the
+  100 MHz runs, and `signoff sim signoff/becora.toml lowpass --corner tt` printed every figure
+  as before (rejection 71.73 and 70.15 dB, pass gain 0.808, sets 3.27 %).
+- The power bench's run no longer checks the resets, so it too stops at 43.5 cycles, and every
+  run averages its supply currents over its last 32 cycles, a whole period of both cap sets'
+  integration, read-out and reset (before, the power run averaged over 48 cycles from the first
+  window). `signoff sim signoff/becora.toml power --corner tt` printed 3.835 mW (analog 1.599,
+  digital 1.407, sequencer 0.829 mW) against 3.83 mW before, in 330 CPU-seconds.
+
+### What is left, and why 200 CPU-minutes is out of reach for these benches
+
+The locked rows hold the whole scanner to each tone at 0 and at 90 degrees, on both cap sets, at
+three corners: 14 transients a corner (4 for the lowpass, 6 for the 60 MHz setting with its
+image, 4 for the 150 MHz setting) and one for the power, 43 in all. Each needs its two windows
+(32 cycles), the start (4 cycles) and set 1's read-out (7.5 cycles), 43.5 cycles at least; the
+first run of each bench checks both resets (52 cycles), and the 150 MHz bench's first run writes
+its table through the port (85 cycles). At the rates measured alone at tt, 7.6 CPU-seconds a
+cycle for the 19 passband runs (1,002 cycles) and 6.2 for the 24 stopband and image runs (1,044
+cycles), that is about 14,100 CPU-seconds, 235 CPU-minutes, for the whole-scanner transients
+alone, before `pulse_gap` (about 40 CPU-minutes), the flow (16) and the model and block benches
+(about 20). CI's 200 CPU-minutes are therefore out of reach for the benches that the locked rows
+define on this circuit: none of the options tried cuts the time points without moving the held
+samples, and the devices' model equations, not the array, set the cost of a point.
