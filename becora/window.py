@@ -9,6 +9,7 @@ import fcntl
 import os
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -146,31 +147,81 @@ def write_run(folder, header, netlist, frequency, phase_deg, codes, vddd, plan, 
     return folder / "run.sp"
 
 
+def join_queue(queue):
+    """A ticket in the queue of requests for a slot, named by the time of the request.
+
+    The ticket is locked before it enters the queue and stays locked while its request waits, so
+    a ticket that another process can lock is one whose process has ended.
+    """
+    draft = queue / f".draft-{os.getpid()}-{threading.get_ident()}"
+    handle = open(draft, "w")
+    fcntl.flock(handle, fcntl.LOCK_EX)
+    ticket = queue / f"{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+    draft.rename(ticket)
+    return ticket, handle
+
+
+def first_in_line(queue, ticket):
+    """Whether no live request entered the queue before this ticket; tickets left by ended
+    processes are taken out on the way."""
+    for path in sorted(queue.glob("[0-9]*")):
+        if path == ticket:
+            return True
+        try:
+            with open(path) as other:
+                fcntl.flock(other, fcntl.LOCK_SH | fcntl.LOCK_NB)
+        except FileNotFoundError:
+            continue
+        except BlockingIOError:
+            return False
+        path.unlink(missing_ok=True)
+    raise BenchError(f"{ticket} has left the queue of window transients")
+
+
+def free_slot(folder, count):
+    """The index and locked handle of a free slot, or None."""
+    for index in range(count):
+        handle = open(folder / f"slot{index}", "w")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return index, handle
+    return None
+
+
 @contextlib.contextmanager
 def ngspice_slot():
     """One of the machine's cores for one window transient, shared by every bench that runs at once.
 
     The sign-off command runs several benches side by side, and each starts all its transients, so
     the transients wait here for a free slot instead of sharing cores and memory beyond the machine.
+    The slots go in the order of request: taken at random, a bench that asked first had waited
+    until nearly the end of CI, 50 of the 60 minutes that a whole-scanner command may take (design
+    note "Whole-scanner transient too slow").
     """
     folder = Path(os.environ.get("TMPDIR", "/tmp")) / "becora-ngspice-slots"
-    folder.mkdir(parents=True, exist_ok=True)
+    queue = folder / "queue"
+    queue.mkdir(parents=True, exist_ok=True)
     count = int(os.environ.get("BECORA_SLOTS", os.cpu_count() or 1))
-    while True:
-        for index in range(count):
-            handle = open(folder / f"slot{index}", "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(1.0)
+    ticket, waiting = join_queue(queue)
+    taken = None
+    try:
+        while taken is None:
+            if first_in_line(queue, ticket):
+                taken = free_slot(folder, count)
+            if taken is None:
+                time.sleep(0.5)
+    finally:
+        ticket.unlink(missing_ok=True)
+        waiting.close()
+    index, handle = taken
+    try:
+        yield index
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
 
 
 def run_in_slot(deck):

@@ -294,6 +294,11 @@ worse of the two cap sets.
      - the same, after a window bench was made to take the held offset off a mismatch sample,
        which no CI bench runs; the same verdicts and the same figures as CI e83450e
      - 9000cb8
+   * - CI 543cd24
+     - the same, after the window runs were shortened to 1.5 cycles of set 1's read-out and the
+       power run to the same length, with its currents averaged over its last 32 cycles; the same
+       verdicts, and every printed figure the same as CI e83450e but the power
+     - 543cd24
    * - make dnl-slow, make dnl-ss-low-res
      - ``rdac_dnl`` with 30 mismatch samples on the drawn array at slow, and with ss transistors
        on low-resistance poly at 1.62 V and -40 C
@@ -382,12 +387,12 @@ Specification rows
      - CI e83450e
    * - ``power``, at 400 MS/s
      - <= 10 mW
-     - 3.83 mW
+     - 3.84 mW
      - not judged
      - not judged
      - extracted
      - ``power``
-     - CI e83450e
+     - CI 543cd24
    * - ``model_agreement``, model against transistors on the lowpass rejection
      - <= 3 dB
      - 7.32 dB
@@ -952,7 +957,9 @@ Power
 -----
 
 Power is taken at tt by the ``power`` bench, the whole scanner running the 150 MHz setting at
-400 MS/s on the extracted RDAC pair, in CI e83450e.
+400 MS/s on the extracted RDAC pair, in CI 543cd24, averaged over the last 32 cycles of the
+run (two windows, a whole period of both cap sets; CI e83450e averaged over 48 cycles from the
+first window and gave 1.60, 1.40, 0.83 and 3.83 mW).
 
 .. list-table::
    :header-rows: 1
@@ -965,14 +972,14 @@ Power is taken at tt by the ``power`` bench, the whole scanner running the 150 M
      - 1.60 mW
      - extracted
    * - ``vddd``, clock converters, switch drivers and standard cells
-     - 1.40 mW
+     - 1.41 mW
      - extracted
    * - Sequencer, estimated by OpenSTA from its synthesized netlist and the activity of the
        same workload, without a clock tree
      - 0.83 mW
      - synthesized netlist
    * - Total (limit 10 mW)
-     - 3.83 mW
+     - 3.84 mW
      -
 
 The co-simulated sequencer draws nothing in ngspice, which is why its share is estimated
@@ -1001,6 +1008,10 @@ one of them stands, except a row that analysis and three recorded attempts show 
      - The single unit's switch is 9.6 to 22.2 kohm (9 to 21 % of R_unit) at mid-supply at slow,
        against 3 %.
 
-CI e83450e took 46 min 31 s on eight cores and 338 CPU-minutes, and CI 9000cb8 48 min 49 s and
-329 CPU-minutes, above the 30-minute aim, the 45-minute ceiling and the 200 CPU-minutes that keep
-it within its limit on a two-core machine.
+CI e83450e took 46 min 31 s on eight cores and 338 CPU-minutes, CI 9000cb8 48 min 49 s and
+329 CPU-minutes, and CI 543cd24, with shorter window runs, 53 min 29 s and 394 CPU-minutes (the
+same transients took 10 to 20 % more CPU time than in the earlier runs, on the same machine
+kind). All are above the 30-minute aim, the 45-minute ceiling and the 200 CPU-minutes that keep
+CI within its limit on a two-core machine. The 43 whole-scanner transients that the locked rows
+define need about 235 CPU-minutes alone at the rates measured on an idle core (design note
+"Whole-scanner transient too slow"), so the 200 CPU-minutes are out of reach for these benches.

@@ -198,7 +198,7 @@ bench.
      - Only the main-function bench writes the taps through the port, in its first run. The
        others start with the memories loaded by the co-simulation wrapper and stop after the
        second read-out. All of a bench's transients start at once and share the machine's
-       cores through one lock per core.
+       cores through one lock per core, handed out in the order of request.
      - The CI run's ``tran_cpu_s`` per bench and its wall time, recorded in the README and in
        ``doc/notes/simulation-time.md``.
    * - C5

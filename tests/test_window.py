@@ -114,6 +114,46 @@ def test_slots_hand_out_different_cores(tmp_path, monkeypatch):
         assert again == 0
 
 
+def test_the_queue_serves_requests_in_the_order_they_came(tmp_path):
+    first, first_handle = window.join_queue(tmp_path)
+    second, second_handle = window.join_queue(tmp_path)
+    assert first.name < second.name
+    assert window.first_in_line(tmp_path, first)
+    assert not window.first_in_line(tmp_path, second)
+    # a request whose process has ended leaves an unlocked ticket, which is taken out
+    first_handle.close()
+    assert window.first_in_line(tmp_path, second)
+    assert not first.exists() and second.exists()
+    second_handle.close()
+
+
+def test_a_ticket_missing_from_the_queue_is_refused(tmp_path):
+    ticket, handle = window.join_queue(tmp_path)
+    ticket.unlink()
+    with pytest.raises(window.BenchError):
+        window.first_in_line(tmp_path, ticket)
+    handle.close()
+
+
+def test_a_slot_waits_for_an_earlier_request(tmp_path, monkeypatch):
+    monkeypatch.setenv("TMPDIR", str(tmp_path))
+    monkeypatch.setenv("BECORA_SLOTS", "2")
+    queue = tmp_path / "becora-ngspice-slots" / "queue"
+    queue.mkdir(parents=True)
+    earlier, earlier_handle = window.join_queue(queue)
+    waits = []
+
+    def wait(seconds):
+        waits.append(seconds)
+        earlier_handle.close()
+
+    monkeypatch.setattr(window.time, "sleep", wait)
+    with window.ngspice_slot() as slot:
+        assert slot == 0
+        assert list(queue.iterdir()) == []
+    assert len(waits) == 1
+
+
 def write_window(folder, valid_starts, held=(0.05, -0.02), residue=(0.0, 0.0), on_sets=(0.06, -0.025)):
     plan = window.schedule()
     step = 0.1e-9

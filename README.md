@@ -36,9 +36,11 @@ wire loads, and the sequencer is co-simulated behind kit standard cells. In the 
 extracted array. Rejection figures are the worse of the two cap sets. The run ended in SIGNOFF
 OPEN for `signoff/becora.toml`, where `model_agreement` alone failed and stands open on the
 pending list, while every other row and the three planted faults were met, and in SIGNOFF PASS
-for `signoff/rdac_pair.toml`. The last CI run, of revision 9000cb8, where a window bench also
-takes the held offset off a mismatch sample (which no CI bench runs), ended the same way and
-printed the same figures.
+for `signoff/rdac_pair.toml`. The CI run of revision 9000cb8, where a window bench also takes
+the held offset off a mismatch sample (which no CI bench runs), ended the same way and printed
+the same figures, and so did the last one, of revision 543cd24, whose window runs stop sooner
+and whose power run averages over its last 32 cycles: it printed every figure as e83450e did
+but the power, which the table gives from it.
 
 | figure | limit | tt | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
@@ -55,7 +57,7 @@ printed the same figures.
 | DAC A and B pulse-width difference, worst of 10 mismatch samples | <= 46 ps | 40.6 ps | | | extracted | `pulse_gap` |
 | output noise at 85 C, estimate from .noise plus kT/C | <= 80 uV | 62.1 uV | 59.0 uV | 65.4 uV | schematic | `noise` |
 | conductance DNL, worst of 30 mismatch samples | <= 0.5 LSB | 0.043 LSB | | | extracted | `rdac_dnl` |
-| power at 400 MS/s | <= 10 mW | 3.83 mW | | | extracted | `power` |
+| power at 400 MS/s (CI 543cd24) | <= 10 mW | 3.84 mW | | | extracted | `power` |
 | read-out memory, -40 C / 85 C | <= 100 ppm | 0.003 / 0.022 | 0.91 / 35.2 | 0.003 / 0.28 | schematic | `sampler_memory` |
 | cap-set agreement, lowpass / 150 MHz | <= 10 % | 3.3 / 5.0 % | 4.7 / 6.0 % | 2.3 / 2.1 % | extracted | `lowpass`, `scan150` |
 | R_unit C1 of the worst unit | <= 0.6 ns | 0.50 ns | 0.59 ns | 0.41 ns | extracted | `c1_charge` |
@@ -65,8 +67,10 @@ printed the same figures.
 | sequencer setup and hold slack, routed, 5 % derate | >= 0 ns | setup 0.111 ns (slow), hold 0.312 ns (fast) | | | routed netlist | `flow` |
 | routing and DRC violations of the flow | 0 | 0 | | | routed netlist | `flow` |
 
-The power figure holds 1.60 mW from `vdda`, 1.40 mW from `vddd` (clock converters, switch
-drivers and standard cells) and 0.83 mW for the sequencer, estimated by OpenSTA from its
+The power figure, from the CI run of 543cd24 (which averages the supply currents over the run's
+last 32 cycles, a whole period of both cap sets; CI e83450e gave 3.83 mW over 48 cycles), holds
+1.60 mW from `vdda`, 1.41 mW from `vddd` (clock converters, switch drivers and standard cells)
+and 0.83 mW for the sequencer, estimated by OpenSTA from its
 synthesized netlist and the activity of the same workload, without a clock tree. The model's
 figure of every setting, its parameters and its sweeps are in the datasheet
 (`doc/datasheet.rst`) and in the notes "Real-number model" and "Model sweeps beyond CI". The
@@ -140,16 +144,23 @@ The records are in `doc/notes/crossed-corners.md` and `doc/notes/unit-switch-at-
 
 ### CI time
 
-The CI run of e83450e took 46 min 31 s on eight cores and 338 CPU-minutes (20,117 s user and
-152 s system time), and that of 9000cb8 48 min 49 s and 329 CPU-minutes (19,596 s and 147 s),
-above the 30-minute aim, the 45-minute ceiling and the 200 CPU-minutes that keep CI within its
-limit on a two-core machine. Its longest command, `bandpass60` at slow, took
-42 minutes of the 60 that a whole-scanner command may take (34 minutes in the run of 9000cb8), most of it waiting for cores. The
-largest transient of each whole-scanner command took 320 to 620 CPU-seconds under CI's load; at
-that rate the 43 such transients make about three quarters of the 338 CPU-minutes (an estimate
-from those largest ones, not a sum of each). Each run of such a deck spends about 50 CPU-seconds
-expanding the kit's device subcircuits before its transient starts (see the note "Whole-scanner
-transient too slow").
+| CI run of | wall time on eight cores | CPU time (user and system) | longest command |
+|---|---|---|---|
+| e83450e | 46 min 31 s | 338 CPU-minutes (20,117 s and 152 s) | `bandpass60` at slow, 42 min |
+| 9000cb8 | 48 min 49 s | 329 CPU-minutes (19,596 s and 147 s) | `bandpass60` at slow, 34 min |
+| 543cd24 | 53 min 29 s | 394 CPU-minutes (23,615 s and 186 s) | `bandpass60` at slow, 50 min |
+
+All are above the 30-minute aim, the 45-minute ceiling and the 200 CPU-minutes that keep CI
+within its limit on a two-core machine. The run of 543cd24 shortened every window run but the
+first of each bench by 3 of its 46.5 clock cycles, and its transients still took 10 to 20 % more
+CPU time than the same ones in the earlier runs, on the same machine kind; a command's time
+includes its wait for cores. The largest transient of each whole-scanner command took 383 to 749
+CPU-seconds there. On an idle core a whole-scanner transient costs 6.2 (stopband) to 7.6
+(passband) CPU-seconds a clock cycle, 77 % of it the device equations, and its loading and
+expansion take under 5 seconds. The 43 transients that the locked rows define (each tone at 0
+and 90 degrees, both cap sets, three corners) come to about 235 CPU-minutes alone at those
+rates, so the 200 CPU-minutes are out of reach for these benches; the options tried to cut the
+time points all moved the held samples (see the note "Whole-scanner transient too slow").
 
 ## Ports
 

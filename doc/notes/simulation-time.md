@@ -234,3 +234,28 @@ alone, before `pulse_gap` (about 40 CPU-minutes), the flow (16) and the model an
 (about 20). CI's 200 CPU-minutes are therefore out of reach for the benches that the locked rows
 define on this circuit: none of the options tried cuts the time points without moving the held
 samples, and the devices' model equations, not the array, set the cost of a point.
+
+A slot that waits while the machine already runs as many threads as it has cores was written and
+taken out again before CI: the power run's 7.3 CPU-seconds a cycle in the CI run of ff25606
+against 7.6 alone had suggested that sharing costs nothing. The CI run below shows otherwise for
+its load (the power run took 385 CPU-seconds against 330 alone, 17 % more), so sharing does cost
+some, but a machine whose eight cores stay busy finishes no sooner for it.
+
+The `.ci/run` of revision 543cd24 on a clean clone, with an empty HOME, took 53 min 29 s on eight
+cores and 394 CPU-minutes (23,615 s user, 186 s system), with the same verdicts and every
+printed figure the same as in CI e83450e but the power (3.835 mW). Its transients took 10 to 20 %
+more CPU time than the same ones in the earlier CI runs (`scan150`'s port-written runs 738 to
+749 CPU-seconds against 603 to 671), so the 3 cycles cut from each run did not show in the
+total. The longest command was `bandpass60` at slow, 50 minutes of the 60 it may take, most of it
+waiting for cores. The machine stayed busy from the second minute to the 48th with nine to
+eleven simulations at once beside the flow.
+
+Each command's time includes its wait for a slot, and the slots had gone to whichever waiting
+transient polled first. In the run of 543cd24 the sign-off command started six commands at
+once; two of them, `bandpass60` at slow and at fast, waited behind every later bench and ended
+at 49 and 50 minutes, close to the 60 minutes a whole-scanner command may take, while
+`bandpass60` at tt ended after 10. The slots now go in the order of request: each request
+enters a queue as a ticket named by its time and locked by its process, only the oldest live
+ticket may take a free slot, and a ticket that another process can lock is one whose process
+has ended and is taken out. Three processes of four requests each on two slots were served in
+the order they asked.
