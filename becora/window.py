@@ -6,6 +6,7 @@ SIGNOFF_* variables of one corner set. Prints its figures as 'name = number'.
 
 import contextlib
 import fcntl
+import functools
 import os
 import subprocess
 import sys
@@ -33,6 +34,9 @@ BENCHES = {
     "scan150": ("bp150", 150e6, 100e6, {}, True),
     "power": ("bp150", 150e6, None, {}, False),
 }
+
+# queue ranks run from 0 (first) to 99
+LAST_RANK = 99
 
 # run with no input that a mismatch sample adds
 OFFSET = ("offset", 0)
@@ -147,16 +151,19 @@ def write_run(folder, header, netlist, frequency, phase_deg, codes, vddd, plan, 
     return folder / "run.sp"
 
 
-def join_queue(queue):
-    """A ticket in the queue of requests for a slot, named by the time of the request.
+def join_queue(queue, rank=LAST_RANK):
+    """A ticket in the queue of requests for a slot, named by its rank (lower goes first) and the
+    time of the request.
 
     The ticket is locked before it enters the queue and stays locked while its request waits, so
     a ticket that another process can lock is one whose process has ended.
     """
+    if not 0 <= rank <= LAST_RANK:
+        raise BenchError(f"slot rank {rank} lies outside 0 to {LAST_RANK}")
     draft = queue / f".draft-{os.getpid()}-{threading.get_ident()}"
     handle = open(draft, "w")
     fcntl.flock(handle, fcntl.LOCK_EX)
-    ticket = queue / f"{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+    ticket = queue / f"{rank:02d}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
     draft.rename(ticket)
     return ticket, handle
 
@@ -191,21 +198,28 @@ def free_slot(folder, count):
     return None
 
 
+def rank_of(plan):
+    """Queue rank of a window run: the longer the run, the sooner it goes, so that no long run
+    starts last and holds up the end of CI alone."""
+    return max(0, LAST_RANK - round(plan["stop"] / PERIOD))
+
+
 @contextlib.contextmanager
-def ngspice_slot():
+def ngspice_slot(rank=LAST_RANK):
     """One of the machine's cores for one window transient, shared by every bench that runs at once.
 
     The sign-off command runs several benches side by side, and each starts all its transients, so
     the transients wait here for a free slot instead of sharing cores and memory beyond the machine.
-    The slots go in the order of request: taken at random, a bench that asked first had waited
-    until nearly the end of CI, 50 of the 60 minutes that a whole-scanner command may take (design
-    note "Whole-scanner transient too slow").
+    The slots go to the longest runs first and, among runs of one length, in the order of request:
+    taken at random, a bench that asked first had waited until nearly the end of CI, 50 of the 60
+    minutes that a whole-scanner command may take, and in order of request alone, the longest run
+    asked last and ran alone at the end (design note "Whole-scanner transient too slow").
     """
     folder = Path(os.environ.get("TMPDIR", "/tmp")) / "becora-ngspice-slots"
     queue = folder / "queue"
     queue.mkdir(parents=True, exist_ok=True)
     count = int(os.environ.get("BECORA_SLOTS", os.cpu_count() or 1))
-    ticket, waiting = join_queue(queue)
+    ticket, waiting = join_queue(queue, rank)
     taken = None
     try:
         while taken is None:
@@ -224,8 +238,8 @@ def ngspice_slot():
         handle.close()
 
 
-def run_in_slot(deck):
-    return model.simulate(deck, slot=ngspice_slot)
+def run_in_slot(deck, rank=LAST_RANK):
+    return model.simulate(deck, slot=functools.partial(ngspice_slot, rank))
 
 
 def sequencer_power(folder):
@@ -324,9 +338,11 @@ def main(argv):
         blocks = None
         if name == "lowpass":
             corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+            # the block decks are short, and queue like the shortest window runs
+            shortest = rank_of(schedule(writes=False, reset_checks=False))
             blocks = pool.submit(model.block_parameters, folder / "model", header, netlist, corner, vddd,
-                                 runner=run_in_slot)
-        results = dict(zip(runs, pool.map(run_in_slot, runs.values())))
+                                 runner=functools.partial(run_in_slot, rank=shortest))
+        results = dict(zip(runs, pool.map(lambda key: run_in_slot(runs[key], rank_of(plans[key])), runs)))
         parameters = blocks.result() if blocks else None
     cpu_max = max(cpu for _, cpu in results.values())
 

@@ -127,6 +127,29 @@ def test_the_queue_serves_requests_in_the_order_they_came(tmp_path):
     second_handle.close()
 
 
+def test_a_longer_run_goes_before_an_earlier_shorter_one(tmp_path):
+    short, short_handle = window.join_queue(tmp_path, window.rank_of(window.schedule(writes=False, reset_checks=False)))
+    long, long_handle = window.join_queue(tmp_path, window.rank_of(window.schedule(writes=True)))
+    assert window.first_in_line(tmp_path, long)
+    assert not window.first_in_line(tmp_path, short)
+    long_handle.close()
+    assert window.first_in_line(tmp_path, short)
+    short_handle.close()
+
+
+def test_ranks_order_the_runs_by_length():
+    ranks = [window.rank_of(window.schedule(writes=writes, reset_checks=checks))
+             for writes, checks in ((True, True), (False, True), (False, False))]
+    assert ranks == sorted(ranks) and len(set(ranks)) == 3
+    assert 0 <= ranks[0] and ranks[-1] < window.LAST_RANK
+
+
+def test_a_rank_outside_the_queue_is_refused(tmp_path):
+    for rank in (-1, window.LAST_RANK + 1):
+        with pytest.raises(window.BenchError):
+            window.join_queue(tmp_path, rank)
+
+
 def test_a_ticket_missing_from_the_queue_is_refused(tmp_path):
     ticket, handle = window.join_queue(tmp_path)
     ticket.unlink()

@@ -149,12 +149,15 @@ The records are in `doc/notes/crossed-corners.md` and `doc/notes/unit-switch-at-
 | e83450e | 46 min 31 s | 338 CPU-minutes (20,117 s and 152 s) | `bandpass60` at slow, 42 min |
 | 9000cb8 | 48 min 49 s | 329 CPU-minutes (19,596 s and 147 s) | `bandpass60` at slow, 34 min |
 | 543cd24 | 53 min 29 s | 394 CPU-minutes (23,615 s and 186 s) | `bandpass60` at slow, 50 min |
+| 7c2839a | 55 min 4 s | 380 CPU-minutes (22,628 s and 181 s) | `scan150` at fast, 35 min |
 
 All are above the 30-minute aim, the 45-minute ceiling and the 200 CPU-minutes that keep CI
 within its limit on a two-core machine. The run of 543cd24 shortened every window run but the
 first of each bench by 3 of its 46.5 clock cycles, and its transients still took 10 to 20 % more
 CPU time than the same ones in the earlier runs, on the same machine kind; a command's time
-includes its wait for cores. The largest transient of each whole-scanner command took 383 to 749
+includes its wait for cores. From 7c2839a on, the cores go to the transients in the order of
+request, which bounded the longest command at 35 minutes, and then longest run first, so that
+the port-written run that asks last no longer runs alone at the end. In the run of 543cd24 the largest transient of each whole-scanner command took 383 to 749
 CPU-seconds there. On an idle core a whole-scanner transient costs 6.2 (stopband) to 7.6
 (passband) CPU-seconds a clock cycle, 77 % of it the device equations, and its loading and
 expansion take under 5 seconds. The 43 transients that the locked rows define (each tone at 0

@@ -259,3 +259,13 @@ enters a queue as a ticket named by its time and locked by its process, only the
 ticket may take a free slot, and a ticket that another process can lock is one whose process
 has ended and is taken out. Three processes of four requests each on two slots were served in
 the order they asked.
+
+The `.ci/run` of revision 7c2839a, with the slots in the order of request, took 55 min 4 s and
+380 CPU-minutes (22,628 s user, 181 s system), with the same verdicts and figures. No command
+took longer than 35 minutes (`scan150` at fast), against 50 before, but the sign-off command
+starts the `scan150` commands 16 to 17 minutes in, so their port-written runs, the longest of
+all (634 to 665 CPU-seconds), asked last and the one of the fast corner ran alone from the 42nd
+minute to the 52nd while the other cores stood idle. The queue now ranks a request by its run's
+length first and its time second: the port-written runs, then the first runs of each bench,
+then the others and the model's block decks, each rank in the order of request. At most twelve
+runs of CI (three port-written, nine first runs) can pass a shorter one that asked before them.
