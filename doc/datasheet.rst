@@ -299,6 +299,10 @@ worse of the two cap sets.
        power run to the same length, with its currents averaged over its last 32 cycles; the same
        verdicts, and every printed figure the same as CI e83450e but the power
      - 543cd24
+   * - CI b308c14
+     - the same, after the window transients were given the cores longest run first and then in
+       the order of request; the same verdicts and figures as CI 543cd24 (the last CI run)
+     - b308c14
    * - make dnl-slow, make dnl-ss-low-res
      - ``rdac_dnl`` with 30 mismatch samples on the drawn array at slow, and with ss transistors
        on low-resistance poly at 1.62 V and -40 C
@@ -1009,9 +1013,11 @@ one of them stands, except a row that analysis and three recorded attempts show 
        against 3 %.
 
 CI e83450e took 46 min 31 s on eight cores and 338 CPU-minutes, CI 9000cb8 48 min 49 s and
-329 CPU-minutes, and CI 543cd24, with shorter window runs, 53 min 29 s and 394 CPU-minutes (the
+329 CPU-minutes, CI 543cd24, with shorter window runs, 53 min 29 s and 394 CPU-minutes (the
 same transients took 10 to 20 % more CPU time than in the earlier runs, on the same machine
-kind). All are above the 30-minute aim, the 45-minute ceiling and the 200 CPU-minutes that keep
+kind), CI 7c2839a, with the cores handed out in the order of request, 55 min 4 s and 380
+CPU-minutes, and CI b308c14, with the longest runs first, 49 min 55 s and 375 CPU-minutes, each
+with the same verdicts and figures. All are above the 30-minute aim, the 45-minute ceiling and the 200 CPU-minutes that keep
 CI within its limit on a two-core machine. The 43 whole-scanner transients that the locked rows
 define need about 235 CPU-minutes alone at the rates measured on an idle core (design note
 "Whole-scanner transient too slow"), so the 200 CPU-minutes are out of reach for these benches.

@@ -38,9 +38,10 @@ OPEN for `signoff/becora.toml`, where `model_agreement` alone failed and stands 
 pending list, while every other row and the three planted faults were met, and in SIGNOFF PASS
 for `signoff/rdac_pair.toml`. The CI run of revision 9000cb8, where a window bench also takes
 the held offset off a mismatch sample (which no CI bench runs), ended the same way and printed
-the same figures, and so did the last one, of revision 543cd24, whose window runs stop sooner
-and whose power run averages over its last 32 cycles: it printed every figure as e83450e did
-but the power, which the table gives from it.
+the same figures, and so did the later ones, of revisions 543cd24, 7c2839a and b308c14 (the
+last), whose window runs stop sooner and whose power run averages over its last 32 cycles: they
+printed every figure as e83450e did but the power, which the table gives from 543cd24 (b308c14
+printed the same 3.835 mW).
 
 | figure | limit | tt | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
@@ -150,20 +151,24 @@ The records are in `doc/notes/crossed-corners.md` and `doc/notes/unit-switch-at-
 | 9000cb8 | 48 min 49 s | 329 CPU-minutes (19,596 s and 147 s) | `bandpass60` at slow, 34 min |
 | 543cd24 | 53 min 29 s | 394 CPU-minutes (23,615 s and 186 s) | `bandpass60` at slow, 50 min |
 | 7c2839a | 55 min 4 s | 380 CPU-minutes (22,628 s and 181 s) | `scan150` at fast, 35 min |
+| b308c14 | 49 min 55 s | 375 CPU-minutes (22,300 s and 176 s) | `lowpass` at slow, 37 min |
 
 All are above the 30-minute aim, the 45-minute ceiling and the 200 CPU-minutes that keep CI
-within its limit on a two-core machine. The run of 543cd24 shortened every window run but the
-first of each bench by 3 of its 46.5 clock cycles, and its transients still took 10 to 20 % more
-CPU time than the same ones in the earlier runs, on the same machine kind; a command's time
-includes its wait for cores. From 7c2839a on, the cores go to the transients in the order of
-request, which bounded the longest command at 35 minutes, and then longest run first, so that
-the port-written run that asks last no longer runs alone at the end. In the run of 543cd24 the largest transient of each whole-scanner command took 383 to 749
-CPU-seconds there. On an idle core a whole-scanner transient costs 6.2 (stopband) to 7.6
-(passband) CPU-seconds a clock cycle, 77 % of it the device equations, and its loading and
-expansion take under 5 seconds. The 43 transients that the locked rows define (each tone at 0
-and 90 degrees, both cap sets, three corners) come to about 235 CPU-minutes alone at those
-rates, so the 200 CPU-minutes are out of reach for these benches; the options tried to cut the
-time points all moved the held samples (see the note "Whole-scanner transient too slow").
+within its limit on a two-core machine, and all ended green with the same verdicts and figures
+(the power changed with its averaging in 543cd24). The run of 543cd24 shortened every window run
+but the first of each bench by 3 of its 46.5 clock cycles, and its transients still took 10 to
+20 % more CPU time than the same ones in the earlier runs, on the same machine kind. A command's
+time includes its wait for cores: in 7c2839a the cores went to the transients in the order of
+request, which bounded the longest command at 35 minutes but left the port-written run that
+asks last alone at the end, and from b308c14 the longest runs go first. In the run of b308c14
+the largest transient of each whole-scanner command took 371 to 688 CPU-seconds.
+
+On an idle core a whole-scanner transient costs 6.2 (stopband) to 7.6 (passband) CPU-seconds a
+clock cycle, 77 % of it the device equations, and its loading and expansion take under 5
+seconds. The 43 transients that the locked rows define (each tone at 0 and 90 degrees, both cap
+sets, three corners) come to about 235 CPU-minutes alone at those rates, so the 200 CPU-minutes
+are out of reach for these benches; the options tried to cut the time points all moved the held
+samples (see the note "Whole-scanner transient too slow").
 
 ## Ports
 

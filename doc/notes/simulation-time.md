@@ -269,3 +269,10 @@ minute to the 52nd while the other cores stood idle. The queue now ranks a reque
 length first and its time second: the port-written runs, then the first runs of each bench,
 then the others and the model's block decks, each rank in the order of request. At most twelve
 runs of CI (three port-written, nine first runs) can pass a shorter one that asked before them.
+
+The `.ci/run` of revision b308c14, with the longest runs first, took 49 min 55 s and 375
+CPU-minutes (22,300 s user, 176 s system), with the same verdicts and figures. The port-written
+runs of `scan150` (657 to 688 CPU-seconds) started within a few minutes of their request, the
+longest command was `lowpass` at slow at 37 minutes (its short runs passed by the later long
+ones), the sign-off command's checks of the rows ended after 46.6 minutes and its planted faults
+took 3 more. CI still misses its 45 minutes and its 200 CPU-minutes.
