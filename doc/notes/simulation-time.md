@@ -276,3 +276,15 @@ runs of `scan150` (657 to 688 CPU-seconds) started within a few minutes of their
 longest command was `lowpass` at slow at 37 minutes (its short runs passed by the later long
 ones), the sign-off command's checks of the rows ended after 46.6 minutes and its planted faults
 took 3 more. CI still misses its 45 minutes and its 200 CPU-minutes.
+
+### Not met: a window transient under 210 CPU-seconds
+
+A window transient should take under 210 CPU-seconds on an unloaded core, so that no bench's
+serial chain passes 15 minutes under CI's load on a busier machine. None does: a run holds both
+cap sets' windows, 43.5 cycles at the least (about 270 CPU-seconds for a stopband run and 330 for
+a passband run alone), 52 for a bench's first run and 85 for the port-written one (about 650).
+In CI b308c14 the longest, `scan150`'s port-written runs, took 713 to 755 s of wall time. At 6.2
+to 7.6 CPU-seconds a cycle, 210 CPU-seconds allows about 27 cycles: one cap set's window with
+its start and read-out (27.5 cycles), not two. Meeting it needs each run split by cap set, with
+set 1's window no longer behind set 0's in the same run, and the port write checked in a run or
+bench of its own; neither is built. It stands on `signoff/pending` as `ci:window_transient`.
