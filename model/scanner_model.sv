@@ -176,11 +176,13 @@ module scanner_model #(parameter int TONES = 1) (
     endtask
 
     // one switch pulse of one dac onto the cap set and lines that it reaches
-    //   resistive share  g_r  = t_pulse G / ((1 + G r_series) C), toward the input averaged over the pulse
-    //   C1 share         g_c1 = C1 / C, toward the input at the pulse start, where the off time left C1
+    //   C1 share   v' = (C v + C1 s x(t0)) / (C + C1), as the off time left C1 at the input
+    //   settling   a = t_pulse G / ((1 + G r_series) (C + C1)), lambda = a / t_pulse
+    //              v_end = exp(-a) v' + s lambda integral of exp(-lambda (t_stop - u)) x(u) du
+    //   tone       the integral of exp(j omega u) is exp(j omega t0) (exp(j omega t_pulse) - exp(-a)) / (lambda + j omega)
     task automatic pulse(input int dac, input logic [6:0] code, input int set, input real start);
-        real conductance, junction, capacitance, g_r, g_c1, sign, stop, omega;
-        real mean_cos, mean_sin, start_cos, start_sin, next_cos, next_sin;
+        real conductance, junction, capacitance, total, a, lambda, decay, sign, omega;
+        real start_cos, start_sin, shared_cos, shared_sin, rise_cos, rise_sin, drive_cos, drive_sin, scale;
 
         move_line(dac, set);
         conductance = 0.0;
@@ -195,28 +197,29 @@ module scanner_model #(parameter int TONES = 1) (
         conductance *= code_scale[dac][code[5:0]];
 
         capacitance = group_capacitance(set);
-        g_r = t_pulse[dac] * conductance / ((1.0 + conductance * r_series) * capacitance);
-        g_c1 = junction / capacitance;
+        total = capacitance + junction;
+        a = t_pulse[dac] * conductance / ((1.0 + conductance * r_series) * total);
+        lambda = a / t_pulse[dac];
+        decay = $exp(-a);
         sign = code[6] ? -1.0 : 1.0;
-        stop = start + t_pulse[dac];
 
         for (int tone = 0; tone < TONES; tone++) begin
             omega = 2.0 * PI * frequency[tone];
             start_cos = $cos(omega * start);
             start_sin = $sin(omega * start);
-            if (omega * t_pulse[dac] < 1e-9) begin
-                mean_cos = start_cos;
-                mean_sin = start_sin;
-            end else begin
-                mean_cos = ($sin(omega * stop) - start_sin) / (omega * t_pulse[dac]);
-                mean_sin = (start_cos - $cos(omega * stop)) / (omega * t_pulse[dac]);
-            end
-            next_cos = set_cos[set][tone] + g_r * (sign * mean_cos - set_cos[set][tone])
-                       + g_c1 * (sign * start_cos - set_cos[set][tone]);
-            next_sin = set_sin[set][tone] + g_r * (sign * mean_sin - set_sin[set][tone])
-                       + g_c1 * (sign * start_sin - set_sin[set][tone]);
-            set_cos[set][tone] = next_cos;
-            set_sin[set][tone] = next_sin;
+
+            // c1 share
+            shared_cos = (capacitance * set_cos[set][tone] + junction * sign * start_cos) / total;
+            shared_sin = (capacitance * set_sin[set][tone] + junction * sign * start_sin) / total;
+
+            // settling toward the input
+            scale = lambda / (lambda * lambda + omega * omega);
+            rise_cos = scale * (lambda * ($cos(omega * t_pulse[dac]) - decay) + omega * $sin(omega * t_pulse[dac]));
+            rise_sin = scale * (lambda * $sin(omega * t_pulse[dac]) - omega * ($cos(omega * t_pulse[dac]) - decay));
+            drive_cos = start_cos * rise_cos - start_sin * rise_sin;
+            drive_sin = start_cos * rise_sin + start_sin * rise_cos;
+            set_cos[set][tone] = decay * shared_cos + sign * drive_cos;
+            set_sin[set][tone] = decay * shared_sin + sign * drive_sin;
         end
         follow_lines(set);
     endtask

@@ -131,23 +131,56 @@ def ideal_parameters(g_lsb, width=2.0e-9, capacitance=4e-12):
     return params
 
 
-def test_model_follows_the_tap_equation_at_dc(tmp_path):
-    g_lsb = 5e-3
-    codes = [(-1) ** k * ((7 * k) % 64) for k in range(32)]
+def one_pulse(tmp_path, params, tap, code, tones):
+    """Held phasors of set 0 after a table whose only code is at one tap, one (cos, sin) per tone."""
+    codes = [0] * 32
+    codes[tap] = code
     params_path = tmp_path / "params.txt"
-    model.write_parameters(params_path, ideal_parameters(g_lsb), "test")
-    binary = model.compile_model(tmp_path, 1)
-    held = model.run_setting(tmp_path, binary, params_path, codes, [0.0], "dc")
-    # the designer keeps its own series resistance, so the tap equation is summed here without it
-    weights = [abs(code) * g_lsb for code in codes]
-    expected, decay = 0.0, 1.0
-    for code, weight in zip(reversed(codes), reversed(weights)):
-        expected += math.copysign(weight, code) * decay if code else 0.0
-        decay *= 1.0 - weight
-    expected *= 0.9
-    for cap_set in (0, 1):
-        assert held[cap_set][0][1] == pytest.approx(expected, rel=1e-9)
-        assert held[cap_set][0][2] == pytest.approx(0.0, abs=1e-12)
+    model.write_parameters(params_path, params, "test")
+    binary = model.compile_model(tmp_path, len(tones))
+    held = model.run_setting(tmp_path, binary, params_path, codes, tones, f"tap{tap}")
+    return [complex(cosine, sine) / params["readout_gain"] for _, cosine, sine in held[0]]
+
+
+def test_one_pulse_at_dc_settles_exponentially(tmp_path):
+    # code 63 at a = 0.3, where the first-order pulse would move 0.30
+    params = ideal_parameters(0.3 / 63)
+    moved = one_pulse(tmp_path, params, 31, 63, [0.0])[0]
+    assert moved.real == pytest.approx(1 - math.exp(-0.3), rel=1e-9)
+    assert moved.real < 0.27
+    assert moved.imag == pytest.approx(0.0, abs=1e-12)
+
+
+def test_one_pulse_of_a_tone_against_the_closed_form(tmp_path):
+    params = ideal_parameters(4e-3, width=2.1e-9)
+    for dac in model.DACS:
+        for branch in model.BRANCHES:
+            params[f"c1_{dac}{branch}"] = 5e-15 * 2 ** branch
+    params["r_series"] = 80.0
+    code, tap, capacitance = -45, 20, 4e-12
+    conductance = sum(params[f"g_a_x{branch}"] for branch in model.BRANCHES if 45 >> branch & 1)
+    junction = 45 * 5e-15
+    total = capacitance + junction
+    a = 2.1e-9 * conductance / ((1 + conductance * 80.0) * total)
+    rate = a / 2.1e-9
+
+    def closed_form(frequency, start):
+        omega = 2 * math.pi * frequency
+        phasor = complex(math.cos(omega * start), math.sin(omega * start))
+        rise = rate * (complex(math.cos(omega * 2.1e-9), math.sin(omega * 2.1e-9)) - math.exp(-a)) / complex(rate, omega)
+        return -(math.exp(-a) * junction / total * phasor + phasor * rise)
+
+    tones = [1e6, 137e6, 199.5e6]
+    found = one_pulse(tmp_path, params, tap, code, tones)
+
+    # the pulse starts t_delay after a clock edge, which the slow tone's phase places
+    start = math.atan2(-found[0].imag, -found[0].real) / (2 * math.pi * 1e6)
+    edges = round((start - params["t_delay_a"]) / 2.5e-9)
+    start = edges * 2.5e-9 + params["t_delay_a"]
+    for frequency, value in zip(tones, found):
+        expected = closed_form(frequency, start)
+        assert abs(value - expected) <= 1e-9 * abs(expected)
+    assert abs(found[0]) > 1.2 * abs(found[2]) > 0
 
 
 def test_write_parameters_rejects_a_missing_one(tmp_path):
@@ -166,3 +199,31 @@ def test_code_scales_known_answer_and_zero_reference():
     broken = ([0.0] * 64, nominal[1])
     with pytest.raises(MeasureError, match="dac a code 1"):
         model_mismatch.code_scales(sample, broken)
+
+
+def test_model_and_tap_designer_agree_on_a_whole_sweep(tmp_path):
+    from taps import corners, design, tables
+
+    unit, junction, width, series, cap_set, line = 1e-5, 4.5e-15, 2.07e-9, 74.0, 4.2e-12, 0.54e-12
+    params = ideal_parameters(5e-3, width=width, capacitance=cap_set)
+    for dac in model.DACS:
+        params[f"c_line_{dac}"] = line
+        for branch in model.BRANCHES:
+            params[f"g_{dac}_s{branch}"] = params[f"g_{dac}_x{branch}"] = unit * 2 ** branch
+            params[f"c1_{dac}{branch}"] = junction * 2 ** branch
+    params["r_series"] = series
+    params_path = tmp_path / "params.txt"
+    model.write_parameters(params_path, params, "test")
+
+    # set 0 takes the first window, with both lines on it from the start
+    tones = model.sweep_tones()
+    codes = tables.load_codes("bp130")
+    binary = model.compile_model(tmp_path, len(tones))
+    held = model.run_setting(tmp_path, binary, params_path, codes, tones, "sweep")
+    found = [math.hypot(cosine, sine) / params["readout_gain"] for _, cosine, sine in held[0]]
+
+    item = corners.ParameterSet("tt@27", unit, junction, cap_set + 2 * line, width, series)
+    expected = abs(design.sweep_response(codes, item, tones))
+    difference = [abs(20 * math.log10(value / reference)) for value, reference in zip(found, expected)]
+    assert max(difference) <= 0.05
+    assert max(found) > 100 * min(found)

@@ -8,20 +8,28 @@ holds a whole 0 to 200 MHz sweep of one setting (402 or 403 tones, under a secon
 
 ## Equations
 
-A pulse of DAC d with code sign s and magnitude m, onto cap set k:
+A pulse of DAC d with code sign s and magnitude m, onto cap set k, starting at t0 and lasting
+T = t_pulse_d:
 
-    G    = sum over the set bits b of m of g_d,b (straight for s = +, crossed for s = -)
-    C1   = sum over the same bits of c1_d,b
-    C    = c_set_k plus the output line of every DAC whose select names set k
-    g_r  = t_pulse_d G / ((1 + G r_series) C)
-    g_c1 = C1 / C
-    v_k <- v_k + g_r (s x_mean - v_k) + g_c1 (s x_start - v_k)
+    G      = sum over the set bits b of m of g_d,b (straight for s = +, crossed for s = -)
+    C1     = sum over the same bits of c1_d,b
+    C      = c_set_k plus the output line of every DAC whose select names set k
+    v'     = (C v_k + C1 s x(t0)) / (C + C1)
+    a      = T G / ((1 + G r_series) (C + C1)),  lambda = a / T
+    v_k   <- e^(-a) v' + s lambda * integral from t0 to t0 + T of e^(-lambda (t0 + T - u)) x(u) du
 
-x_mean is the input averaged over the pulse, which holds the pulse's sinc, and x_start the input
-at the pulse start, to which the off time has recharged C1. A pulse of DAC A starts t_delay_a
-after the rising clock edge and one of DAC B t_delay_b after the falling edge, and each DAC
-takes its code and select at that edge, as its `rz_driver` latches them while the other phase is
-high.
+The off time has recharged C1 to the input, so C1 first shares its charge with the set at the
+pulse start. The set then settles exponentially toward the input through the branch in series
+with r_series, which is the exact first-order solution over the pulse and holds the pulse's
+sinc. For a tone x(u) = e^(j omega u) the integral term is
+lambda e^(j omega t0) (e^(j omega T) - e^(-a)) / (lambda + j omega). At code 63 on the
+provisional tt, 27 C parameters of the tap designer's corners file a is 0.221, and a DC pulse
+moves 0.240 of the difference, where the first-order form (g_r + g_c1 toward the input) moved
+0.287.
+
+A pulse of DAC A starts t_delay_a after the rising clock edge and one of DAC B t_delay_b after
+the falling edge, and each DAC takes its code and select at that edge, as its `rz_driver`
+latches them while the other phase is high.
 
 Each DAC's output line (about 530 fF a side on the drawn array) stays on the set that its select
 names. When the select moves, the line brings the voltage of the set that it leaves, and shares
@@ -48,6 +56,15 @@ run side by side (`becora/model.py`).
 
 The C1 of side n and the crossed switches' C1 are taken equal to those of side p and the
 straight switches, because the two sides and both switch sets share each unit's C1 node.
+
+## Checks
+
+`tests/test_model.py` runs the model in Icarus on round parameters. One DC pulse at a = 0.3
+must move 1 - e^(-0.3) of the difference (the first-order 0.30 fails), the phasors of one pulse
+at 1, 137 and 199.5 MHz must match the closed form above within 1e-9 of their size, and one
+table swept from 0 to 200 MHz on a uniform parameter set (binary branches, DAC A equal to DAC B,
+set 0's held sample) must agree with the tap designer's response within 0.05 dB at every tone.
+The largest difference seen in that sweep was 4e-11 dB.
 
 ## Figures printed
 
