@@ -21,13 +21,15 @@ proc device_cell {device changes} {
 
 cellname create rdac_draw
 load rdac_draw
-# nmos width of each group: 1.3 um per unit, and 1.5 um for the single unit, whose narrow
-# device conducts less per unit near cut-off (see spice/rdac_pair.spice)
-array set nfet_w {1 1.5 2 2.6 4 5.2}
+# switch widths of each group: 1.3 um nmos and 0.65 um pmos per unit. The single unit takes
+# 1.4 um, because its narrow nmos conducts less per unit near cut-off, and a pmos of the least
+# width, which keeps its c1 down (see spice/rdac_pair.spice)
+array set nfet_w {1 1.4 2 2.6 4 5.2}
+array set pfet_w {1 0.42 2 1.3 4 2.6}
 foreach units {1 2 4} {
     set nfet($units) [device_cell sky130_fd_pr__nfet_01v8_lvt [list w $nfet_w($units) l 0.15 guard 0 topc 0 botc 1 viadrn 0]]
     set nfet_top_gate($units) [device_cell sky130_fd_pr__nfet_01v8_lvt [list w $nfet_w($units) l 0.15 guard 0 topc 1 botc 0 viadrn 0]]
-    set pfet($units) [device_cell sky130_fd_pr__pfet_01v8_lvt [list w [expr {0.65 * $units}] l 0.35 guard 0 topc 0 botc 1 viadrn 0]]
+    set pfet($units) [device_cell sky130_fd_pr__pfet_01v8_lvt [list w $pfet_w($units) l 0.35 guard 0 topc 0 botc 1 viadrn 0]]
 }
 set resistor [device_cell sky130_fd_pr__res_high_po_0p35 {w 0.35 l 100 guard 0 vias 0}]
 set dummy_resistor [device_cell sky130_fd_pr__res_high_po_0p35 {w 0.35 l 100 guard 0}]
@@ -219,7 +221,7 @@ set output_bottom [expr {[index_y 7] - 0.17}]
 
 # group of units, x0 is its left edge
 proc group {x0 units dac side branch instance} {
-    global nfet nfet_w nfet_top_gate pfet resistor nfet_top resistor_bottom resistor_centre lift riser_x reflect
+    global nfet nfet_w nfet_top_gate pfet pfet_w resistor nfet_top resistor_bottom resistor_centre lift riser_x reflect
     set gate_s ${dac}_s$branch
     set gate_x ${dac}_x$branch
     if {$side eq "p"} {
@@ -235,8 +237,8 @@ proc group {x0 units dac side branch instance} {
     set xc [expr {$x0 + 2.0 * $units}]
     set nfet_bottom [expr {$nfet_top - $nfet_w($units)}]
     set pfet_top [expr {$nfet_bottom - 1.2}]
-    set pfet_bottom [expr {$pfet_top - 0.65 * $units}]
-    set yp [expr {$pfet_top - 0.325 * $units - 0.18}]
+    set pfet_bottom [expr {$pfet_top - $pfet_w($units)}]
+    set yp [expr {$pfet_top - $pfet_w($units) / 2.0 - 0.18}]
 
     # the straight and crossed switches of each type share their c1
     # diffusion, which cuts the junction on c1

@@ -109,10 +109,10 @@ xbn5_7 inn dbn dbp b_s5 b_s5_b b_x5 b_x5_b vdda vss rdac_group4
 
 .subckt rdac_group1 in straight crossed s s_b x x_b vdda vss
 xres0 in c1 vss sky130_fd_pr__res_high_po_0p35 l=100  $ 100 um for 100 kohm
-xns c1 s straight vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 1.5 um, not 1.3: a narrow nmos conducts less per unit near cut-off (ss, -40 C), which left the dnl at 0.50 lsb; more width lifts r_unit c1 past 0.6 ns at slow
-xps c1 s_b straight vdda sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ holds the on resistance near 2.6 % of r_unit at mid-supply
-xnx c1 x crossed vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xpx c1 x_b crossed vdda sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xns c1 s straight vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ wider than 1.3 um, because a narrow nmos conducts less per unit near cut-off (ss, -40 c), and no wider, to hold r_unit c1 under 0.6 ns at slow and 85 c
+xps c1 s_b straight vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ least width, to hold c1 down
+xnx c1 x crossed vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xpx c1 x_b crossed vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends rdac_group1
 
 .subckt rdac_group2 in straight crossed s s_b x x_b vdda vss

@@ -2,9 +2,11 @@
 
 Each RDAC unit reaches its output through a transmission gate of a low-threshold NMOS
 1.3/0.15 um and a low-threshold PMOS 0.65/0.35 um. Units sit in groups of one, two and four, and
-each group has one gate whose widths are scaled by its unit count. The design review (DR2) keeps
-the unit switch at or below 3 % of R_unit at mid-supply at every corner, so that switch mismatch
-stays out of the conductance DNL, and DR4 keeps R_unit C1 at or below 0.6 ns at the slow corner.
+each group has one gate whose widths are scaled by its unit count. The single unit's gate is
+sized apart, as described below. The design review (DR2) keeps the unit switch at or below 3 % of
+R_unit at mid-supply at every corner, so that switch mismatch stays out of the conductance DNL,
+and DR4 keeps R_unit C1 at or below 0.6 ns, which the rows now judge at -40 and 85 C at every
+corner.
 The switch meets 3 % at typical (2.58 kohm against 100.5 kohm, 2.6 %) and misses it at slow.
 
 ## DNL at the slow corner and with low-resistance poly
@@ -55,8 +57,27 @@ LVS clean (`signoff run signoff/rdac_pair.toml --only drc,lvs,pex`), then on the
 The single unit's NMOS is now 1.5 um (revision 7c3ad80). On the project itself, `make
 dnl-ss-low-res` gives 0.4124 LSB (sample 16) and `make dnl-slow` 0.3214 LSB (sample 16), with
 the single unit's switch at 9.6 to 22.2 kohm at slow against 15.0 to 31.6 kohm before. R_unit C1
-keeps 2 % to its limit at slow, and the branch ratio 0.028 to its 0.9. The two-unit and
+keeps 2 % to its limit at slow and -40 C, and the branch ratio 0.028 to its 0.9. The two-unit and
 four-unit groups keep 1.3 um per unit.
+
+## The single unit narrowed for 85 C
+
+Once the recharge rows were judged at 85 C as well, the 1.5 um NMOS gave R_unit C1 of 0.632 ns at
+slow and 85 C, because R_unit is 6.3 % higher there. The single unit now has a 1.4 um NMOS and a
+0.42 um PMOS. The trials, the split of C1 and the figures at every corner are in the note "R_unit
+C1 at both temperature ends". On the extracted array, with each run in its own output folder:
+
+| run | before (1.5 / 0.65 um) | after (1.4 / 0.42 um) |
+|---|---|---|
+| R_unit C1, worst of every corner at -40 and 85 C, `c1_charge` | 0.632 ns (slow, 85 C) | 0.598 ns (slow, 85 C) |
+| C1 branch ratio, least | 0.920 (fast, 85 C) | 0.976 (fast, -40 C) |
+| `make dnl-ss-low-res`, worst of 30 | 0.4124 LSB (sample 16) | 0.4519 LSB (sample 21) |
+| `make dnl-slow`, worst of 30 | 0.3214 LSB (sample 16, revision 7c3ad80) | 0.3564 LSB (sample 21) |
+| single unit's switch at slow, 30 samples | 9.6 to 22.2 kohm (revision 7c3ad80) | 12.7 to 30.3 kohm (12 to 28 % of R_unit) |
+
+The cut in C1 costs switch conductance, so both DNL records keep less margin than with the
+1.5 um NMOS. At typical the single unit's switch is 2.23 to 2.87 kohm over 30 samples (`rdac_dnl`
+at tt), under 3 % of R_unit.
 
 ## Cause
 
