@@ -13,6 +13,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
+from .corners import CORNER_FILE
 from .design import DesignError, setting_from_command
 from .tables import TABLE_FOLDER, TableError
 
@@ -45,7 +46,7 @@ def recorded_command(path):
 
 def tables(folder=TABLE_FOLDER):
     """Every table of the bank and every other table in the folder, in bank order."""
-    found = sorted(path.stem for path in pathlib.Path(folder).glob("*.txt"))
+    found = sorted(path.stem for path in pathlib.Path(folder).glob("*.txt") if path.name != CORNER_FILE.name)
     return BANK + [name for name in found if name not in BANK]
 
 

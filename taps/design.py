@@ -21,23 +21,22 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
+from scipy.signal import windows  # noqa: E402
+
+from . import corners as corner_file  # noqa: E402
 
 TAP_COUNT = 32
 TAP_SPACING = 2.5e-9
 CODE_LIMIT = 63
 
-# 50 ohm source plus the 40 ohm select switch, in series with every unit
+# first-order tap equation of the specification, which maps a prototype to codes
 SOURCE_RESISTANCE = 90.0
 UNIT_RESISTANCE = 100e3
-
-# in-circuit unit conductance per pulse at typical: the lowpass bench's g_lsb_from_gain on the
-# extracted array, 4.42e-3 (3.36e-3 to 3.41e-3 at slow, 5.26e-3 to 5.36e-3 at fast)
 G_LSB = 4.4e-3
 
-# spread of g_lsb over the corners (0.76 to 1.21 of G_LSB measured), with margin
-SPREAD_LOW = 0.72
-SPREAD_HIGH = 1.28
-SPREAD_STEP = 0.02
+# every parameter set is also searched at these factors on its unit conductance
+MARGIN = (1.0, 0.97, 1.03)
+PASS_GAIN_FLOOR = 0.5
 
 # the early codes diverge as the passband gain nears 1, because every later pulse
 # has already drained most of the charge
@@ -46,32 +45,24 @@ PASSBAND_GAIN = 0.9
 GUARD = 50e6
 BAND_TOP = 200e6
 GRID_STEP = 0.5e6
-LOWPASS_REFERENCE = 2e6
-
-# header figures use a finer grid than the search, in frequency and in g_lsb
 REPORT_STEP = 0.1e6
-REPORT_SPREAD_STEP = 0.005
-
-# starts refined by the pair search, best first (all of them)
-PAIR_STARTS = 42
-PAIR_ROUNDS = 200
-PAIR_BATCH = 512
-
-# of the refined starts whose merit reaches this floor (dB), the one of highest passband gain
-# within the cap is taken, and the best merit where none reaches it
-FLOOR = 40.0
+LOWPASS_REFERENCE = 2e6
 
 WINDOWS = {
     "blackman": np.blackman(TAP_COUNT + 2)[1:-1],
     "hann": np.hanning(TAP_COUNT + 2)[1:-1],
-    "kaiser6": np.kaiser(TAP_COUNT, 6.0),
-    "kaiser7": np.kaiser(TAP_COUNT, 7.0),
-    "kaiser8": np.kaiser(TAP_COUNT, 8.0),
-    "kaiser9": np.kaiser(TAP_COUNT, 9.0),
+    **{f"kaiser{beta}": np.kaiser(TAP_COUNT, beta) for beta in (5, 6, 7, 8, 9, 10)},
+    **{f"chebwin{level}": windows.chebwin(TAP_COUNT, level) for level in (45, 50, 55, 60, 65)},
 }
-SCALE_FRACTIONS = (1.0, 0.95, 0.9, 0.85, 0.8, 0.75, 0.7)
-START_COUNT = len(WINDOWS) * len(SCALE_FRACTIONS)
+SCALE_FRACTIONS = (1.0, 0.9, 0.8, 0.7, 0.6)
 
+# starts refined by pair steps
+PAIR_STARTS = 14
+PAIR_ROUNDS = 100
+MOVE_BATCH = 256
+
+CORNERS = "taps/corners.txt"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 COMMAND = "python3 -m taps.design"
 
 
@@ -84,14 +75,7 @@ class Setting:
     name: str
     centre: float
     guard: float = GUARD
-    spread_low: float = SPREAD_LOW
-    spread_high: float = SPREAD_HIGH
-    band_top: float = BAND_TOP
-    stop_tone: float | None = None
-    allowance: float = 0.0
-    pair_starts: int = PAIR_STARTS
-    floor: float = FLOOR
-    g_lsb: float = G_LSB
+    corners: str = CORNERS
 
     def __post_init__(self):
         if not self.name or not self.name.replace("_", "").isalnum():
@@ -100,32 +84,29 @@ class Setting:
             raise DesignError(f"centre {self.centre:g} Hz lies outside 0 to 150 MHz")
         if not 0.0 < self.guard <= 50e6:
             raise DesignError(f"guard band {self.guard:g} Hz must be above 0 and at most 50 MHz")
-        if not 0.0 < self.spread_low <= 1.0 <= self.spread_high:
-            raise DesignError(f"spread {self.spread_low:g} to {self.spread_high:g} must hold 1")
-        if not 0.0 < self.band_top <= BAND_TOP:
-            raise DesignError(f"stopband top {self.band_top:g} Hz must be above 0 and at most 200 MHz")
-        if self.stop_tone is not None and not 0.0 <= self.stop_tone <= BAND_TOP:
-            raise DesignError(f"stop tone {self.stop_tone:g} Hz lies outside 0 to 200 MHz")
-        if self.pair_starts < 0:
-            raise DesignError("the pair search needs a count of 0 or more starts")
-        if not 0.0 < self.g_lsb < 0.1:
-            raise DesignError(f"g_lsb {self.g_lsb:g} is not a charge fraction per unit")
-        if stopband_edges(self.centre, self.guard, self.band_top) == []:
-            raise DesignError("the guard band leaves no stopband")
+        if not self.corners or any(character.isspace() for character in self.corners):
+            raise DesignError(f"corners file '{self.corners}' must be a path without spaces")
 
     @property
     def reference(self):
         """Frequency at which the passband gain is taken."""
         return self.centre if self.centre else LOWPASS_REFERENCE
 
-    @property
-    def spread_points(self):
-        return round((self.spread_high - self.spread_low) / SPREAD_STEP) + 1
+    def parameter_sets(self):
+        """Corner sets of the setting's corners file, and its runs line."""
+        path = pathlib.Path(self.corners)
+        try:
+            found = corner_file.load_corners(path if path.is_absolute() else ROOT / path)
+        except corner_file.CornerError as error:
+            raise DesignError(str(error)) from None
+        return found
 
 
 def tap_times():
     return np.arange(TAP_COUNT) * TAP_SPACING
 
+
+# first-order tap equation
 
 def conductance(code, g_lsb=G_LSB):
     """Charge fraction moved by one pulse of a code (sign ignored)."""
@@ -150,15 +131,6 @@ def taps_from_codes(codes, g_lsb=G_LSB):
     return taps[0] if taps.shape[0] == 1 else taps
 
 
-def batch_taps(codes, g_lsb):
-    """Tap weights of many code sets at once, shape (sets, g_lsb points, taps)."""
-    codes = np.asarray(codes, dtype=float)
-    g = np.sign(codes)[:, None, :] * conductance(codes[:, None, :], np.asarray(g_lsb)[None, :, None])
-    decay = np.ones_like(g)
-    decay[:, :, :-1] = np.cumprod((1.0 - np.abs(g))[:, :, ::-1], axis=2)[:, :, ::-1][:, :, 1:]
-    return g * decay
-
-
 def codes_from_taps(taps, g_lsb=G_LSB, rounded=True):
     """Solve the tap equation from the last tap backwards."""
     codes = np.zeros(TAP_COUNT)
@@ -178,6 +150,8 @@ def response(taps, frequencies):
     return np.abs(np.asarray(taps) @ phasors)
 
 
+# stopband
+
 def stopband_edges(centre, guard, top=BAND_TOP):
     """Closed stopband intervals (low, high) in Hz."""
     edges = []
@@ -196,48 +170,178 @@ def stopband_frequencies(centre, guard, top=BAND_TOP, step=GRID_STEP):
     return grid[keep]
 
 
-def spread(setting, step=SPREAD_STEP):
-    points = round((setting.spread_high - setting.spread_low) / step) + 1
-    return setting.g_lsb * np.linspace(setting.spread_low, setting.spread_high, points)
+# pulse transfer of the circuit
+
+def pulse_transfer(item, frequencies):
+    """Per code magnitude 0 to 63: the factor kept of the set's voltage and the drive of a tone
+    e^(j omega t) that starts the pulse at t = 0, shapes (64,) and (64, frequencies)."""
+    magnitude = np.arange(CODE_LIMIT + 1, dtype=float)
+    omega = 2 * np.pi * np.asarray(frequencies, dtype=float)
+
+    # c1 share at the pulse start
+    junction = magnitude * item.c1_unit
+    total = item.capacitance + junction
+    kept = item.capacitance / total
+
+    # exponential settling through the branch and the series resistance
+    g = magnitude * item.g_unit
+    a = item.width * g / ((1.0 + g * item.r_series) * total)
+    rate = a / item.width
+    decay = np.exp(-a)
+    with np.errstate(invalid="ignore", divide="ignore"):
+        rise = rate[:, None] * (np.exp(1j * omega * item.width)[None, :] - decay[:, None]) / (
+            rate[:, None] + 1j * omega[None, :])
+    drive = (decay * junction / total)[:, None] + rise
+    drive[0] = 0.0
+    return decay * kept, drive
+
+
+def sweep_response(codes, item, frequencies):
+    """Complex response of one code set on one parameter set, tap 0 starting at t = 0."""
+    codes = np.asarray(codes, dtype=int)
+    kept, drive = pulse_transfer(item, frequencies)
+    weights = np.ones(TAP_COUNT)
+    weights[:-1] = np.cumprod(kept[np.abs(codes)][::-1])[::-1][1:]
+    phasors = np.exp(2j * np.pi * np.outer(tap_times(), np.atleast_1d(frequencies)))
+    return (weights * np.sign(codes)) @ (drive[np.abs(codes)] * phasors)
+
+
+class Evaluator:
+    """Responses of code sets on every parameter set at the setting's frequencies. Frequency 0
+    is the pass reference and the rest the stopband."""
+
+    def __init__(self, setting, sets, step=GRID_STEP):
+        self.setting = setting
+        self.sets = list(sets)
+        self.stopband = stopband_frequencies(setting.centre, setting.guard, BAND_TOP, step)
+        self.frequencies = np.concatenate(([setting.reference], self.stopband))
+        self.phasors = np.exp(2j * np.pi * np.outer(tap_times(), self.frequencies))
+        kept, drive = zip(*(pulse_transfer(item, self.frequencies) for item in self.sets))
+        self.kept = np.array(kept)
+        self.drive = np.array(drive)
+
+    def state(self, codes):
+        """Terms of the response sum of one code set: weights (sets, taps), terms and prefix sums
+        (sets, taps, frequencies), and the response (sets, frequencies)."""
+        codes = np.asarray(codes, dtype=int)
+        magnitude = np.abs(codes)
+        kept = self.kept[:, magnitude]
+        weights = np.ones_like(kept)
+        weights[:, :-1] = np.cumprod(kept[:, ::-1], axis=1)[:, ::-1][:, 1:]
+        terms = (weights * np.sign(codes))[:, :, None] * self.drive[:, magnitude, :] * self.phasors[None]
+        prefix = np.cumsum(terms, axis=1)
+        return {"codes": codes, "kept": kept, "weights": weights, "prefix": prefix, "total": prefix[:, -1, :]}
+
+    def responses(self, codes):
+        return self.state(codes)["total"]
+
+    def changed(self, state, last, last_codes, first=None, first_codes=None):
+        """Responses (moves, sets, frequencies) after each move sets tap last[m] to last_codes[m],
+        and tap first[m] < last[m] to first_codes[m] where given, from the current prefix sums."""
+        prefix, weights, kept = state["prefix"], state["weights"], state["kept"]
+        before = np.concatenate((np.zeros_like(prefix[:, :1]), prefix), axis=1)
+
+        def term(tap, code):
+            magnitude = np.abs(code)
+            new = weights[:, tap, None] * np.sign(code)[None, :, None] * self.drive[:, magnitude, :] * self.phasors[tap][None]
+            return new, self.kept[:, magnitude] / kept[:, tap]
+
+        last_term, last_ratio = term(last, last_codes)
+        inner = before[:, last, :]
+        if first is not None:
+            first_term, first_ratio = term(first, first_codes)
+            inner = inner - before[:, first + 1, :] + first_term + first_ratio[:, :, None] * before[:, first, :]
+        after = state["total"][:, None, :] - before[:, last + 1, :]
+        return (after + last_term + last_ratio[:, :, None] * inner).transpose(1, 0, 2)
 
 
 class Merit:
-    """Worst rejection of one setting over its g_lsb spread, in dB."""
+    """Worst stopband rejection of one setting over its parameter sets, in dB. Set 0 is the
+    nominal one, whose passband gain must reach the floor."""
 
-    def __init__(self, setting, step=GRID_STEP, spread_step=SPREAD_STEP):
-        self.setting = setting
-        self.stopband = stopband_frequencies(setting.centre, setting.guard, setting.band_top, step)
-        named = [setting.reference] + ([setting.stop_tone] if setting.stop_tone is not None else [])
-        self.frequencies = np.concatenate((named, self.stopband))
-        self.named = len(named)
-        self.phasors = np.exp(2j * np.pi * np.outer(tap_times(), self.frequencies))
-        self.cosine, self.sine = self.phasors.real.copy(), self.phasors.imag.copy()
-        self.g_lsb = spread(setting, spread_step)
+    def __init__(self, setting, sets=None, margin=MARGIN, step=GRID_STEP):
+        if sets is None:
+            sets = setting.parameter_sets().sets
+        self.corner_sets = list(sets)
+        self.margin = tuple(margin)
+        self.evaluator = Evaluator(setting, [item.scaled(factor) for item in sets for factor in margin], step)
+        self.stopband = self.evaluator.stopband
 
-    def rejection(self, codes):
-        """Rejection of the stop tone (or None) and of the worst stopband point, per g_lsb."""
-        taps = np.atleast_2d(taps_from_codes(codes, self.g_lsb))
-        magnitude = np.abs(taps @ self.phasors)
-        passband, band = magnitude[:, 0], magnitude[:, self.named:].max(axis=1)
-        tone = 20 * np.log10(passband / magnitude[:, 1]) if self.named == 2 else None
-        return tone, 20 * np.log10(passband / band)
+    def rejection(self, responses):
+        """Rejection in dB per parameter set, over the last axis of responses."""
+        magnitude = np.abs(responses)
+        return 20 * np.log10(magnitude[..., 0] / magnitude[..., 1:].max(axis=-1))
+
+    def value(self, responses):
+        """Merit of responses (..., sets, frequencies). A nominal passband gain under the floor costs
+        1000 dB per unit, so that a search from such a start climbs back over it."""
+        shortfall = np.maximum(PASS_GAIN_FLOOR - np.abs(responses[..., 0, 0]), 0.0)
+        return self.rejection(responses).min(axis=-1) - 1000.0 * shortfall
 
     def __call__(self, codes):
-        tone, band = self.rejection(codes)
-        if tone is None:
-            return band.min()
-        return np.minimum(tone, band + self.setting.allowance).min()
+        return float(self.value(self.evaluator.responses(codes)))
 
-    def many(self, code_sets):
-        """Merit of many code sets at once, for the pair search."""
-        taps = batch_taps(code_sets, self.g_lsb)
-        power = (taps @ self.cosine) ** 2 + (taps @ self.sine) ** 2
-        band = 10 * np.log10(power[:, :, 0] / power[:, :, self.named:].max(axis=2))
-        if self.named == 1:
-            return band.min(axis=1)
-        tone = 10 * np.log10(power[:, :, 0] / power[:, :, 1])
-        return np.minimum(tone, band + self.setting.allowance).min(axis=1)
+    def pass_gain(self, codes):
+        return float(abs(self.evaluator.responses(codes)[0, 0]))
 
+
+# searches
+
+def single_moves(codes):
+    taps = np.repeat(np.arange(TAP_COUNT), 2)
+    new = codes[taps] + np.tile([-1, 1], TAP_COUNT)
+    keep = np.abs(new) <= CODE_LIMIT
+    return taps[keep], new[keep]
+
+
+def pair_moves(codes):
+    first, last = np.triu_indices(TAP_COUNT, 1)
+    first, last = np.repeat(first, 4), np.repeat(last, 4)
+    first_new = codes[first] + np.tile([-1, -1, 1, 1], len(first) // 4)
+    last_new = codes[last] + np.tile([-1, 1, -1, 1], len(last) // 4)
+    keep = (np.abs(first_new) <= CODE_LIMIT) & (np.abs(last_new) <= CODE_LIMIT)
+    return first[keep], first_new[keep], last[keep], last_new[keep]
+
+
+def best_move(codes, merit, pairs):
+    """Best single (or pair) step from codes: its codes and merit."""
+    state = merit.evaluator.state(codes)
+    if pairs:
+        first, first_new, last, last_new = pair_moves(codes)
+    else:
+        last, last_new = single_moves(codes)
+        first = first_new = None
+    values = []
+    for start in range(0, len(last), MOVE_BATCH):
+        window = slice(start, start + MOVE_BATCH)
+        responses = merit.evaluator.changed(state, last[window], last_new[window],
+                                            None if first is None else first[window],
+                                            None if first is None else first_new[window])
+        values.append(merit.value(responses))
+    values = np.concatenate(values)
+    pick = int(values.argmax())
+    trial = codes.copy()
+    trial[last[pick]] = last_new[pick]
+    if first is not None:
+        trial[first[pick]] = first_new[pick]
+    return trial, float(values[pick])
+
+
+def step_search(codes, merit, pairs=False, rounds=TAP_COUNT * CODE_LIMIT):
+    """Take the best step of one code (or of two) by one while it improves the merit."""
+    codes = np.array(codes, dtype=int)
+    best = merit(codes)
+    for _ in range(rounds):
+        trial, value = best_move(codes, merit, pairs)
+        if value <= best + 1e-9:
+            break
+        codes, best = trial, value
+        if pairs:
+            codes, best = step_search(codes, merit)
+    return codes, best
+
+
+# starts
 
 def prototype(setting, window):
     times = tap_times()
@@ -248,9 +352,13 @@ def prototype(setting, window):
     return shape
 
 
-def largest_scale(shape, setting):
+def mapping_g_lsb(item):
+    """Charge fraction of one unit in one pulse at a parameter set, for the first-order mapping."""
+    return (item.width * item.g_unit / (1 + item.g_unit * item.r_series) + item.c1_unit) / item.capacitance
+
+
+def largest_scale(shape, reference, g_lsb):
     """Largest scale whose exact codes stay within range and below the passband gain."""
-    g_lsb = setting.g_lsb
 
     def fits(scale):
         taps = shape * scale
@@ -258,7 +366,7 @@ def largest_scale(shape, setting):
             codes = codes_from_taps(taps, g_lsb, rounded=False)
         return (np.all(np.isfinite(codes)) and np.abs(codes).max() <= CODE_LIMIT
                 and np.all(codes * np.sign(shape) >= 0)
-                and response(taps, setting.reference)[0] <= PASSBAND_GAIN)
+                and response(taps, reference)[0] <= PASSBAND_GAIN)
 
     low, high = 0.0, 1.0
     while fits(high):
@@ -272,98 +380,43 @@ def largest_scale(shape, setting):
     return low
 
 
-def search(codes, merit):
-    """Step single codes by one until no step improves the worst case."""
-    codes = np.array(codes, dtype=int)
-    best = merit(codes)
-    improved = True
-    while improved:
-        improved = False
-        for k in range(TAP_COUNT):
-            for step in (-1, 1):
-                trial = codes.copy()
-                trial[k] += step
-                if abs(trial[k]) > CODE_LIMIT:
-                    continue
-                value = merit(trial)
-                if value > best + 1e-9:
-                    codes, best, improved = trial, value, True
-    return codes, best
-
-
-def pair_moves():
-    moves = []
-    for first in range(TAP_COUNT):
-        for second in range(first + 1, TAP_COUNT):
-            for first_step in (-1, 1):
-                for second_step in (-1, 1):
-                    move = np.zeros(TAP_COUNT, dtype=int)
-                    move[first], move[second] = first_step, second_step
-                    moves.append(move)
-    return np.array(moves)
-
-
-def pair_search(codes, merit):
-    """Take the best step of two codes at once, then single steps, until neither improves."""
-    codes, best = search(codes, merit)
-    moves = pair_moves()
-    for _ in range(PAIR_ROUNDS):
-        trials = codes[None, :] + moves
-        trials = trials[np.abs(trials).max(axis=1) <= CODE_LIMIT]
-        values = np.concatenate([merit.many(trials[start:start + PAIR_BATCH])
-                                 for start in range(0, len(trials), PAIR_BATCH)])
-        pick = int(values.argmax())
-        if values[pick] <= best + 1e-9:
-            break
-        codes, best = search(trials[pick], merit)
-    return codes, best
-
-
-def design(setting):
-    """Best table over the candidate windows and scales."""
-    merit = Merit(setting)
+def design(setting, merit=None):
+    """Best table over the starts, each climbed by single steps and the best of them by pair steps."""
+    merit = merit or Merit(setting)
+    g_lsb = mapping_g_lsb(merit.corner_sets[0])
     starts = []
     for window in WINDOWS:
         shape = prototype(setting, window)
-        scale = largest_scale(shape, setting)
+        scale = largest_scale(shape, setting.reference, g_lsb)
         for fraction in SCALE_FRACTIONS:
-            start = codes_from_taps(shape * scale * fraction, setting.g_lsb)
-            codes, value = search(start, merit)
+            codes, value = step_search(codes_from_taps(shape * scale * fraction, g_lsb), merit)
             starts.append({"codes": codes, "merit": value, "window": window, "fraction": fraction})
 
     # stable sorts, so equal merits keep the window and scale order
     starts.sort(key=lambda start: -start["merit"])
-    if not setting.pair_starts:
-        return starts[0]
     refined = []
-    for start in starts[:setting.pair_starts]:
-        codes, value = pair_search(start["codes"], merit)
-        refined.append(dict(start, codes=codes, merit=value, gain=passband_gain(codes, setting)))
+    for start in starts[:PAIR_STARTS]:
+        codes, value = step_search(start["codes"], merit, pairs=True, rounds=PAIR_ROUNDS)
+        refined.append(dict(start, codes=codes, merit=value))
     refined.sort(key=lambda result: -result["merit"])
-    best = refined[0]
-    reaching = [result for result in refined if result["merit"] >= setting.floor and result["gain"] <= PASSBAND_GAIN]
-    choice = max(reaching, key=lambda result: result["gain"]) if reaching else best
-    return dict(choice, best=best["merit"])
+    return refined[0]
 
 
-def passband_gain(codes, setting):
-    return response(taps_from_codes(codes, setting.g_lsb), setting.reference)[0]
+# header
 
-
-def figures(codes, setting, **changes):
-    """Worst-case figures of a table on the report grid, for its setting or one with changes."""
-    report = dataclasses.replace(setting, **changes)
-    merit = Merit(report, REPORT_STEP, REPORT_SPREAD_STEP)
-    tone, band = merit.rejection(codes)
-    worst = int(band.argmin())
-    taps = taps_from_codes(codes, merit.g_lsb[worst])
-    return {
-        "stopband": band[worst],
-        "at": merit.stopband[response(taps, merit.stopband).argmax()],
-        "g_lsb": merit.g_lsb[worst] / setting.g_lsb,
-        "tone": None if tone is None else tone.min(),
-        "gain": response(taps_from_codes(codes, setting.g_lsb), setting.reference)[0],
-    }
+def figures(codes, setting, sets=None):
+    """Per corner set on the report grid: rejection, its frequency and the passband gain, and
+    the worst rejection with the unit conductance off by the margin."""
+    merit = Merit(setting, sets, MARGIN, REPORT_STEP)
+    responses = merit.evaluator.responses(codes)
+    rejection = merit.rejection(responses)
+    count = len(merit.margin)
+    rows = []
+    for index, item in enumerate(merit.corner_sets):
+        row = index * count
+        at = merit.stopband[np.abs(responses[row, 1:]).argmax()]
+        rows.append({"set": item, "stopband": rejection[row], "at": at, "gain": abs(responses[row, 0])})
+    return rows, rejection.min()
 
 
 def hertz(value):
@@ -376,18 +429,9 @@ def hertz(value):
 
 def command(setting):
     """Generator command of a setting, options in a fixed order."""
-    words = [COMMAND, "--name", setting.name, "--centre", hertz(setting.centre),
-             "--guard", hertz(setting.guard), "--spread", repr(setting.spread_low), repr(setting.spread_high)]
-    if setting.band_top != BAND_TOP:
-        words += ["--stopband-top", hertz(setting.band_top)]
-    if setting.stop_tone is not None:
-        words += ["--stop-tone", hertz(setting.stop_tone), "--allowance", repr(setting.allowance)]
-    if setting.pair_starts != PAIR_STARTS:
-        words += ["--pair-starts", str(setting.pair_starts)]
-    if setting.floor != FLOOR:
-        words += ["--floor", repr(setting.floor)]
-    if setting.g_lsb != G_LSB:
-        words += ["--g-lsb", repr(setting.g_lsb)]
+    words = [COMMAND, "--name", setting.name, "--centre", hertz(setting.centre), "--guard", hertz(setting.guard)]
+    if setting.corners != CORNERS:
+        words += ["--corners", setting.corners]
     return " ".join(words)
 
 
@@ -397,55 +441,50 @@ def megahertz(value):
 
 def band_text(setting):
     return " and ".join(megahertz(low) if low == high else f"{low / 1e6:g} to {megahertz(high)}"
-                        for low, high in stopband_edges(setting.centre, setting.guard, setting.band_top))
+                        for low, high in stopband_edges(setting.centre, setting.guard))
 
 
-def header(setting, result):
-    found = figures(result["codes"], setting)
-    if setting.stop_tone is None:
-        goal = "merit: worst stopband rejection over the spread"
-    else:
-        goal = (f"merit: {megahertz(setting.stop_tone)} stop tone, with the stopband held within"
-                f" {setting.allowance:g} dB of it")
-    if setting.pair_starts:
-        goal += f", pair search on the best {min(setting.pair_starts, START_COUNT)} of {START_COUNT} starts"
-        choice = (f"choice: highest passband gain up to {PASSBAND_GAIN:g} among the tables reaching"
-                  f" {setting.floor:g} dB (best merit found {result['best']:.1f} dB)")
-    else:
-        choice = f"choice: best merit, scales capped at a passband gain of {PASSBAND_GAIN:g}"
-    worst = (f"worst case on a {REPORT_STEP / 1e6:g} MHz grid: stopband {found['stopband']:.1f} dB"
-             f" ({megahertz(found['at'])} at {found['g_lsb']:.3f} g_lsb)")
-    if found["tone"] is not None:
-        worst += f", {megahertz(setting.stop_tone)} tone {found['tone']:.1f} dB"
+def worst_line(row):
+    item = row["set"]
+    return (f"# worst stopband: {row['stopband']:.1f} dB at {row['at'] / 1e6:g} MHz,"
+            f" corner {item.corner}, {item.temperature} C")
+
+
+def header(setting, result, found=None):
+    found = found or setting.parameter_sets()
+    rows, margin_worst = figures(result["codes"], setting, found.sets)
+    worst = min(rows, key=lambda row: row["stopband"])
+    nominal = rows[0]
+    factors = ", ".join(f"{factor:g}" for factor in sorted(MARGIN))
     lines = [
         "# generated by the tap designer from the project root with the command below, do not edit",
         f"# command: {command(setting)}",
         f"# centre {megahertz(setting.centre)}, passband gain at {megahertz(setting.reference)},"
         f" guard band {megahertz(setting.guard)}, stopband {band_text(setting)}",
-        f"# g_lsb {setting.g_lsb:g} searched over {setting.spread_low:g} to {setting.spread_high:g} of it"
-        f" in {setting.spread_points} points, source {SOURCE_RESISTANCE:g} ohm, unit {UNIT_RESISTANCE:g} ohm",
-        f"# {goal}",
-        f"# {choice}",
-        f"# start {result['window']} window at {100 * result['fraction']:g} % of the largest scale,"
-        f" nominal passband gain {found['gain']:.3f}",
-        f"# {worst}",
+        f"# parameter sets: {setting.corners}, from the runs {found.runs}",
+        f"# merit: worst stopband rejection over {len(found.sets)} sets at {factors} of their unit conductance,"
+        f" {GRID_STEP / 1e6:g} MHz grid, nominal passband gain at least {PASS_GAIN_FLOOR:g}",
+        f"# search: single steps from {len(WINDOWS) * len(SCALE_FRACTIONS)} starts, pair steps on the best {PAIR_STARTS},"
+        f" kept {result['window']} at {100 * result['fraction']:g} % of the largest scale",
+        f"# figures on a {REPORT_STEP / 1e6:g} MHz grid, at each set's own unit conductance",
+        worst_line(worst),
+        f"# worst stopband with the unit conductance at {factors} of each set: {margin_worst:.1f} dB",
+        f"# nominal passband gain: {nominal['gain']:.3f} at {nominal['set'].name}",
     ]
-    whole = {"spread_low": SPREAD_LOW, "spread_high": SPREAD_HIGH, "band_top": BAND_TOP}
-    if any(getattr(setting, key) != value for key, value in whole.items()):
-        corners = figures(result["codes"], setting, **whole)
-        lines.append(f"# whole stopband ({band_text(dataclasses.replace(setting, **whole))}) over the corner"
-                     f" spread of {SPREAD_LOW:g} to {SPREAD_HIGH:g} g_lsb: {corners['stopband']:.1f} dB"
-                     f" ({megahertz(corners['at'])} at {corners['g_lsb']:.3f} g_lsb)")
-    return lines, found
+    for row in rows:
+        lines.append(f"# {row['set'].name}: stopband {row['stopband']:.1f} dB at {megahertz(row['at'])},"
+                     f" passband gain {row['gain']:.3f}")
+    return lines, {"stopband": worst["stopband"], "at": worst["at"], "set": worst["set"].name,
+                   "gain": nominal["gain"], "margin": margin_worst}
 
 
-def write_table(folder, setting, result):
-    lines, found = header(setting, result)
+def write_table(folder, setting, result, found=None):
+    lines, summary = header(setting, result, found)
     lines.append("# tap code")
     lines += [f"{k} {int(code)}" for k, code in enumerate(result["codes"])]
     path = pathlib.Path(folder) / f"{setting.name}.txt"
     path.write_text("\n".join(lines) + "\n")
-    return path, found
+    return path, summary
 
 
 class CommandParser(argparse.ArgumentParser):
@@ -460,29 +499,13 @@ def parser(kind=argparse.ArgumentParser):
     options.add_argument("--name", required=True, help="setting name, also the table's file name")
     options.add_argument("--centre", type=float, required=True, help="centre frequency in Hz, 0 for the lowpass")
     options.add_argument("--guard", type=float, default=GUARD, help="guard band around the centre and its mirror, Hz")
-    options.add_argument("--spread", type=float, nargs=2, default=(SPREAD_LOW, SPREAD_HIGH), metavar=("LOW", "HIGH"),
-                         help="g_lsb spread searched, as fractions of g_lsb")
-    options.add_argument("--stopband-top", type=float, default=BAND_TOP, help="highest stopband frequency, Hz")
-    options.add_argument("--stop-tone", type=float, help="named stop tone in the merit, Hz")
-    options.add_argument("--allowance", type=float, default=0.0,
-                         help="dB by which the stopband may trail the stop tone in the merit")
-    options.add_argument("--pair-starts", type=int, default=PAIR_STARTS, help="starts refined by the pair search")
-    options.add_argument("--floor", type=float, default=FLOOR,
-                         help="rejection in dB above which the search takes the highest passband gain")
-    options.add_argument("--g-lsb", type=float, default=G_LSB, help="unit conductance per pulse including C1")
+    options.add_argument("--corners", default=CORNERS, help="parameter sets, relative to the project root")
     options.add_argument("--out", default=str(pathlib.Path(__file__).resolve().parent), help="output folder")
     return options
 
 
 def setting_from(arguments):
-    """Setting of a parsed command line; the allowance needs a stop tone."""
-    if arguments.stop_tone is None and arguments.allowance:
-        raise DesignError("--allowance applies only with --stop-tone")
-    return Setting(name=arguments.name, centre=arguments.centre, guard=arguments.guard,
-                   spread_low=arguments.spread[0], spread_high=arguments.spread[1],
-                   band_top=arguments.stopband_top, stop_tone=arguments.stop_tone,
-                   allowance=arguments.allowance, pair_starts=arguments.pair_starts, floor=arguments.floor,
-                   g_lsb=arguments.g_lsb)
+    return Setting(name=arguments.name, centre=arguments.centre, guard=arguments.guard, corners=arguments.corners)
 
 
 def setting_from_command(text):
@@ -510,13 +533,15 @@ def main(argv=None):
     arguments = options.parse_args(argv)
     try:
         setting = setting_from(arguments)
+        found = setting.parameter_sets()
     except DesignError as error:
         options.error(str(error))
-    result = design(setting)
+    result = design(setting, Merit(setting, found.sets))
     pathlib.Path(arguments.out).mkdir(parents=True, exist_ok=True)
-    path, found = write_table(arguments.out, setting, result)
-    print(f"{setting.name}: stopband {found['stopband']:.1f} dB worst case, nominal passband gain "
-          f"{found['gain']:.3f}, {result['window']} at {result['fraction']:g}, written to {path}")
+    path, summary = write_table(arguments.out, setting, result, found)
+    print(f"{setting.name}: worst stopband {summary['stopband']:.1f} dB at {megahertz(summary['at'])} ({summary['set']}),"
+          f" {summary['margin']:.1f} dB with the margin, nominal passband gain {summary['gain']:.3f},"
+          f" {result['window']} at {result['fraction']:g}, written to {path}")
 
 
 if __name__ == "__main__":

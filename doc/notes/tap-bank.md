@@ -2,10 +2,10 @@
 
 The scanner is tuned by loading one of 16 tap tables into the sequencer: the lowpass and a
 bandpass every 10 MHz from 10 to 150 MHz (`taps/lowpass.txt`, `taps/bp10.txt` to
-`taps/bp150.txt`). The tap designer writes each table from one command, and the table's header
-records that command together with the stopband, the g_LSB spread and the worst-case figures it
-was designed for. The header is the only record of how a table was made, so the tables are never
-edited by hand.
+`taps/bp150.txt`). The tap designer writes each table from one command and searches its codes
+for the whole stopband on the block parameters of every corner. The table's header records the
+command, the parameter sets and the figures found. The header is the only record of how a table
+was made, so the tables are never edited by hand.
 
 One table is designed with
 
@@ -13,7 +13,47 @@ One table is designed with
 
 run from the project root. The centre may be any frequency from 0 to 150 MHz, where 0 gives a
 lowpass whose passband gain is taken at 2 MHz. The table is written to `taps/` unless `--out`
-names another folder.
+names another folder, and `--corners` names another parameter file.
+
+## Parameter sets
+
+The designer takes its circuit from `taps/corners.txt`, which holds one row per corner and
+temperature: tt at -40, 27 and 85 C, slow and fast at -40 and 85 C, with tt at 27 C first as the
+nominal set. The file is written by
+
+    python3 -m taps.corners RUN ...
+
+where each RUN is the `--out` folder of a model bench run,
+`signoff sim signoff/becora.toml model --corner C --at temp=T,... --out RUN`, which leaves
+`spec/model/<corner>_temp_<T>/model_params.txt` in it. Every one of the seven sets must be
+found. The header of the file names the command, the run folders and the revision.
+
+| column | content |
+|---|---|
+| g_unit_s | resistive conductance per unit, the sum over the six branches over 63, mean over both DACs and both switch sets |
+| c1_unit_f | C1 per unit, the sum over the branches over 63, mean over both DACs |
+| c_group_f | mean of the two cap sets plus both DAC lines, which sit on the integrating set through a window |
+| t_pulse_s | mean pulse width of both DACs |
+| r_series_ohm | select switch plus the 50 ohm source |
+
+The tables must be regenerated (`python3 -m taps.bank build`) whenever the corners file changes.
+
+## Pulse transfer
+
+The designer uses the pulse of the real-number model (note "Real-number model"), per code
+magnitude m on one parameter set: G = m g_unit, C1 = m c1_unit and C = c_group. C1 shares its
+charge with the set at the pulse start, and the set then settles exponentially toward the input
+through G in series with r_series, with the input weighted over the pulse. A pulse keeps
+e^(-a) C / (C + C1) of the set's voltage, so the response of a table is the sum over the taps
+of each pulse's drive times the kept factors of every later pulse. The model adds the exact
+binary ratios of each branch, the separate DACs and the lines' charge from the previous window.
+On one uniform parameter set the two responses agree within 0.05 dB from 0 to 200 MHz (see the
+model note's checks). The read-out gain is left out, so the passband gain here is that of the
+cap set.
+
+The specification's first-order tap equation remains the mapping from a prototype to codes
+(`codes_from_taps`, `taps_from_codes`), with the charge fraction of one unit at the nominal set,
+(t_pulse g_unit / (1 + g_unit r_series) + c1_unit) / c_group.
 
 ## Stopband
 
@@ -28,75 +68,98 @@ stopband. W is at most 50 MHz, and the bank uses 50 MHz except for the 60 MHz se
 | f0 from 50 to 150 MHz | 50 MHz | 0 to f0 - 50 MHz and f0 + 50 MHz to 200 MHz |
 | bp60 | 40 MHz | 0 to 20 MHz and 100 to 200 MHz |
 
-The rejection of a table at one g_LSB is the passband gain at f0 over the largest response in
-the stopband. The search evaluates it on a 0.5 MHz grid with the band edges added. The header
-figures are taken on a 0.1 MHz grid and over g_LSB steps of 0.005, so they can lie slightly
-below the merit that the search saw.
+## Merit
+
+The rejection of a table on one parameter set is its own passband gain (at f0, or at 2 MHz for
+the lowpass) over its largest response in the stopband. The merit is the worst rejection over
+the seven sets, each also taken with its g_unit at 0.97 and 1.03 for margin, on a 0.5 MHz grid
+with the band edges added. The nominal passband gain (tt at 27 C) must be at least 0.5. A table
+below that loses 1000 dB of merit per unit of gain missing, so that a search can climb back
+over the floor.
 
 ## Search
 
-The search spread is 0.72 to 1.28 of g_LSB = 4.4e-3 in 29 points. It holds the in-circuit
-g_LSB of the extracted array at every corner (0.76 to 1.21 of 4.4e-3, see the note "Unit
-conductance figures") with some margin.
+Each table starts from 65 prototypes: 13 windows (Blackman, Hann, Kaiser with beta of 5 to 10 and
+Dolph-Chebyshev with sidelobes of 45 to 65 dB) multiplied by a cosine at f0 centred on the 32
+taps, each at five scales from 100 % down to 60 % of the largest scale. The largest scale keeps
+every code within 63, keeps each code's sign equal to the prototype's and holds the first-order
+passband gain at or below 0.9. The tap equation maps each prototype to codes from the last tap
+backwards, and the codes are rounded.
 
-Each table starts from 42 prototypes: six windows (Blackman, Hann and Kaiser with beta of 6 to
-9) multiplied by a cosine at f0 centred on the 32 taps, each at seven scales from 100 % down to
-70 % of the largest scale. The largest scale keeps every code within 63, keeps each code's sign
-equal to the prototype's and holds the passband gain at or below 0.9. The tap equation maps each
-prototype to codes from the last tap backwards, and the codes are rounded.
+Every start is climbed by the best single code step of one while the merit improves. The best
+14 are then climbed by the best step of two codes at once, each followed by single steps, for
+at most 100 rounds. The table of best merit is kept. The searches evaluate each step from prefix
+sums of the current response. Every limit is a count, and the result depends only on the
+inputs.
 
-The merit is the worst rejection over the spread. Every start is first improved by single code
-steps of one, and then by a pair search, which takes the best step of two codes at once and
-repeats the single steps until neither improves the merit (at most 200 rounds). Of the 42
-refined tables, the one with the highest nominal passband gain (at most 0.9) whose merit
-reaches the floor of 40 dB is kept. Where none reaches the floor, the best merit is kept. The
-floor trades rejection for passband gain. Each header gives the best merit found, so the cost
-of the floor is visible, and `--floor` with a high value gives the table of best merit.
+An integer program on the response linearised around the current codes was tried on the
+lowpass, bp60 and bp130 settings and is not used. It ran HiGHS through `scipy.optimize.milp`
+with each stop point's |H| bounded by an 8-sided polygon, the pass gain linearised, the stop
+points added by constraint generation and node limits of 20 to 200. After the pair steps it
+found no improvement for any of the three settings. From bp130's single-step optimum at 36.5 dB
+it reached 40.5 dB in 190 s of CPU, where the pair steps reached 40.7 dB in 3 s. With the total
+step held to 3 to 6 codes, its steps from a 42.9 dB lowpass start gave 39.6 dB, although the
+linearised worst ratio of the step was within 0.04 dB of the true one, because the node-limited
+solver stopped at poor incumbents.
 
-One setting takes 40 to 90 s on one core, depending on the load of the machine, and a kept
-table about 5 s.
+## Header
 
-## Kept tables
+Each header gives the command, the corners file with the runs and revision it came from, the
+merit and the search, and the figures on a 0.1 MHz grid at each set's own g_unit. Exactly one
+line gives the worst stopband over the seven sets, in the form that the benches parse:
 
-The lowpass, bp60 and bp150 tables are those behind the transistor-level window benches, so
-their codes are kept. They were searched with the older merit, which is the rejection of a named
-stop tone at 100 MHz with the stopband held within 12 dB of it, over 0.70 to 1.42 of g_LSB and
-without the pair search. Their commands reproduce that search with `--stop-tone 100e6
---allowance 12.0 --spread 0.7 1.42 --pair-starts 0`. The bp150 table was designed for a
-stopband that ends at 100 MHz (`--stopband-top 100e6`), while its whole stopband also holds the
-200 MHz point. Their headers add a line with the whole stopband over the corner spread of 0.72
-to 1.28.
+    # worst stopband: 41.3 dB at 62.5 MHz, corner slow, 85 C
+
+The dB figure has one decimal, the frequency is printed with `:g`, the corner is tt, slow or
+fast and the temperature an integer in C. The header also gives the worst figure with the
+margin on g_unit, the nominal passband gain, and each set's rejection, frequency and passband
+gain.
 
 ## Figures
 
-Ideal tap model, worst case over the g_LSB range given, whole stopband from 0 to 200 MHz on a
-0.1 MHz grid. The g_LSB column gives the spread point of the worst case.
+The figures below are the table headers' own, on the provisional corners file written from
+the model bench runs in `build/params0/tt`, `build/params0/slow` and `build/params0/fast` at
+revision 6869031 with local changes. The worst stopband is over the seven sets at their own
+g_unit on the 0.1 MHz grid, and the next column over the same sets with g_unit at 0.97, 1 and
+1.03. Every table reaches 40 dB, and bp70 alone reaches 45 dB.
 
-| setting | stopband, 0.72 to 1.28 | frequency, g_LSB of the worst | stopband, 0.76 to 1.21 | passband gain at 4.4e-3 | best merit found |
+| setting | worst stopband | at | corner | with g_unit 3 % off | nominal passband gain |
 |---|---|---|---|---|---|
-| lowpass | 41.4 dB | 145.5 MHz, 1.28 | 41.6 dB | 0.864 | kept |
-| bp10 | 42.0 dB | 60 MHz, 1.28 | 42.3 dB | 0.795 | 45.1 dB |
-| bp20 | 40.0 dB | 70 MHz, 1.28 | 40.6 dB | 0.715 | 41.3 dB |
-| bp30 | 40.3 dB | 80 MHz, 1.28 | 40.8 dB | 0.621 | 40.7 dB |
-| bp40 | 40.6 dB | 111.7 MHz, 1.28 | 41.1 dB | 0.733 | 41.3 dB |
-| bp50 | 40.7 dB | 162.8 MHz, 1.28 | 41.2 dB | 0.725 | 43.2 dB |
-| bp60 | 37.4 dB | 165.1 MHz, 0.72 | 37.6 dB | 0.727 | kept |
-| bp70 | 40.7 dB | 191 MHz, 1.28 | 40.8 dB | 0.750 | 42.6 dB |
-| bp80 | 42.6 dB | 158.9 MHz, 1.28 | 42.9 dB | 0.734 | 43.3 dB |
-| bp90 | 40.2 dB | 176.7 MHz, 1.28 | 40.7 dB | 0.751 | 43.3 dB |
-| bp100 | 41.3 dB | 179.3 MHz, 1.28 | 41.6 dB | 0.696 | 42.6 dB |
-| bp110 | 41.5 dB | 4.7 MHz, 1.28 | 41.9 dB | 0.753 | 44.9 dB |
-| bp120 | 40.6 dB | 200 MHz, 1.28 | 41.0 dB | 0.763 | 42.7 dB |
-| bp130 | 41.8 dB | 2 MHz, 0.72 | 42.1 dB | 0.737 | 44.2 dB |
-| bp140 | 40.4 dB | 22.4 MHz, 1.28 | 40.6 dB | 0.737 | 42.9 dB |
-| bp150 | 37.2 dB | 62.8 MHz, 0.72 | 37.4 dB | 0.623 | kept |
+| lowpass | 44.3 dB | 76.6 MHz | fast, -40 C | 44.1 dB | 0.883 |
+| bp10 | 44.7 dB | 134.9 MHz | fast, -40 C | 44.6 dB | 0.701 |
+| bp20 | 42.1 dB | 88.2 MHz | slow, 85 C | 42.1 dB | 0.660 |
+| bp30 | 40.9 dB | 105.1 MHz | fast, -40 C | 40.6 dB | 0.673 |
+| bp40 | 42.0 dB | 141.9 MHz | fast, -40 C | 41.9 dB | 0.594 |
+| bp50 | 42.5 dB | 151.4 MHz | slow, 85 C | 42.3 dB | 0.560 |
+| bp60 | 41.6 dB | 190.8 MHz | slow, 85 C | 41.4 dB | 0.555 |
+| bp70 | 45.4 dB | 130.6 MHz | fast, -40 C | 45.0 dB | 0.692 |
+| bp80 | 44.4 dB | 136.7 MHz | slow, 85 C | 44.4 dB | 0.605 |
+| bp90 | 43.4 dB | 168.5 MHz | fast, -40 C | 43.3 dB | 0.624 |
+| bp100 | 44.3 dB | 28.8 MHz | slow, 85 C | 44.1 dB | 0.630 |
+| bp110 | 44.2 dB | 40.8 MHz | fast, -40 C | 44.0 dB | 0.586 |
+| bp120 | 42.7 dB | 8.9 MHz | fast, -40 C | 42.5 dB | 0.563 |
+| bp130 | 42.8 dB | 31 MHz | slow, 85 C | 42.7 dB | 0.549 |
+| bp140 | 44.1 dB | 71.1 MHz | fast, -40 C | 44.0 dB | 0.587 |
+| bp150 | 42.0 dB | 5.3 MHz | fast, -40 C | 41.8 dB | 0.522 |
 
-The kept tables also hold their named tones over 0.70 to 1.42: 52.8 dB for the lowpass
-(2 MHz against 100 MHz), 49.3 dB for bp60 and 49.4 dB for bp150 (both against 100 MHz).
+These figures are the designer's pulse on DAC-averaged, exactly binary branches. The
+real-number model takes each branch's own conductance, the separate DACs and the lines' charge
+from the previous window. It was run in Icarus (`becora.model.sweep`, 0.5 MHz sweep, worse of
+the two cap sets) on the same seven `model_params.txt` files, outside the sign-off command.
 
-These figures assume every branch conductance exactly proportional to its unit count. The
-real-number model uses each branch's own conductance, which differs by a few per cent, and
-loses some of this rejection.
+| set | worst stopband of the bank on the model | setting |
+|---|---|---|
+| tt, 27 C | 41.8 dB | bp30 |
+| tt, -40 C | 41.9 dB | bp30 |
+| tt, 85 C | 41.8 dB | bp30 |
+| slow, -40 C | 41.2 dB | bp30 |
+| slow, 85 C | 40.6 dB | bp30 |
+| fast, -40 C | 40.9 dB | bp30 |
+| fast, 85 C | 41.5 dB | bp30 |
+
+The bank was written by `python3 -m taps.bank build --jobs 3` in 10 min 27 s of wall time and
+28 min of CPU time (1063 s user, 630 s system) while other simulations loaded the machine. One
+setting took 75 to 166 s.
 
 ## Regeneration and check
 
@@ -106,9 +169,9 @@ loses some of this rejection.
 Both run at most three settings at once (`--jobs`), each with a single BLAS thread, and treat a
 missing table, a header without exactly one command line, a command that does not parse or is
 not in the designer's own form, a command that names another table, a designer failure and a
-run over 900 s as failures. A check of the whole bank took 6 min 41 s with three jobs while
-other simulations loaded the machine. The pytest suite regenerates only the three kept tables,
-which take a few seconds each.
+run over 900 s as failures. A check with two jobs (`--jobs 2`) regenerated all 16 tables byte
+for byte in 13 min 39 s of wall time (1014 s user, 591 s system CPU). The pytest suite
+regenerates only the lowpass table, the fastest at 60 to 75 s.
 
 The tables are reproduced byte for byte with the numpy and BLAS of this machine. Another BLAS
 can round a merit differently in the last bit and so take a different step in the search.
