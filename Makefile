@@ -3,12 +3,12 @@ CONFIG := signoff/becora.toml
 CORNER ?= tt
 
 .PHONY: all setup rtl layout taps test scan signoff sim crossed dnl-slow dnl-ss-low-res bandpass60-mismatch \
-	taps-check model-wide model-mismatch logic flow timing plots clean
+	taps-check corners model-wide model-mismatch logic flow timing plots stopband-transistors clean
 
 all: rtl layout
 
 setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy pytest
 
 rtl: build/rtl/sequencer.vvp
 
@@ -32,6 +32,14 @@ taps:
 
 taps-check:
 	$(PYTHON) -m taps.bank check --out build/taps/check
+
+# block parameters of each corner at both temperature ends (and tt at 27 C) for the tap designer;
+# the model bench simulates them on the drawn array, and taps/corners.txt is written from its runs
+corners: rtl layout
+	signoff sim $(CONFIG) model --corner tt --at temp=-40,27,85 -j 3 --out build/corners/tt
+	signoff sim $(CONFIG) model --corner slow --at temp=-40,85 -j 2 --out build/corners/slow
+	signoff sim $(CONFIG) model --corner fast --at temp=-40,85 -j 2 --out build/corners/fast
+	$(PYTHON) -m taps.corners build/corners/tt build/corners/slow build/corners/fast
 
 test:
 	$(PYTHON) -m pytest
@@ -93,6 +101,22 @@ model-mismatch: layout
 	signoff sim $(CONFIG) rdac_dnl --corner tt --samples 0 --out build/sweeps/model_mismatch/nominal
 	signoff sim $(CONFIG) rdac_dnl --corner tt --samples 30 --out build/sweeps/model_mismatch/samples
 	signoff sim sweeps/model.toml model_mismatch --corner tt --out build/sweeps/model_mismatch/model
+
+# every setting on the whole scanner at its table's worst stopband tone, corner and temperature,
+# beside the model with block parameters of that corner; one setting at a time on two cores
+STOPBAND := sweeps/stopband.toml
+STOPBAND_SETTINGS := lowpass bp10 bp20 bp30 bp40 bp50 bp60 bp70 bp80 bp90 bp100 bp110 bp120 bp130 bp140 bp150
+STOPBAND_SLOTS ?= 2
+
+stopband-transistors: rtl layout
+	rm -rf build/sweeps/stopband
+	for setting in $(STOPBAND_SETTINGS); do \
+	  set -- $$($(PYTHON) -m becora.window corner $$setting) && test $$# -eq 2 && \
+	  BECORA_SLOTS=$(STOPBAND_SLOTS) signoff sim $(STOPBAND) stopband_$$setting --corner $$1 --at temp=$$2 -j 1 \
+	    --out build/sweeps/stopband/$$setting || exit 1; \
+	done
+	$(PYTHON) -m becora.window summary build/sweeps/stopband $(STOPBAND_SETTINGS) > build/sweeps/stopband/summary.txt
+	cat build/sweeps/stopband/summary.txt
 
 # datasheet plots: switch-gate waveforms from their own bench, and the model's sweep with the
 # rejection rows of a whole-IP sign-off run at typical

@@ -1,13 +1,18 @@
 """Whole-scanner benches: two settled windows, one from each cap set, for each tone at 0 and 90 degrees.
 
 Run by the sign-off command as `python3 -m becora.window BENCH` in the project root, with the
-SIGNOFF_* variables of one corner set. Prints its figures as 'name = number'.
+SIGNOFF_* variables of one corner set. Prints its figures as 'name = number'. The benches run
+each phase of a tone on its own. The worst-stopband sweep (`worst`) holds both phases of a tone
+in one four-window run, which moves a held sample by a few microvolts (design note "Both phases in
+one window run"), so it serves only figures near 40 dB.
 """
 
 import contextlib
 import fcntl
 import functools
+import math
 import os
+import re
 import subprocess
 import sys
 import threading
@@ -26,14 +31,30 @@ WRITE_START = 3          # first write cycle, after rst_n
 RESET_CYCLES = 2
 EDGE = 100e-12
 PORT_OHM = 50
+INPUT_CM = 0.55
+WINDOW_CYCLES = 16
+
+# The tone's phase steps over one edge that starts this long before the clock edge of the third
+# window. By then DAC A's tap 30 has ended at every corner (its pulse ends 3.3 to 3.7 ns after the
+# rising clock), so of the pulses only DAC B's tap 31, the last of the second window and a zero or
+# one-LSB code in the committed tables, and the end of B's C1 recharge before it see the step.
+# DAC A's C1 then has 2.2 to 3 ns, over four times R_unit C1, to recharge before tap 0. Set 1
+# still follows the input through the open switches until B's select moves, which left 2.4 uV on
+# the lowpass 100 MHz sample at tt.
+STEP_LEAD = 1.2e-9
 
 BENCHES = {
     # name: (tap setting, passband tone, stopband tone, extra tones, first run writes through the port)
     "lowpass": ("lowpass", 2e6, 100e6, {}, False),
     "bandpass60": ("bp60", 60e6, 100e6, {"image": 140e6}, False),
-    "scan150": ("bp150", 150e6, 100e6, {}, True),
+    "scan150": ("bp150", 150e6, 100e6, {"worst": None}, True),
     "power": ("bp150", 150e6, None, {}, False),
 }
+
+CENTRE_PATTERN = re.compile(r"# centre (\d+(?:\.\d+)?) MHz,")
+WORST_LINE = "# worst stopband:"
+WORST_PATTERN = re.compile(r"# worst stopband: (\d+(?:\.\d+)?) dB at (\d+(?:\.\d+)?) MHz, "
+                           r"corner ([a-z][a-z0-9_]*), (-?\d+(?:\.\d+)?) C")
 
 # queue ranks run from 0 (first) to 99
 LAST_RANK = 99
@@ -49,28 +70,75 @@ class BenchError(Exception):
     pass
 
 
-def schedule(writes=True, reset_checks=True):
+def schedule(writes=True, reset_checks=True, windows=4):
     """Cycle numbers of a run: writes (or a preloaded memory), run rising, the windows and the end.
 
-    A run that checks both cap sets' resets while running lasts until set 1's reset has ended; the
-    others stop one and a half cycles after set 1's read-out has become valid, so that its held
-    sample is the mean over a whole clock cycle (on the lowpass runs at tt it was within 0.2 uV of
-    the mean over all four valid cycles; design note "Whole-scanner transient too slow").
+    A four-window run holds set 0 and set 1 with the tone at 0 degrees, then both again at 90
+    degrees. A run stops one and a half cycles after its last set's read-out has become valid, so
+    that this held sample is the mean over a whole clock cycle (on the lowpass runs at tt it was
+    within 0.2 uV of the mean over all four valid cycles; design note "Whole-scanner transient too
+    slow"). Both sets' resets while running end inside a four-window run; a two-window run that
+    checks them lasts until set 1's reset has ended.
     """
+    if windows not in (2, 4):
+        raise BenchError(f"a window run holds 2 or 4 windows, not {windows}")
     run_cycle = WRITE_START + 32 if writes else RESET_CYCLES
     window0 = run_cycle + 2          # run is sampled at run_cycle + 1, one start cycle follows
-    stop = window0 + 32 + (16 if reset_checks else 7.5)
+    stop = window0 + windows * WINDOW_CYCLES + 7.5
+    if reset_checks:
+        stop = max(stop, window0 + 3 * WINDOW_CYCLES)
     return {
         "writes": writes,
         "run_cycle": run_cycle,
         "window0": window0,
+        "windows": windows,
         # each cap set's reset ends with cycle 14 of windows 1 and 2, before any select reaches it
         "reset_checks": [(window0 + 16 + 15.3) * PERIOD, (window0 + 32 + 15.3) * PERIOD] if reset_checks else [],
+        "phase_step": (window0 + 2 * WINDOW_CYCLES) * PERIOD - STEP_LEAD if windows == 4 else None,
         "stop": stop * PERIOD,
         # supply currents are averaged over the last two windows' worth of cycles, a whole period
         # of the two cap sets' integration, read-out and reset
         "power_from": (stop - 32) * PERIOD,
     }
+
+
+def tone_sources(frequency, phase_deg, amplitude, plan):
+    """Behavioural signal generator of both input sides, 50 ohm each in the bench.
+
+    After the phase step the generator plays the tone of the first two windows delayed by two
+    windows and advanced by 90 degrees, so windows 3 and 4 see exactly what windows 1 and 2 saw,
+    turned by 90 degrees, at any frequency. At a multiple of 12.5 MHz that is a plain 90 degree
+    step.
+    """
+    omega = 2 * math.pi * frequency
+    before = f"cos({omega:.12e}*time+{math.radians(phase_deg):.12e})"
+    wave = before
+    if plan["phase_step"] is not None:
+        delay = 2 * WINDOW_CYCLES * PERIOD
+        after = f"cos({omega:.12e}*(time-{delay:.6e})+{math.radians(phase_deg + 90):.12e})"
+        share = f"min(max((time-{plan['phase_step']:.6e})/{EDGE:.3e},0),1)"
+        wave = f"(1-{share})*{before}+{share}*{after}"
+    return (f"binp srcp 0 v={INPUT_CM:g}+{amplitude / 2:.6e}*({wave})\n"
+            f"binn srcn 0 v={INPUT_CM:g}-{amplitude / 2:.6e}*({wave})\n")
+
+
+def worst_stopband(path):
+    """The worst stopband line of a table's header: rejection in dB, frequency in Hz, corner and temperature in C."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"tap table {path} does not exist")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.startswith(WORST_LINE)]
+    if len(lines) != 1:
+        raise BenchError(f"{path}: {len(lines)} lines '{WORST_LINE} ...' in the header, expected exactly one")
+    found = WORST_PATTERN.fullmatch(lines[0])
+    if not found:
+        raise BenchError(f"{path}: cannot read '{lines[0]}', expected "
+                         f"'{WORST_LINE} 41.3 dB at 62.5 MHz, corner slow, 85 C'")
+    rejection, megahertz, corner, temperature = found.groups()
+    frequency = float(megahertz) * 1e6
+    if frequency > 200e6:
+        raise BenchError(f"{path}: worst stopband frequency {megahertz} MHz lies above 200 MHz")
+    return {"rejection_db": float(rejection), "frequency": frequency, "corner": corner, "temp": float(temperature)}
 
 
 def port_waveforms(codes, vddd, plan):
@@ -134,15 +202,17 @@ def write_run(folder, header, netlist, frequency, phase_deg, codes, vddd, plan, 
         (folder / "memory_a.hex").write_text(memory_a)
         (folder / "memory_b.hex").write_text(memory_b)
     (folder / "writes.spice").write_text(port_waveforms(codes, vddd, plan))
-    deck = f"""* becora window run, tone {frequency:g} Hz at {phase_deg:g} degrees
+    (folder / "tone.spice").write_text(tone_sources(frequency, phase_deg, amplitude, plan))
+    turn = "then 90 degrees" if plan["phase_step"] is not None else "only"
+    deck = f"""* becora window run, tone {frequency:g} Hz at {phase_deg:g} degrees {turn}
 .include {header}
 .include {netlist}
 .include {ROOT / 'spice' / 'sequencer_io.spice'}
 .include {ROOT / 'spice' / 'becora.spice'}
-.param ftone={frequency:g} tphase={phase_deg:g} amp={amplitude:g}
 .csparam tstop={plan['stop']:.4e}
 .csparam tpower_from={plan['power_from']:.4e}
 .include writes.spice
+.include tone.spice
 .include {ROOT / 'benches' / 'scanner.sp'}
 .end
 """
@@ -252,8 +322,8 @@ def sequencer_power(folder):
 
 
 def read_window(folder, vdd, plan):
-    """Held samples of both cap sets at the output and on the sets themselves, the least V_SD of the
-    follower sources and each set's reset residue."""
+    """Held samples of every window in order, at the output and on the cap set read, the least V_SD
+    of the follower sources and each set's reset residue."""
     rows = measure.read_columns(folder / "window.dat", 8)
     time_s = [row[0] for row in rows]
     valid = [row[3] for row in rows]
@@ -263,16 +333,18 @@ def read_window(folder, vdd, plan):
                for index in range(2)]
     residue = [abs(measure.value_at(time_s, [row[4 + 2 * index] - row[5 + 2 * index] for row in rows], moment))
                for index, moment in enumerate(plan["reset_checks"])]
-    if len(samples) != 2:
-        raise BenchError(f"{folder}: out_valid marked {len(samples)} held samples, expected 2 (one for each cap set)")
-    for start, end, _ in samples:
+    count = plan["windows"]
+    if len(samples) != count:
+        raise BenchError(f"{folder}: out_valid marked {len(samples)} held samples, expected {count} (one for each window)")
+    for window, (start, end, _) in enumerate(samples):
         if end - start < PERIOD:
             raise BenchError(f"{folder}: a held sample at {start*1e9:.1f} ns lasts {(end-start)*1e9:.2f} ns, less than a clock cycle")
-    first_expected = (plan["window0"] + 16 + 6) * PERIOD
-    if abs(samples[0][0] - first_expected) > PERIOD / 2 + 1e-9:
-        raise BenchError(f"{folder}: first held sample at {samples[0][0]*1e9:.1f} ns, expected near {first_expected*1e9:.1f} ns")
+        # each window is read out from cycle 6 of the window after it
+        expected = (plan["window0"] + WINDOW_CYCLES * (window + 1) + 6) * PERIOD
+        if abs(start - expected) > PERIOD / 2 + 1e-9:
+            raise BenchError(f"{folder}: held sample {window + 1} at {start*1e9:.1f} ns, expected near {expected*1e9:.1f} ns")
     vsd = vdd - max(max(row[1], row[2]) for row in rows if row[0] > plan["power_from"])
-    held_on_sets = [on_sets[index][index][2] for index in range(2)]
+    held_on_sets = [on_sets[window % 2][window][2] for window in range(count)]
     return [value for _, _, value in samples], held_on_sets, vsd, max(residue, default=None)
 
 
@@ -296,11 +368,7 @@ def g_lsb_from_gain(codes, frequency, gain):
     return 0.5 * (low + high)
 
 
-def main(argv):
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        raise BenchError(f"usage: python3 -m becora.window {'|'.join(BENCHES)}")
-    name = argv[0]
-    setting, passband, stopband, extra, port_writes = BENCHES[name]
+def environment():
     try:
         header, netlist, folder = (Path(os.environ[key]) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
         vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
@@ -308,73 +376,124 @@ def main(argv):
         raise BenchError(f"{missing} is not set; run this bench through the sign-off command") from None
     if not (ROOT / "build" / "rtl" / "sequencer.vvp").is_file():
         raise BenchError("build/rtl/sequencer.vvp is missing; run 'make rtl' first")
-    codes = tables.load_codes(setting)
+    return header, netlist, folder, vdd, vddd
 
-    tones = {"pass": passband}
-    if stopband:
-        tones["stop"] = stopband
-    tones.update(extra)
 
-    # the first run writes the table through the port where the bench asks for it and checks
-    # both resets while running; the others start with the memories loaded
+def table_file(source):
+    """A committed setting's table by name, or any table by its path."""
+    path = Path(source)
+    return path if path.suffix == ".txt" else tables.table_path(str(source))
+
+
+def tone_runs(folder, header, netlist, codes, vddd, tones, port_writes=False, both_phases=False):
+    """The runs of every tone, keyed (tone, phase): a run at 0 and one at 90 degrees, the first of
+    the bench through the write port where asked and checking the resets, or with both_phases one
+    four-window run keyed (tone, None). Under mismatch a run with no input is added."""
     runs, plans = {}, {}
-    labels = [("pass", 0)] if name == "power" else [(label, phase) for label in tones for phase in (0, 90)]
-    for index, (label, phase) in enumerate(labels):
-        plan = schedule(writes=port_writes and index == 0, reset_checks=index == 0 and name != "power")
+    phases = (None,) if both_phases else (0, 90)
+    for index, (label, phase) in enumerate((label, phase) for label in tones for phase in phases):
+        if both_phases:
+            plan = schedule(writes=port_writes and index == 0)
+        else:
+            plan = schedule(writes=port_writes and index == 0, reset_checks=index == 0, windows=2)
         plans[(label, phase)] = plan
-        runs[(label, phase)] = write_run(folder / f"{label}_{phase}", header, netlist, tones[label], phase, codes, vddd, plan)
+        runs[(label, phase)] = write_run(folder / (label if both_phases else f"{label}_{phase}"), header, netlist,
+                                         tones[label], phase or 0, codes, vddd, plan)
     # Under mismatch the followers and the sampler hold an output offset of up to a millivolt,
     # which the 0 and 90 degree samples share and which would enter every phasor, so a mismatch
-    # sample adds a run with no input and takes its held values off. At the nominal corners the
-    # circuit is symmetric: its held offset at tt is 1.6 uV (design note "Whole scanner under
-    # mismatch").
-    sample = os.environ.get("SIGNOFF_SEED", "").strip()
-    if sample and name != "power":
-        plans[OFFSET] = schedule(writes=False, reset_checks=False)
-        runs[OFFSET] = write_run(folder / "offset", header, netlist, passband, 0, codes, vddd, plans[OFFSET], amplitude=0.0)
+    # sample adds a run with no input and takes its held values off, window by window. At the
+    # nominal corners the circuit is symmetric: its held offset at tt is 1.6 uV (design note
+    # "Whole scanner under mismatch").
+    if os.environ.get("SIGNOFF_SEED", "").strip():
+        plans[OFFSET] = schedule(writes=False, reset_checks=False, windows=4 if both_phases else 2)
+        runs[OFFSET] = write_run(folder / "offset", header, netlist, next(iter(tones.values())), 0, codes, vddd,
+                                 plans[OFFSET], amplitude=0.0)
+    return runs, plans
 
-    # the lowpass bench also runs the model from its own block simulations at this corner
+
+def simulate_runs(runs, plans, blocks=None):
+    """Every transient, and the model's block decks where blocks = (folder, header, netlist, corner, vddd)."""
     with ThreadPoolExecutor(len(runs) + 1) as pool:
-        blocks = None
-        if name == "lowpass":
-            corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+        parameters = None
+        if blocks:
             # the block decks are short, and queue like the shortest window runs
-            shortest = rank_of(schedule(writes=False, reset_checks=False))
-            blocks = pool.submit(model.block_parameters, folder / "model", header, netlist, corner, vddd,
-                                 runner=functools.partial(run_in_slot, rank=shortest))
+            shortest = rank_of(schedule(writes=False, reset_checks=False, windows=2))
+            parameters = pool.submit(model.block_parameters, *blocks, runner=functools.partial(run_in_slot, rank=shortest))
         results = dict(zip(runs, pool.map(lambda key: run_in_slot(runs[key], rank_of(plans[key])), runs)))
-        parameters = blocks.result() if blocks else None
-    cpu_max = max(cpu for _, cpu in results.values())
+        parameters = parameters.result() if parameters else None
+    return results, parameters
 
-    if name == "power":
-        text, _ = results[("pass", 0)]
-        figures = measure.printed_figures(text, ["idda", "iddd"])
-        analog_mw, digital_mw = -figures["idda"] * vdd * 1e3, -figures["iddd"] * vddd * 1e3
-        sequencer_mw = sequencer_power(folder / "sequencer")
-        print(f"analog_mw = {analog_mw:.3f}")
-        print(f"digital_mw = {digital_mw:.3f}")
-        print(f"sequencer_mw = {sequencer_mw:.3f}")
-        print(f"power_mw = {analog_mw + digital_mw + sequencer_mw:.3f}")
-        print(f"tran_cpu_s = {cpu_max:.1f}")
-        return
 
-    offset, offset_on_sets = [0.0, 0.0], [0.0, 0.0]
+def tone_phasors(runs, plans, vdd):
+    """Phasor of every tone on each cap set, at the output and on the set, with the least V_SD and
+    the reset residues. A four-window run holds the tone at 0 degrees in windows 1 and 2 and at 90
+    in windows 3 and 4."""
+    offset, offset_on_sets = None, None
     if OFFSET in runs:
         offset, offset_on_sets, _, _ = read_window(runs[OFFSET].parent, vdd, plans[OFFSET])
         print(f"offset_uv = {1e6 * max(abs(value) for value in offset):.1f}")
+    held, on_set, least_vsd, residues = {}, {}, [], []
+    for key, run in runs.items():
+        if key == OFFSET:
+            continue
+        samples, samples_on_sets, vsd, residue = read_window(run.parent, vdd, plans[key])
+        if offset is not None:
+            samples = measure.remove_offset(samples, offset)
+            samples_on_sets = measure.remove_offset(samples_on_sets, offset_on_sets)
+        held[key], on_set[key] = samples, samples_on_sets
+        least_vsd.append(vsd)
+        if residue is not None:
+            residues.append(residue)
 
-    phasors, on_sets, least_vsd, residues = {}, {}, [], []
-    for label in tones:
-        windows, sets = {}, {}
-        for phase in (0, 90):
-            held, held_on_sets, vsd, residue = read_window(runs[(label, phase)].parent, vdd, plans[(label, phase)])
-            held, held_on_sets = measure.remove_offset(held, offset), measure.remove_offset(held_on_sets, offset_on_sets)
-            windows[phase], sets[phase] = held, held_on_sets
-            least_vsd.append(vsd)
-            if residue is not None:
-                residues.append(residue)
-        phasors[label] = [measure.tone_phasor(windows[0][index], windows[90][index]) for index in range(2)]
-        on_sets[label] = [measure.tone_phasor(sets[0][index], sets[90][index]) for index in range(2)]
+    def pairs(values, label):
+        if (label, None) in values:
+            both = values[(label, None)]
+            return [(both[index], both[index + 2]) for index in range(2)]
+        return list(zip(values[(label, 0)], values[(label, 90)]))
+
+    phasors, on_sets = {}, {}
+    for label in dict.fromkeys(label for label, _ in held):
+        phasors[label] = [measure.tone_phasor(*pair) for pair in pairs(held, label)]
+        on_sets[label] = [measure.tone_phasor(*pair) for pair in pairs(on_set, label)]
+    return phasors, on_sets, least_vsd, residues
+
+
+def power_bench(header, netlist, folder, vdd, vddd, codes, frequency):
+    plan = schedule(writes=False, reset_checks=False, windows=2)
+    run = write_run(folder / "pass_0", header, netlist, frequency, 0, codes, vddd, plan)
+    text, cpu = run_in_slot(run, rank_of(plan))
+    figures = measure.printed_figures(text, ["idda", "iddd"])
+    analog_mw, digital_mw = -figures["idda"] * vdd * 1e3, -figures["iddd"] * vddd * 1e3
+    sequencer_mw = sequencer_power(folder / "sequencer")
+    print(f"analog_mw = {analog_mw:.3f}")
+    print(f"digital_mw = {digital_mw:.3f}")
+    print(f"sequencer_mw = {sequencer_mw:.3f}")
+    print(f"power_mw = {analog_mw + digital_mw + sequencer_mw:.3f}")
+    print(f"tran_cpu_s = {cpu:.1f}")
+
+
+def window_bench(name):
+    setting, passband, stopband, extra, port_writes = BENCHES[name]
+    header, netlist, folder, vdd, vddd = environment()
+    codes = tables.load_codes(setting)
+    if name == "power":
+        power_bench(header, netlist, folder, vdd, vddd, codes, passband)
+        return
+
+    tones = {"pass": passband, "stop": stopband}
+    tones.update(extra)
+    if "worst" in tones:
+        worst = worst_stopband(table_file(setting))
+        tones["worst"] = worst["frequency"]
+        print(f"worst_stopband_mhz = {worst['frequency'] / 1e6:g}")
+    runs, plans = tone_runs(folder, header, netlist, codes, vddd, tones, port_writes)
+
+    # the lowpass bench also runs the model from its own block simulations at this corner
+    blocks = None
+    if name == "lowpass":
+        blocks = (folder / "model", header, netlist, os.environ.get("SIGNOFF_CORNER", "unnamed"), vddd)
+    results, parameters = simulate_runs(runs, plans, blocks)
+    phasors, on_sets, least_vsd, residues = tone_phasors(runs, plans, vdd)
 
     per_set = [measure.rejection_db([phasors["pass"][index]], [phasors["stop"][index]]) for index in range(2)]
     print(f"rejection_set0_db = {per_set[0]:.2f}")
@@ -383,6 +502,8 @@ def main(argv):
     if "image" in phasors:
         image = measure.rejection_db(phasors["pass"], phasors["image"])
         print(f"image_rejection_db = {image:.2f}")
+    if "worst" in phasors:
+        print(f"stopband_rejection_db = {measure.rejection_db(phasors['pass'], phasors['worst']):.2f}")
     gain = abs(phasors["pass"][0]) / AMPLITUDE
     gain_on_set = abs(on_sets["pass"][0]) / AMPLITUDE
     print(f"pass_gain = {gain:.4f}")
@@ -395,12 +516,97 @@ def main(argv):
     print(f"set_mismatch_pct = {100 * mismatch:.2f}")
     print(f"buffer_vsd_min_v = {min(least_vsd):.4f}")
     print(f"reset_residue_mv = {1e3 * max(residues):.4f}")
-    print(f"tran_cpu_s = {cpu_max:.1f}")
+    print(f"tran_cpu_s = {max(cpu for _, cpu in results.values()):.1f}")
     if parameters:
         _, params_path = parameters
         predicted = model.lowpass_rejection(folder / "model", params_path)
         print(f"model_rejection_db = {predicted:.2f}")
         print(f"model_agreement_db = {abs(predicted - min(per_set)):.2f}")
+
+
+def pass_tone(path):
+    """The pass tone that the model and the window benches use for a table: 2 MHz for the lowpass,
+    the centre of its header for a bandpass."""
+    centres = [CENTRE_PATTERN.match(line) for line in Path(path).read_text().splitlines() if line.startswith("# centre ")]
+    if len(centres) != 1 or not centres[0]:
+        raise BenchError(f"{path}: expected one header line '# centre N MHz, ...', found {len(centres)} or an unreadable one")
+    centre = float(centres[0][1]) * 1e6
+    return model.LOWPASS_PASS if centre == 0 else centre
+
+
+def worst_bench(source):
+    """One table on the whole scanner at its header's worst stopband tone and corner, beside the
+    model from block parameters of the same corner."""
+    path = table_file(source)
+    worst = worst_stopband(path)
+    header, netlist, folder, vdd, vddd = environment()
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    try:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_TEMP is not set, so the temperature of the run is unknown") from None
+    if corner != worst["corner"] or abs(temperature - worst["temp"]) > 0.01:
+        raise BenchError(f"{path} names corner {worst['corner']} at {worst['temp']:g} C, and this run is "
+                         f"{corner or 'unnamed'} at {temperature:g} C")
+    codes = tables.load_codes(path)
+    tones = {"pass": pass_tone(path), "worst": worst["frequency"]}
+    runs, plans = tone_runs(folder, header, netlist, codes, vddd, tones, both_phases=True)
+    results, parameters = simulate_runs(runs, plans, (folder / "model", header, netlist, corner, vddd))
+    phasors, _, _, _ = tone_phasors(runs, plans, vdd)
+    transistors = measure.rejection_db(phasors["pass"], phasors["worst"])
+
+    _, params_path = parameters
+    binary = model.compile_model(folder / "model", len(tones))
+    held = model.run_setting(folder / "model", binary, params_path, codes, list(tones.values()), "worst_tones")
+    predicted = model.worst_rejection_db(model.magnitudes(held), 0, [1])
+
+    print(f"worst_stopband_mhz = {worst['frequency'] / 1e6:g}")
+    print(f"header_rejection_db = {worst['rejection_db']:.2f}")
+    print(f"stopband_rejection_db = {transistors:.2f}")
+    print(f"model_rejection_db = {predicted:.2f}")
+    print(f"tran_cpu_s = {max(cpu for _, cpu in results.values()):.1f}")
+    (folder / "stopband_row.txt").write_text(
+        f"{path.stem} {corner} {temperature:g} {worst['frequency'] / 1e6:g} {transistors:.2f} {predicted:.2f}\n")
+
+
+def stopband_summary(folder, names):
+    """One table of every setting's row from the worst-stopband runs under folder."""
+    rows = {}
+    for path in sorted(Path(folder).glob("**/stopband_row.txt")):
+        fields = path.read_text().split()
+        if len(fields) != 6:
+            raise BenchError(f"{path}: expected 6 fields, found {len(fields)}")
+        if fields[0] in rows:
+            raise BenchError(f"{path}: a second row of {fields[0]}")
+        rows[fields[0]] = fields
+    missing = [name for name in names if name not in rows]
+    if missing:
+        raise BenchError(f"no worst-stopband row under {folder} for {', '.join(missing)}")
+    lines = [f"{'setting':<10} {'corner':<7} {'temp_c':>7} {'frequency_mhz':>14} {'transistors_db':>15} {'model_db':>9}"]
+    for name in names:
+        setting, corner, temperature, frequency, transistors, predicted = rows[name]
+        lines.append(f"{setting:<10} {corner:<7} {temperature:>7} {frequency:>14} {transistors:>15} {predicted:>9}")
+    return "\n".join(lines) + "\n"
+
+
+USAGE = (f"usage: python3 -m becora.window {'|'.join(BENCHES)}\n"
+         "       python3 -m becora.window worst SETTING|TABLE\n"
+         "       python3 -m becora.window corner SETTING|TABLE\n"
+         "       python3 -m becora.window summary FOLDER SETTING ...")
+
+
+def main(argv):
+    if len(argv) == 1 and argv[0] in BENCHES:
+        window_bench(argv[0])
+    elif len(argv) == 2 and argv[0] == "worst":
+        worst_bench(argv[1])
+    elif len(argv) == 2 and argv[0] == "corner":
+        worst = worst_stopband(table_file(argv[1]))
+        print(f"{worst['corner']} {worst['temp']:g}")
+    elif len(argv) >= 3 and argv[0] == "summary":
+        print(stopband_summary(argv[1], argv[2:]), end="")
+    else:
+        raise BenchError(USAGE)
 
 
 if __name__ == "__main__":

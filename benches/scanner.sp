@@ -1,7 +1,8 @@
-* whole scanner in one window run: clock, tone, tap writes, two settled windows and both
-* cap sets' resets while running
-* included by becora/window.py after the kit header, the cells, the top level and the run's
-* parameters (ftone, tphase, amp, tstop) and its port waveforms (writes.spice)
+* whole scanner in one window run: clock, tone, tap writes, two settled windows (one from each
+* cap set) or four (both sets at the tone's first phase, then both 90 degrees on), and both cap
+* sets' resets while running
+* included by becora/window.py after the kit header, the cells, the top level, the run's
+* times (tstop, tpower_from), its port waveforms (writes.spice) and its generator (tone.spice)
 
 * supplies
 vsupa vdda 0 {vdd}
@@ -13,9 +14,8 @@ vclkn clkn_src 0 pulse(1.0 0.8 0 100p 100p 2.4n 5n)
 rclkp clkp_src clkp 50
 rclkn clkn_src clkn 50
 
-* tone from a 50 ohm source per side, amp differential peak, cosine phase tphase at t = 0
-vinp srcp 0 sin(0.55 {amp/2} {ftone} 0 0 {tphase + 90})
-vinn srcn 0 sin(0.55 {-amp/2} {ftone} 0 0 {tphase + 90})
+* tone from a 50 ohm source per side: binp and binn (tone.spice) drive srcp and srcn, and in a
+* four-window run becora/window.py places the phase step between the second and third window
 rsrcp srcp inp 50
 rsrcn srcn inn 50
 

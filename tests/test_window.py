@@ -1,4 +1,6 @@
+import math
 import re
+from pathlib import Path
 
 import pytest
 
@@ -66,23 +68,97 @@ def test_memory_images_put_even_taps_in_a_and_odd_taps_in_b():
 
 
 def test_schedules_fit_the_transient_budget():
+    for windows, budget in ((2, 450e-9), (4, 550e-9)):
+        for writes in (True, False):
+            for checks in (True, False):
+                plan = window.schedule(writes=writes, reset_checks=checks, windows=windows)
+                assert plan["stop"] <= budget
+                # the last window's read-out is valid from cycle 6 of the next: at least one whole cycle of it
+                last_valid_start = (plan["window0"] + 16 * windows + 6) * PERIOD
+                assert plan["stop"] >= last_valid_start + 1.5 * PERIOD
+                # power over a whole period of the two cap sets, after the first window has begun
+                assert plan["power_from"] == pytest.approx(plan["stop"] - 32 * PERIOD)
+                assert plan["power_from"] >= plan["window0"] * PERIOD
+                if checks:
+                    first_valid = (plan["window0"] + 16 + 6) * PERIOD
+                    assert plan["reset_checks"][0] > first_valid + 4 * PERIOD
+                    assert plan["reset_checks"][1] < plan["stop"]
+                else:
+                    assert plan["reset_checks"] == []
+    assert window.schedule(writes=False, reset_checks=False, windows=2)["stop"] <= 220e-9
+
+
+def test_schedule_cycles_of_four_and_two_window_runs():
+    preloaded = window.schedule(writes=False)
+    assert (preloaded["run_cycle"], preloaded["window0"], preloaded["windows"]) == (2, 4, 4)
+    assert preloaded["stop"] == pytest.approx(75.5 * PERIOD)
+    assert window.schedule(writes=False, reset_checks=False)["stop"] == pytest.approx(75.5 * PERIOD)
+    written = window.schedule(writes=True)
+    assert (written["run_cycle"], written["window0"]) == (35, 37)
+    assert written["stop"] == pytest.approx(108.5 * PERIOD)
+    short = window.schedule(writes=False, reset_checks=False, windows=2)
+    assert short["stop"] == pytest.approx(43.5 * PERIOD) and short["phase_step"] is None
+    assert window.schedule(writes=False, windows=2)["stop"] == pytest.approx(52 * PERIOD)
+    assert window.schedule(writes=True, windows=2)["stop"] == pytest.approx(85 * PERIOD)
+    # one run with both phases in place of two runs of one phase each
+    assert preloaded["stop"] / (2 * short["stop"]) == pytest.approx(0.868, abs=0.001)
+
+
+def test_phase_step_lies_between_the_second_and_third_window():
     for writes in (True, False):
-        for checks in (True, False):
-            plan = window.schedule(writes=writes, reset_checks=checks)
-            assert plan["stop"] <= 450e-9
-            # set 1's read-out is valid from cycle 6 after its window: at least one whole cycle of it
-            last_valid_start = (plan["window0"] + 32 + 6) * PERIOD
-            assert plan["stop"] >= last_valid_start + 1.5 * PERIOD
-            # power over a whole period of the two cap sets, after the first window has begun
-            assert plan["power_from"] == pytest.approx(plan["stop"] - 32 * PERIOD)
-            assert plan["power_from"] >= plan["window0"] * PERIOD
-            if checks:
-                first_valid = (plan["window0"] + 16 + 6) * PERIOD
-                assert plan["reset_checks"][0] > first_valid + 4 * PERIOD
-                assert plan["reset_checks"][1] < plan["stop"]
-            else:
-                assert plan["reset_checks"] == []
-    assert window.schedule(writes=False, reset_checks=False)["stop"] <= 220e-9
+        plan = window.schedule(writes=writes)
+        third = (plan["window0"] + 32) * PERIOD
+        assert plan["phase_step"] == pytest.approx(third - 1.2e-9)
+        assert plan["phase_step"] + window.EDGE < third - 1e-9
+
+
+def test_a_schedule_of_three_windows_is_refused():
+    with pytest.raises(window.BenchError):
+        window.schedule(windows=3)
+
+
+def source_level(text, name, moment):
+    """Level of a generated behavioural source at one moment."""
+    expression = re.search(rf"(?m)^{name} \S+ 0 v=(.*)$", text)[1]
+    return eval(expression, {"__builtins__": {}}, {"cos": math.cos, "min": min, "max": max, "time": moment})
+
+
+def differential(text, moment):
+    return source_level(text, "binp", moment) - source_level(text, "binn", moment)
+
+
+def test_tone_at_a_multiple_of_12_5_mhz_steps_by_plus_90_degrees_at_the_third_window():
+    plan = window.schedule(writes=False)
+    omega, phase = 2 * math.pi * 100e6, math.radians(30)
+    text = window.tone_sources(100e6, 30, 0.15, plan)
+    window0 = plan["window0"] * PERIOD
+    for moment in (window0 + 3.3e-9, window0 + 85.1e-9, plan["phase_step"] - 1e-12):
+        assert differential(text, moment) == pytest.approx(0.15 * math.cos(omega * moment + phase), abs=1e-9)
+    for moment in (plan["phase_step"] + window.EDGE + 1e-12, window0 + 161.7e-9, window0 + 250.2e-9):
+        assert differential(text, moment) == pytest.approx(-0.15 * math.sin(omega * moment + phase), abs=1e-9)
+    for moment in (window0 + 20e-9, window0 + 200e-9):
+        common = (source_level(text, "binp", moment) + source_level(text, "binn", moment)) / 2
+        assert common == pytest.approx(0.55)
+
+
+def test_later_windows_see_the_earlier_ones_turned_by_90_degrees_at_any_frequency():
+    plan = window.schedule(writes=True)
+    omega = 2 * math.pi * 2e6
+    text = window.tone_sources(2e6, 0, 0.15, plan)
+    window0 = plan["window0"] * PERIOD
+    for offset in (1.3e-9, 47.6e-9, 79.0e-9, 121.4e-9, 158.7e-9):
+        moment = window0 + offset
+        assert differential(text, moment) == pytest.approx(0.15 * math.cos(omega * moment), abs=1e-9)
+        # the same place in the window two windows on: the 90 degree tone, -sin
+        assert differential(text, moment + 160e-9) == pytest.approx(-0.15 * math.sin(omega * moment), abs=1e-9)
+
+
+def test_a_two_window_run_keeps_its_phase():
+    plan = window.schedule(writes=False, reset_checks=False, windows=2)
+    text = window.tone_sources(150e6, 0, 0.15, plan)
+    omega = 2 * math.pi * 150e6
+    for moment in (3e-9, 120e-9, plan["stop"]):
+        assert differential(text, moment) == pytest.approx(0.15 * math.cos(omega * moment), abs=1e-9)
 
 
 def test_g_lsb_from_gain_inverts_the_tap_model():
@@ -128,7 +204,7 @@ def test_the_queue_serves_requests_in_the_order_they_came(tmp_path):
 
 
 def test_a_longer_run_goes_before_an_earlier_shorter_one(tmp_path):
-    short, short_handle = window.join_queue(tmp_path, window.rank_of(window.schedule(writes=False, reset_checks=False)))
+    short, short_handle = window.join_queue(tmp_path, window.rank_of(window.schedule(writes=False, reset_checks=False, windows=2)))
     long, long_handle = window.join_queue(tmp_path, window.rank_of(window.schedule(writes=True)))
     assert window.first_in_line(tmp_path, long)
     assert not window.first_in_line(tmp_path, short)
@@ -138,8 +214,8 @@ def test_a_longer_run_goes_before_an_earlier_shorter_one(tmp_path):
 
 
 def test_ranks_order_the_runs_by_length():
-    ranks = [window.rank_of(window.schedule(writes=writes, reset_checks=checks))
-             for writes, checks in ((True, True), (False, True), (False, False))]
+    ranks = [window.rank_of(window.schedule(writes=writes, reset_checks=checks, windows=windows))
+             for writes, checks, windows in ((True, True, 4), (False, True, 4), (False, False, 2))]
     assert ranks == sorted(ranks) and len(set(ranks)) == 3
     assert 0 <= ranks[0] and ranks[-1] < window.LAST_RANK
 
@@ -177,41 +253,61 @@ def test_a_slot_waits_for_an_earlier_request(tmp_path, monkeypatch):
     assert len(waits) == 1
 
 
-def write_window(folder, valid_starts, held=(0.05, -0.02), residue=(0.0, 0.0), on_sets=(0.06, -0.025)):
-    plan = window.schedule()
+HELD = (0.05, -0.02, 0.03, -0.04)
+ON_SETS = (0.06, -0.025, 0.035, -0.045)
+
+
+def write_window(folder, valid_starts, held=HELD, residue=(0.0, 0.0), on_sets=ON_SETS, plan=None):
+    """window.dat of a run: the output and the set being read take each window's value three
+    cycles before its valid interval, and each set shows its residue around its reset."""
+    plan = plan or window.schedule()
     step = 0.1e-9
     lines = []
     for index in range(int(plan["stop"] / step) + 1):
         moment = index * step
         valid = any(start <= moment < start + 4 * PERIOD for start in valid_starts)
-        level = held[0] if moment < valid_starts[-1] else held[1]
-        set0 = residue[0] if moment > plan["reset_checks"][0] - 2 * PERIOD else on_sets[0]
-        set1 = residue[1] if moment > plan["reset_checks"][1] - 2 * PERIOD else on_sets[1]
+        level = 0.0
+        sets = [0.0, 0.0]
+        for number, start in enumerate(valid_starts):
+            if start - 3 * PERIOD <= moment:
+                level = held[min(number, len(held) - 1)]
+                sets[number % 2] = on_sets[min(number, len(on_sets) - 1)]
+        for cap_set, reset in enumerate(plan["reset_checks"]):
+            if reset - 2 * PERIOD < moment < reset + 2 * PERIOD:
+                sets[cap_set] = residue[cap_set]
         lines.append(f"{moment:.4e} {1.3 + level / 2} {1.3 - level / 2} {VDDD if valid else 0.0} "
-                     f"{0.55 + set0 / 2} {0.55 - set0 / 2} {0.55 + set1 / 2} {0.55 - set1 / 2}")
+                     f"{0.55 + sets[0] / 2} {0.55 - sets[0] / 2} {0.55 + sets[1] / 2} {0.55 - sets[1] / 2}")
     (folder / "window.dat").write_text("\n".join(lines) + "\n")
 
 
-def expected_starts():
-    plan = window.schedule()
-    return [(plan["window0"] + 16 + 6) * PERIOD + 0.5e-9, (plan["window0"] + 32 + 6) * PERIOD + 0.5e-9]
+def expected_starts(plan=None):
+    plan = plan or window.schedule()
+    return [(plan["window0"] + 16 * (window_index + 1) + 6) * PERIOD + 0.5e-9 for window_index in range(plan["windows"])]
 
 
 def test_read_window_refuses_a_held_sample_shorter_than_a_cycle(tmp_path):
     plan = window.schedule()
-    first, _ = expected_starts()
-    write_window(tmp_path, [first, plan["stop"] - 3e-9])
+    starts = expected_starts()
+    write_window(tmp_path, starts[:3] + [plan["stop"] - 3e-9])
     with pytest.raises(window.BenchError, match="less than a clock cycle"):
         window.read_window(tmp_path, 1.8, plan)
 
 
-def test_read_window_returns_both_sets_in_order(tmp_path):
+def test_read_window_returns_four_windows_in_order(tmp_path):
     write_window(tmp_path, expected_starts(), residue=(0.0002, 0.0))
     held, on_sets, vsd, residue = window.read_window(tmp_path, 1.8, window.schedule())
-    assert held == [pytest.approx(0.05), pytest.approx(-0.02)]
-    assert on_sets == [pytest.approx(0.06), pytest.approx(-0.025)]
-    assert vsd == pytest.approx(1.8 - 1.325, abs=1e-6)
+    assert held == [pytest.approx(value) for value in HELD]
+    assert on_sets == [pytest.approx(value) for value in ON_SETS]
+    assert vsd == pytest.approx(1.8 - (1.3 + 0.04 / 2), abs=1e-6)
     assert residue == pytest.approx(0.0002)
+
+
+def test_read_window_keeps_the_order_of_unequal_samples_both_ways(tmp_path):
+    reversed_held, reversed_sets = tuple(reversed(HELD)), tuple(reversed(ON_SETS))
+    write_window(tmp_path, expected_starts(), held=reversed_held, on_sets=reversed_sets)
+    held, on_sets, _, _ = window.read_window(tmp_path, 1.8, window.schedule())
+    assert held == [pytest.approx(value) for value in reversed_held]
+    assert on_sets == [pytest.approx(value) for value in reversed_sets]
 
 
 def test_read_window_reports_a_dead_reset(tmp_path):
@@ -220,13 +316,24 @@ def test_read_window_reports_a_dead_reset(tmp_path):
     assert residue == pytest.approx(0.03)
 
 
+def test_read_window_refuses_a_missing_sample(tmp_path):
+    starts = expected_starts()
+    for kept in (starts[:3], starts[:2] + starts[3:]):
+        write_window(tmp_path, kept, held=HELD[:3])
+        with pytest.raises(window.BenchError, match="3 held samples, expected 4"):
+            window.read_window(tmp_path, 1.8, window.schedule())
+
+
 def test_read_window_refuses_extra_or_early_samples(tmp_path):
     starts = expected_starts()
-    write_window(tmp_path, [starts[0] - 16 * PERIOD] + starts)
-    with pytest.raises(window.BenchError, match="3 held samples"):
+    write_window(tmp_path, [starts[0] - 16 * PERIOD] + starts, held=(0.0,) + HELD)
+    with pytest.raises(window.BenchError, match="5 held samples"):
         window.read_window(tmp_path, 1.8, window.schedule())
     write_window(tmp_path, [start - 3 * PERIOD for start in starts])
-    with pytest.raises(window.BenchError, match="first held sample"):
+    with pytest.raises(window.BenchError, match="held sample 1 at"):
+        window.read_window(tmp_path, 1.8, window.schedule())
+    write_window(tmp_path, starts[:2] + [starts[2] + 3 * PERIOD, starts[3]])
+    with pytest.raises(window.BenchError, match="held sample 3 at"):
         window.read_window(tmp_path, 1.8, window.schedule())
 
 
@@ -238,9 +345,157 @@ def test_read_window_refuses_missing_or_short_file(tmp_path):
         window.read_window(tmp_path, 1.8, window.schedule())
 
 
-def test_read_window_of_a_short_run_has_no_reset_figure(tmp_path):
+def test_read_window_of_a_run_without_reset_checks_has_no_reset_figure(tmp_path):
     write_window(tmp_path, expected_starts())
     plan = dict(window.schedule(), reset_checks=[])
     held, _, _, residue = window.read_window(tmp_path, 1.8, plan)
-    assert held == [pytest.approx(0.05), pytest.approx(-0.02)]
+    assert held == [pytest.approx(value) for value in HELD]
     assert residue is None
+
+
+def run_folders(tmp_path, names):
+    folders = {}
+    for name in names:
+        folders[name] = tmp_path / name
+        folders[name].mkdir()
+        (folders[name] / "run.sp").write_text("")
+    return folders
+
+
+def test_a_four_window_run_pairs_each_set_at_0_degrees_with_the_same_set_at_90(tmp_path):
+    plan = window.schedule()
+    folder = run_folders(tmp_path, ["pass"])["pass"]
+    write_window(folder, expected_starts())
+    phasors, on_sets, least_vsd, residues = window.tone_phasors({("pass", None): folder / "run.sp"},
+                                                                {("pass", None): plan}, 1.8)
+    assert phasors["pass"][0] == pytest.approx(complex(HELD[0], -HELD[2]))
+    assert phasors["pass"][1] == pytest.approx(complex(HELD[1], -HELD[3]))
+    assert on_sets["pass"][1] == pytest.approx(complex(ON_SETS[1], -ON_SETS[3]))
+    assert len(least_vsd) == 1 and len(residues) == 1
+
+
+def test_two_runs_pair_each_set_across_the_0_and_90_degree_runs(tmp_path):
+    first = window.schedule(writes=False, windows=2)
+    other = window.schedule(writes=False, reset_checks=False, windows=2)
+    folders = run_folders(tmp_path, ["stop_0", "stop_90"])
+    write_window(folders["stop_0"], expected_starts(first), held=(0.002, -0.003), on_sets=(0.0021, -0.0032), plan=first)
+    write_window(folders["stop_90"], expected_starts(other), held=(-0.001, 0.004), on_sets=(-0.0011, 0.0043), plan=other)
+    runs = {("stop", 0): folders["stop_0"] / "run.sp", ("stop", 90): folders["stop_90"] / "run.sp"}
+    phasors, on_sets, least_vsd, residues = window.tone_phasors(runs, {("stop", 0): first, ("stop", 90): other}, 1.8)
+    assert phasors["stop"] == [pytest.approx(complex(0.002, 0.001)), pytest.approx(complex(-0.003, -0.004))]
+    assert on_sets["stop"][1] == pytest.approx(complex(-0.0032, -0.0043))
+    assert len(least_vsd) == 2 and len(residues) == 1
+
+
+def test_a_two_window_run_with_four_samples_is_refused(tmp_path):
+    write_window(tmp_path, expected_starts())
+    with pytest.raises(window.BenchError, match="4 held samples, expected 2"):
+        window.read_window(tmp_path, 1.8, window.schedule(writes=False, windows=2))
+
+
+def test_an_offset_run_is_taken_off_window_by_window(tmp_path, capsys):
+    plan = window.schedule()
+    folders = run_folders(tmp_path, ["pass", "offset"])
+    write_window(folders["pass"], expected_starts())
+    offsets = (0.001, -0.002, 0.003, 0.0005)
+    write_window(folders["offset"], expected_starts(), held=offsets)
+    runs = {("pass", None): folders["pass"] / "run.sp", window.OFFSET: folders["offset"] / "run.sp"}
+    phasors, _, _, _ = window.tone_phasors(runs, {("pass", None): plan, window.OFFSET: plan}, 1.8)
+    assert phasors["pass"][0] == pytest.approx(complex(HELD[0] - offsets[0], -(HELD[2] - offsets[2])))
+    assert phasors["pass"][1] == pytest.approx(complex(HELD[1] - offsets[1], -(HELD[3] - offsets[3])))
+    assert "offset_uv = 3000.0" in capsys.readouterr().out
+
+
+def test_benches_run_each_phase_alone_and_the_sweep_joins_them(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    codes = [k % 5 - 2 for k in range(32)]
+    tones = {"pass": 150e6, "stop": 100e6}
+    runs, plans = window.tone_runs(tmp_path / "two", Path("header.spice"), Path("cells.spice"), codes, VDDD, tones,
+                                   port_writes=True)
+    assert list(runs) == [("pass", 0), ("pass", 90), ("stop", 0), ("stop", 90)]
+    assert [plans[key]["writes"] for key in runs] == [True, False, False, False]
+    assert [bool(plans[key]["reset_checks"]) for key in runs] == [True, False, False, False]
+    assert all(plan["windows"] == 2 and plan["phase_step"] is None for plan in plans.values())
+    assert f"{math.radians(90):.12e}" in (runs[("stop", 90)].parent / "tone.spice").read_text()
+    assert "min(" not in (runs[("stop", 90)].parent / "tone.spice").read_text()
+
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    runs, plans = window.tone_runs(tmp_path / "four", Path("header.spice"), Path("cells.spice"), codes, VDDD, tones,
+                                   both_phases=True)
+    assert list(runs) == [("pass", None), ("stop", None), window.OFFSET]
+    assert all(plan["windows"] == 4 for plan in plans.values())
+    assert plans[("pass", None)]["phase_step"] is not None
+    assert "0.000000e+00*" in (runs[window.OFFSET].parent / "tone.spice").read_text()
+
+
+# worst stopband line of a table header
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_worst_stopband_reads_a_known_line():
+    worst = window.worst_stopband(CASES / "worst_stopband_one_line.txt")
+    assert worst == {"rejection_db": 41.3, "frequency": pytest.approx(62.5e6), "corner": "slow", "temp": 85.0}
+    cold = window.worst_stopband(CASES / "worst_stopband_cold.txt")
+    assert (cold["frequency"], cold["corner"], cold["temp"]) == (pytest.approx(137e6), "fast", -40.0)
+    typical = window.worst_stopband(CASES / "worst_stopband_tt.txt")
+    assert (typical["rejection_db"], typical["corner"], typical["temp"]) == (37.1, "tt", 27.0)
+
+
+def test_worst_stopband_refuses_a_table_without_the_line():
+    with pytest.raises(window.BenchError, match="0 lines"):
+        window.worst_stopband(CASES / "worst_stopband_missing.txt")
+
+
+def test_worst_stopband_refuses_two_lines():
+    with pytest.raises(window.BenchError, match="2 lines"):
+        window.worst_stopband(CASES / "worst_stopband_two_lines.txt")
+
+
+def test_worst_stopband_refuses_a_garbled_line():
+    with pytest.raises(window.BenchError, match="cannot read"):
+        window.worst_stopband(CASES / "worst_stopband_garbled.txt")
+
+
+def test_worst_stopband_refuses_a_missing_table(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        window.worst_stopband(tmp_path / "absent.txt")
+
+
+def test_a_table_is_found_by_setting_or_by_path():
+    assert window.table_file("bp150").name == "bp150.txt"
+    assert window.table_file("bp150").parent.name == "taps"
+    assert window.table_file(CASES / "worst_stopband_one_line.txt") == CASES / "worst_stopband_one_line.txt"
+
+
+def test_the_pass_tone_is_2_mhz_for_the_lowpass_and_the_centre_for_a_bandpass():
+    assert window.pass_tone(window.table_file("lowpass")) == pytest.approx(2e6)
+    assert window.pass_tone(window.table_file("bp150")) == pytest.approx(150e6)
+    assert window.pass_tone(CASES / "worst_stopband_cold.txt") == pytest.approx(60e6)
+
+
+def write_row(folder, text):
+    folder.mkdir(parents=True)
+    (folder / "stopband_row.txt").write_text(text)
+
+
+def test_summary_lists_the_settings_in_the_order_asked(tmp_path):
+    write_row(tmp_path / "bp60" / "spec", "bp60 slow -40 137 44.10 41.90\n")
+    write_row(tmp_path / "lowpass" / "spec", "lowpass fast 85 145.5 52.30 40.80\n")
+    lines = window.stopband_summary(tmp_path, ["lowpass", "bp60"]).splitlines()
+    assert lines[0].split() == ["setting", "corner", "temp_c", "frequency_mhz", "transistors_db", "model_db"]
+    assert lines[1].split() == ["lowpass", "fast", "85", "145.5", "52.30", "40.80"]
+    assert lines[2].split() == ["bp60", "slow", "-40", "137", "44.10", "41.90"]
+    assert window.stopband_summary(tmp_path, ["bp60", "lowpass"]).splitlines()[1].split()[0] == "bp60"
+
+
+def test_summary_refuses_a_missing_duplicate_or_short_row(tmp_path):
+    write_row(tmp_path / "bp60", "bp60 slow -40 137 44.10 41.90\n")
+    with pytest.raises(window.BenchError, match="lowpass"):
+        window.stopband_summary(tmp_path, ["lowpass", "bp60"])
+    write_row(tmp_path / "again", "bp60 slow -40 137 44.10 41.90\n")
+    with pytest.raises(window.BenchError, match="second row"):
+        window.stopband_summary(tmp_path, ["bp60"])
+    write_row(tmp_path / "short", "bp10 slow -40 137\n")
+    with pytest.raises(window.BenchError, match="6 fields"):
+        window.stopband_summary(tmp_path / "short", ["bp10"])

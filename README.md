@@ -224,6 +224,7 @@ Run the tests, the same as CI (unit tests, then `signoff run` on every configura
 | `make crossed` | each block's shortest bench at the crossed corners of `sweeps/crossed.toml` |
 | `make dnl-slow`, `make dnl-ss-low-res` | `rdac_dnl` with 30 mismatch samples at the slow corner and with ss transistors on low-resistance poly |
 | `make bandpass60-mismatch` | the whole scanner at 60 MHz with three mismatch samples at typical and fast |
+| `make stopband-transistors` | every setting on the whole scanner and in the model at its table's worst stopband tone, corner and temperature, into `build/sweeps/stopband/summary.txt` |
 
 ## Layout of the project
 

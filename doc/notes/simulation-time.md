@@ -288,3 +288,13 @@ to 7.6 CPU-seconds a cycle, 210 CPU-seconds allows about 27 cycles: one cap set'
 its start and read-out (27.5 cycles), not two. Meeting it needs each run split by cap set, with
 set 1's window no longer behind set 0's in the same run, and the port write checked in a run or
 bench of its own; neither is built. It stands on `signoff/pending` as `ci:window_transient`.
+
+## Both phases in one run
+
+Holding a tone's 0 and 90 degree windows in one four-window run would cut each preloaded pair of
+runs from 87 to 75.5 cycles. On the lowpass bench at tt it moved the rejection from 70.15 to
+69.59 dB (set 0 from 71.73 to 70.84 dB), because the phase step reaches set 1 through the open
+switches and set 0's phasor then mixes a first window with a third, so the benches keep two runs
+a tone. Only the worst-stopband sweep outside CI uses the four-window run (design note "Both
+phases in one window run"). The row `scan_stopband` adds two runs of 43.5 cycles at each corner
+to `scan150`, about 30 CPU-minutes over the three corners, which nothing cuts yet.
