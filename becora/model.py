@@ -20,6 +20,7 @@ from taps import bank, design, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 5e-9
+TAP_RATE = 2 / PERIOD
 
 # the benches' signal source, 50 ohm per side, in series with every pulse
 SOURCE_OHM = 50.0
@@ -477,6 +478,19 @@ def setting_plan(name, top):
     return tones, centre, guard, stop
 
 
+def h3_alias(centre, rate=TAP_RATE):
+    """Frequency onto which the tap rate folds an input at three times the centre."""
+    folded = (3 * centre) % rate
+    return min(folded, rate - folded)
+
+
+def h3_folds(centre, guard, rate=TAP_RATE):
+    """Whether the third LO harmonic folds inside the guard band of the centre or of its mirror,
+    where the taps promise no rejection and only the pulse's own response can attenuate it."""
+    alias = h3_alias(centre, rate)
+    return abs(alias - centre) < guard or alias + centre < guard
+
+
 def sweep(folder, params_path, names, top=SWEEP_TOP, workers=4):
     """Every setting swept: per setting its pass gain, worst stopband and h3 image, and the responses."""
     plans = {name: setting_plan(name, top) for name in names}
@@ -504,11 +518,21 @@ def sweep(folder, params_path, names, top=SWEEP_TOP, workers=4):
             "tones": tones,
             "magnitudes": values,
         }
-        # the third LO harmonic is an image only where it lies beyond the guard band
-        if centre and 2 * centre >= guard:
+        if centre:
             result["h3_dbc"] = -worst_rejection_db(values, 0, [1])
+            result["h3_folds"] = h3_folds(centre, guard)
         results[name] = result
     return results
+
+
+def h3_figures(results):
+    """Largest third-harmonic figure over the settings where it is an image, and over those
+    where it folds inside the guard band."""
+    image = [result["h3_dbc"] for result in results.values() if "h3_dbc" in result and not result["h3_folds"]]
+    folded = [result["h3_dbc"] for result in results.values() if "h3_dbc" in result and result["h3_folds"]]
+    if not image or not folded:
+        raise ModelError("the bank needs settings of both kinds for the third-harmonic figures")
+    return max(image), max(folded)
 
 
 def lowpass_rejection(folder, params_path):
@@ -572,9 +596,12 @@ def main(argv):
         print(f"{name}_stopband_db = {result['stopband_db']:.2f}")
         if "h3_dbc" in result:
             print(f"{name}_h3_dbc = {result['h3_dbc']:.2f}")
+            print(f"{name}_h3_folds = {int(result['h3_folds'])}")
     print(f"settings = {len(results)}")
     print(f"stopband_db = {min(result['stopband_db'] for result in results.values()):.2f}")
-    print(f"h3_image_dbc = {max(result['h3_dbc'] for result in results.values() if 'h3_dbc' in result):.2f}")
+    image, folded = h3_figures(results)
+    print(f"h3_image_dbc = {image:.2f}")
+    print(f"h3_folded_dbc = {folded:.2f}")
     print(f"lowpass_rejection_db = {lowpass_rejection(folder, params_path):.2f}")
     if arguments.top > SWEEP_TOP:
         # above the sweep the pulse's sinc and the aliases of the 400 MS/s tap rate remain
