@@ -1,10 +1,5 @@
-"""Whole-scanner benches: two settled windows, one from each cap set, for each tone at 0 and 90 degrees.
-
-Run by the sign-off command as `python3 -m becora.window BENCH` in the project root, with the
-SIGNOFF_* variables of one corner set. Prints its figures as 'name = number'. The benches run
-each phase of a tone on its own. The worst-stopband sweep (`worst`) holds both phases of a tone
-in one four-window run, which moves a held sample by a few microvolts (design note "Both phases in
-one window run"), so it serves only figures near 40 dB.
+"""Whole-scanner benches: a settled window from each cap set for each tone at 0 and 90 degrees,
+both phases of a tone in one four-window run.
 """
 
 import contextlib
@@ -385,27 +380,21 @@ def table_file(source):
     return path if path.suffix == ".txt" else tables.table_path(str(source))
 
 
-def tone_runs(folder, header, netlist, codes, vddd, tones, port_writes=False, both_phases=False):
-    """The runs of every tone, keyed (tone, phase): a run at 0 and one at 90 degrees, the first of
-    the bench through the write port where asked and checking the resets, or with both_phases one
-    four-window run keyed (tone, None). Under mismatch a run with no input is added."""
+def tone_runs(folder, header, netlist, codes, vddd, tones, port_writes=False):
+    """One four-window run for every tone, keyed (tone, None), the first of the bench through the
+    write port where asked. Under mismatch a run with no input is added."""
     runs, plans = {}, {}
-    phases = (None,) if both_phases else (0, 90)
-    for index, (label, phase) in enumerate((label, phase) for label in tones for phase in phases):
-        if both_phases:
-            plan = schedule(writes=port_writes and index == 0)
-        else:
-            plan = schedule(writes=port_writes and index == 0, reset_checks=index == 0, windows=2)
-        plans[(label, phase)] = plan
-        runs[(label, phase)] = write_run(folder / (label if both_phases else f"{label}_{phase}"), header, netlist,
-                                         tones[label], phase or 0, codes, vddd, plan)
+    for index, label in enumerate(tones):
+        plan = schedule(writes=port_writes and index == 0)
+        plans[(label, None)] = plan
+        runs[(label, None)] = write_run(folder / label, header, netlist, tones[label], 0, codes, vddd, plan)
     # Under mismatch the followers and the sampler hold an output offset of up to a millivolt,
     # which the 0 and 90 degree samples share and which would enter every phasor, so a mismatch
     # sample adds a run with no input and takes its held values off, window by window. At the
     # nominal corners the circuit is symmetric: its held offset at tt is 1.6 uV (design note
     # "Whole scanner under mismatch").
     if os.environ.get("SIGNOFF_SEED", "").strip():
-        plans[OFFSET] = schedule(writes=False, reset_checks=False, windows=4 if both_phases else 2)
+        plans[OFFSET] = schedule(writes=False, reset_checks=False)
         runs[OFFSET] = write_run(folder / "offset", header, netlist, next(iter(tones.values())), 0, codes, vddd,
                                  plans[OFFSET], amplitude=0.0)
     return runs, plans
@@ -446,10 +435,8 @@ def tone_phasors(runs, plans, vdd):
             residues.append(residue)
 
     def pairs(values, label):
-        if (label, None) in values:
-            both = values[(label, None)]
-            return [(both[index], both[index + 2]) for index in range(2)]
-        return list(zip(values[(label, 0)], values[(label, 90)]))
+        both = values[(label, None)]
+        return [(both[index], both[index + 2]) for index in range(2)]
 
     phasors, on_sets = {}, {}
     for label in dict.fromkeys(label for label, _ in held):
@@ -486,6 +473,7 @@ def window_bench(name):
         worst = worst_stopband(table_file(setting))
         tones["worst"] = worst["frequency"]
         print(f"worst_stopband_mhz = {worst['frequency'] / 1e6:g}")
+    # both phases in one run: 0.1 dB from two runs a tone on the lowpass rejection at tt
     runs, plans = tone_runs(folder, header, netlist, codes, vddd, tones, port_writes)
 
     # the lowpass bench also runs the model from its own block simulations at this corner
@@ -550,7 +538,7 @@ def worst_bench(source):
                          f"{corner or 'unnamed'} at {temperature:g} C")
     codes = tables.load_codes(path)
     tones = {"pass": pass_tone(path), "worst": worst["frequency"]}
-    runs, plans = tone_runs(folder, header, netlist, codes, vddd, tones, both_phases=True)
+    runs, plans = tone_runs(folder, header, netlist, codes, vddd, tones)
     results, parameters = simulate_runs(runs, plans, (folder / "model", header, netlist, corner, vddd))
     phasors, _, _, _ = tone_phasors(runs, plans, vdd)
     transistors = measure.rejection_db(phasors["pass"], phasors["worst"])

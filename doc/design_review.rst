@@ -337,3 +337,81 @@ bench.
      - ``flow`` with ``sequencer_setup_slack``, ``verif/run.sh``, and the attempts in
        ``doc/notes/sequencer-timing.md``.
 
+
+Findings of the review of the built scanner
+-------------------------------------------
+
+The built scanner was reviewed by reading its netlists, benches, model and tests, and by running
+the transistors at typical on stopband tones that no bench names. WO1, WO2 and WO5 come from the
+review of the work that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The model and the tap designer moved a cap set by g(x - V) in one pulse, while the
+       circuit settles by 1 - e^(-a). On that model the bank's worst stopband read 36.4 dB;
+       with exponential settling it was 31.5 to 32.9 dB, and bp130 at 2 MHz gave 28.7 dB on
+       the transistors at tt.
+     - high
+     - Each pulse shares C1 with the cap set at its start and then settles exponentially, in
+       the model and in the designer's merit alike. The bank was searched again for the whole
+       stopband over the block parameters of every corner and both temperature ends, and
+       ``settings_stopband`` was tightened to 40 dB.
+     - Known-answer tests of one pulse and of the designer against the model, the ``model``
+       bench with ``settings_stopband`` at every corner, the ``scan_stopband`` row, and the
+       design note "Tap table bank".
+   * - E2
+     - The window benches' tables were searched for their named 100 MHz tone, which sat 20 to
+       30 dB under each table's stopband floor, where the transistors' figure moves with the
+       simulator's tolerances.
+     - medium
+     - Every table is searched for its whole stopband, so the named tones lie near the floor.
+       The ``scan150`` bench adds its table's worst stopband frequency as a tone.
+     - ``scan_stopband`` at every corner, and ``make stopband-transistors`` for every setting
+       at its own worst frequency and corner.
+   * - E3
+     - ``res_high_po`` rises about 6 % from -40 to 85 C, so R_unit C1 of the single unit was
+       0.632 ns at slow and 85 C, while the row was judged at -40 C only (0.589 ns).
+     - medium
+     - The single unit's switch was narrowed to 1.4 um NMOS and 0.42 um PMOS. Both recharge
+       rows and both branch-scaling rows are judged at -40 and 85 C.
+     - ``c1_recharge`` and ``extracted_c1_recharge`` at both temperatures, and the design note
+       "R_unit C1 at both temperature ends".
+   * - E4
+     - The 100 MHz setting's third harmonic at 300 MHz folds onto its own passband at the
+       400 MS/s tap rate, where only the pulse's own response attenuates it (-5.8 to
+       -9.1 dBc).
+     - low
+     - The model bench prints every setting's figure and whether it folds inside the guard band.
+       The stretch figure is taken over the settings where it is an image, and the folded
+       figure is printed beside it.
+     - Tests of the fold and of both figures in either order, and the ``model`` bench.
+   * - WO1
+     - The stopband tone on ``scan150`` adds six transients (about 30 CPU-minutes) to a CI run
+       that already exceeds its aim.
+     - high
+     - Every window bench runs one four-window run a tone, both phases in it, which moved the
+       lowpass rejection at tt by 0.10 dB from two runs a tone on the regenerated bank. The three
+       benches then simulate 637 clock cycles a corner against 667.5 before the tone was added.
+     - The design note "Both phases in one window run", and the CI time in the closing records.
+   * - WO2
+     - The exponential model was still 1.8 to 3.4 dB optimistic on bandpass points, so a bank
+       at 35.5 dB on the model could give 32 dB on the transistors.
+     - high
+     - ``settings_stopband`` holds 40 dB, which leaves the specification's 35 dB about 5 dB for
+       what the model still misses. The transistor sweep runs every setting at its worst
+       frequency and corner.
+     - ``settings_stopband`` and ``make stopband-transistors``.
+   * - WO5
+     - Mending the array after a bank has been searched moves g_LSB and C1 under the tables.
+     - medium
+     - The array was mended first, then the block parameters of every corner were simulated
+       (``make corners``), and the bank was generated from them.
+     - ``make corners`` and ``make taps-check``.

@@ -374,19 +374,6 @@ def test_a_four_window_run_pairs_each_set_at_0_degrees_with_the_same_set_at_90(t
     assert len(least_vsd) == 1 and len(residues) == 1
 
 
-def test_two_runs_pair_each_set_across_the_0_and_90_degree_runs(tmp_path):
-    first = window.schedule(writes=False, windows=2)
-    other = window.schedule(writes=False, reset_checks=False, windows=2)
-    folders = run_folders(tmp_path, ["stop_0", "stop_90"])
-    write_window(folders["stop_0"], expected_starts(first), held=(0.002, -0.003), on_sets=(0.0021, -0.0032), plan=first)
-    write_window(folders["stop_90"], expected_starts(other), held=(-0.001, 0.004), on_sets=(-0.0011, 0.0043), plan=other)
-    runs = {("stop", 0): folders["stop_0"] / "run.sp", ("stop", 90): folders["stop_90"] / "run.sp"}
-    phasors, on_sets, least_vsd, residues = window.tone_phasors(runs, {("stop", 0): first, ("stop", 90): other}, 1.8)
-    assert phasors["stop"] == [pytest.approx(complex(0.002, 0.001)), pytest.approx(complex(-0.003, -0.004))]
-    assert on_sets["stop"][1] == pytest.approx(complex(-0.0032, -0.0043))
-    assert len(least_vsd) == 2 and len(residues) == 1
-
-
 def test_a_two_window_run_with_four_samples_is_refused(tmp_path):
     write_window(tmp_path, expected_starts())
     with pytest.raises(window.BenchError, match="4 held samples, expected 2"):
@@ -406,26 +393,22 @@ def test_an_offset_run_is_taken_off_window_by_window(tmp_path, capsys):
     assert "offset_uv = 3000.0" in capsys.readouterr().out
 
 
-def test_benches_run_each_phase_alone_and_the_sweep_joins_them(tmp_path, monkeypatch):
+def test_every_tone_takes_one_four_window_run(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     codes = [k % 5 - 2 for k in range(32)]
     tones = {"pass": 150e6, "stop": 100e6}
-    runs, plans = window.tone_runs(tmp_path / "two", Path("header.spice"), Path("cells.spice"), codes, VDDD, tones,
+    runs, plans = window.tone_runs(tmp_path / "plain", Path("header.spice"), Path("cells.spice"), codes, VDDD, tones,
                                    port_writes=True)
-    assert list(runs) == [("pass", 0), ("pass", 90), ("stop", 0), ("stop", 90)]
-    assert [plans[key]["writes"] for key in runs] == [True, False, False, False]
-    assert [bool(plans[key]["reset_checks"]) for key in runs] == [True, False, False, False]
-    assert all(plan["windows"] == 2 and plan["phase_step"] is None for plan in plans.values())
-    assert f"{math.radians(90):.12e}" in (runs[("stop", 90)].parent / "tone.spice").read_text()
-    assert "min(" not in (runs[("stop", 90)].parent / "tone.spice").read_text()
+    assert list(runs) == [("pass", None), ("stop", None)]
+    assert [plans[key]["writes"] for key in runs] == [True, False]
+    assert all(plan["windows"] == 4 and plan["phase_step"] is not None for plan in plans.values())
 
     monkeypatch.setenv("SIGNOFF_SEED", "3")
-    runs, plans = window.tone_runs(tmp_path / "four", Path("header.spice"), Path("cells.spice"), codes, VDDD, tones,
-                                   both_phases=True)
+    runs, plans = window.tone_runs(tmp_path / "sample", Path("header.spice"), Path("cells.spice"), codes, VDDD, tones)
     assert list(runs) == [("pass", None), ("stop", None), window.OFFSET]
     assert all(plan["windows"] == 4 for plan in plans.values())
-    assert plans[("pass", None)]["phase_step"] is not None
     assert "0.000000e+00*" in (runs[window.OFFSET].parent / "tone.spice").read_text()
+
 
 
 # worst stopband line of a table header

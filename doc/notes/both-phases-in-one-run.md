@@ -3,10 +3,10 @@
 A whole-scanner bench takes each tone's phasor on a cap set from two held samples, one with the
 tone at 0 degrees and one at 90 degrees. The benches run each phase as a transient of its own,
 with two settled windows (set 0, then set 1). A four-window run holds both phases in one
-transient: set 0 and set 1 at 0 degrees, then set 0 and set 1 at 90 degrees. It was built and
-checked on the lowpass bench at tt, and it is not used by the benches, because it moved the
-lowpass rejection by more than half a dB. The worst-stopband sweep (`make
-stopband-transistors`) uses it.
+transient: set 0 and set 1 at 0 degrees, then set 0 and set 1 at 90 degrees. Every window
+bench and the worst-stopband sweep (`make stopband-transistors`) now run one four-window run a
+tone. On the earlier tables, whose 100 MHz tone sat in a 70 dB null, it moved the lowpass
+rejection by 0.56 dB. On the bank searched for its whole stopband it moves it by 0.10 dB.
 
 ## The four-window run
 
@@ -86,14 +86,41 @@ four-window run.
   so the two-run figure of set 0 is a first-window figure. The four-window run mixes a first
   window (0 degrees) with a third (90 degrees).
 
-The second and third causes cannot be removed with four windows, so the benches keep two runs a
-tone and the CI time stays as it was. A phase chosen so that the two waveforms cross when B's
-select moves would take most of the first cause off, but was not tried.
+The second and third causes cannot be removed with four windows. Each is a few microvolts on a
+held sample, which mattered only because the earlier tables left the 100 MHz tone 20 to 30 dB under
+their stopband floor. A phase chosen so that the two waveforms cross when B's select moves would
+take most of the first cause off, but was not tried.
 
-The worst-stopband sweep keeps the four-window run. Its rejections are near 40 dB, where the
-worst tone leaves about 0.5 mV on a held sample, so the few microvolts above should move a figure
-by about 0.05 dB. That is an estimate from the lowpass samples, not a comparison of the two kinds
-of run at a stopband tone.
+## Check on the regenerated bank
+
+The same comparison was repeated after the bank had been searched for its whole stopband, with
+the lowpass table of revision cf0a5e3, `signoff sim signoff/becora.toml lowpass --corner tt -j 1`
+on eight shared slots, the two-run bench in the project and the four-window bench in a copy of it
+that differed only in the call that chooses the runs:
+
+| figure | two runs a tone | one four-window run a tone |
+|---|---|---|
+| `rejection_set0_db` | 63.00 | 62.68 |
+| `rejection_set1_db` | 62.00 | 62.10 |
+| `rejection_db` | 62.00 | 62.10 |
+| `pass_gain` | 0.8253 | 0.8279 |
+| `readout_gain` | 0.9349 | 0.9349 |
+| `g_lsb_from_gain` | 4.3867e-3 | 4.4352e-3 |
+| `set_mismatch_pct` | 2.88 | 2.98 |
+| `buffer_vsd_min_v` | 0.7998 | 0.7998 |
+| `reset_residue_mv` | 0.0000 | 0.0000 |
+| `model_rejection_db` | 59.35 | 59.35 |
+| `model_agreement_db` | 2.66 | 2.75 |
+| `tran_cpu_s`, largest transient | 413.3 | 600.6 |
+
+The rejection of the worse set moved by 0.10 dB and that of set 0 by 0.32 dB, and the pass gain
+by 0.3 %. The 100 MHz tone now lies 15 dB under the table's stopband floor in the model, not 25,
+and the few microvolts that the step and the lines' memory leave are a smaller part of its held
+sample. The benches take the four-window run from here on. Each bench then costs 75.5 cycles a
+tone (108.5 for the port-written run) against 87 (118 for the port-written pair), which pays for
+the stopband tone on `scan150`: per corner the three benches simulate 637 clock cycles against
+667.5 before the tone was added. The largest transient grows from 43.5 to 75.5 cycles.
+
 
 ## Worst stopband tone
 
@@ -101,8 +128,7 @@ Each tap table's header holds one line such as `# worst stopband: 41.3 dB at 62.
 slow, 85 C`. The `scan150` bench adds a tone at the frequency of that line in `taps/bp150.txt` and
 prints `stopband_rejection_db`, the 150 MHz tone against it on the worse cap set, which the row
 `scan_stopband` holds to 35 dB. A table without the line, with two, or with one that does not
-read fails the bench. The tone costs two runs of 43.5 cycles at each corner, about 540 to 660
-CPU-seconds, which no cut pays for.
+read fails the bench. The tone costs one four-window run at each corner.
 
 `signoff sim signoff/becora.toml scan150 --corner tt -j 1` on two slots, with `bp150` regenerated
 with its worst stopband line (5.3 MHz, not yet committed), printed `stopband_rejection_db` 44.23

@@ -89,3 +89,26 @@ keeps its options, and its figure is read with this 4 dB in mind.
 
 The CI run of e83450e, after the single unit's switch was widened, gave 7.32, 8.46 and 4.20 dB
 at tt, slow and fast (transistors 70.15, 56.05 and 59.43 dB; model 62.83, 64.50 and 55.23 dB).
+
+## Exponential settling and a bank searched for its whole stopband
+
+6. The model's pulse now shares C1 at its start and settles exponentially over the pulse, and the
+   lowpass table was searched again for its whole stopband (revision cf0a5e3), so its 100 MHz
+   tone lies 15 dB under the stopband floor (44.7 dB at tt) instead of in a deep null. The
+   lowpass bench, still two runs a tone, at each corner (`signoff sim signoff/becora.toml
+   lowpass --corner tt`, and `--corner slow,fast`, eight shared slots):
+
+| corner | transistors, set 0 / set 1 | model | difference |
+|---|---|---|---|
+| tt | 63.00 / 62.00 dB | 59.35 dB | 2.66 dB |
+| slow | 56.19 / 62.36 dB | 62.80 dB | 6.61 dB |
+| fast | 58.02 / 58.02 dB | 56.25 dB | 1.77 dB |
+
+The row holds at tt and fast and misses at slow, where set 0 alone is off. Set 1 lies within
+0.44 dB of the model there, while set 0's 100 MHz response (-113.6 and 131.5 uV at 0 and 90
+degrees) is twice set 1's (-63.3 and 60.4 uV). A tone at a multiple of 12.5 MHz has the same
+phase in every window, and the lines carry only 2.9 % of one window into the next, so the two
+sets should differ by a few tenths of a dB. Set 0's samples come from the first window after
+`run` rises, in both runs of a tone, and that first window at slow carries about 100 uV that
+the model lacks. What in the first window does so (the first pulses of each driver after the
+start, or the sets' state when `run` rises) has not been found, and the row stays open.

@@ -291,10 +291,12 @@ bench of its own; neither is built. It stands on `signoff/pending` as `ci:window
 
 ## Both phases in one run
 
-Holding a tone's 0 and 90 degree windows in one four-window run would cut each preloaded pair of
-runs from 87 to 75.5 cycles. On the lowpass bench at tt it moved the rejection from 70.15 to
-69.59 dB (set 0 from 71.73 to 70.84 dB), because the phase step reaches set 1 through the open
-switches and set 0's phasor then mixes a first window with a third, so the benches keep two runs
-a tone. Only the worst-stopband sweep outside CI uses the four-window run (design note "Both
-phases in one window run"). The row `scan_stopband` adds two runs of 43.5 cycles at each corner
-to `scan150`, about 30 CPU-minutes over the three corners, which nothing cuts yet.
+Holding a tone's 0 and 90 degree windows in one four-window run cuts each preloaded pair of runs
+from 87 to 75.5 cycles. On the earlier tables it moved the lowpass rejection at tt from 70.15 to
+69.59 dB, because the phase step reaches set 1 through the open switches and set 0's phasor then
+mixes a first window with a third. On the bank searched for its whole stopband it moved it from
+62.00 to 62.10 dB, and the benches take it from then on (design note "Both phases in one window
+run"). With the tone that the row `scan_stopband` adds to `scan150`, the three window benches
+simulate 637 clock cycles a corner against 667.5 before, and the largest transient of a bench
+holds 75.5 cycles (108.5 for the port-written one), further from the 210 CPU-seconds of
+`ci:window_transient`.
