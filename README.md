@@ -196,7 +196,7 @@ follows two windows after the start.
 The project needs ngspice (with XSPICE and `d_cosim`), Icarus Verilog, Yosys with `read_slang`,
 OpenSTA (`sta`), OpenROAD with the stock OpenROAD flow scripts at `$FLOW_HOME`, Magic, Netgen
 and KLayout (with its Python module, which draws the layout picture and the datasheet's plots,
-because matplotlib is not installed here), Python 3 with numpy and pytest, the sky130A kit under
+because matplotlib is not installed here), Python 3 with numpy, scipy and pytest (`make setup`), the sky130A kit under
 `$PDK_ROOT`, and the sign-off command `signoff`. Only a run of `signoff run` whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
@@ -215,6 +215,7 @@ Run the tests, the same as CI (unit tests, then `signoff run` on every configura
 | `make sim BENCH=lowpass CORNER=slow` | one bench at one corner |
 | `make signoff` | `signoff run` on both configurations |
 | `make taps`, `make taps-check` | every tap table from its own header's command, in place or into `build/taps/check` with a byte-for-byte comparison |
+| `make corners` | the model's block parameters of tt at 27 C and of every corner at -40 and 85 C, written to `taps/corners.txt` for the tap designer |
 | `make logic` | the sequencer's self-checking bench and reset test |
 | `make flow` | the sequencer through the stock OpenROAD flow, timed at slow and fast |
 | `make timing` | the clock, phase, latch and buffer delays at slow and fast that the flow's output constraints take |
