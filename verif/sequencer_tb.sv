@@ -475,27 +475,11 @@ module sequencer_tb;
 
     initial read_model_files();
 
-    // mean of cos and sin over [start, stop], in seconds
-    function automatic real mean_cos(input real frequency, input real start, input real stop);
-        real omega;
-        omega = 2.0 * 3.14159265358979323846 * frequency;
-        if (omega == 0.0)
-            return 1.0;
-        return ($sin(omega * stop) - $sin(omega * start)) / (omega * (stop - start));
-    endfunction
-
-    function automatic real mean_sin(input real frequency, input real start, input real stop);
-        real omega;
-        omega = 2.0 * 3.14159265358979323846 * frequency;
-        if (omega == 0.0)
-            return 0.0;
-        return ($cos(omega * start) - $cos(omega * stop)) / (omega * (stop - start));
-    endfunction
-
-    // held output of one window from the tap equation
-    real gain [TAPS];
-    real gain_r [TAPS];
-    real gain_c1 [TAPS];
+    // held output of one window, pulse by pulse: C1 shares its charge with the set at the pulse
+    // start, then the set settles exponentially toward the input over the pulse
+    real kept [TAPS];
+    real share [TAPS];
+    real rate [TAPS];
     real after [TAPS];
     real expected_cos [TONES];
     real expected_sin [TONES];
@@ -503,7 +487,8 @@ module sequencer_tb;
 
     task automatic expect_window(input integer set, input realtime start);
         integer dac, negative, magnitude;
-        real    total_g, total_c1, capacitance, moment, begin_s, end_s, weight;
+        real    total_g, total_c1, capacitance, total, a, width, moment, begin_s, weight;
+        real    omega, scale, rise_cos, rise_sin, start_cos, start_sin, drive_cos, drive_sin;
         for (int tap = 0; tap < TAPS; tap++) begin
             dac       = tap % 2;
             negative  = memory[tap][6];
@@ -516,14 +501,15 @@ module sequencer_tb;
                     total_c1 = total_c1 + branch_c1(dac, bit_index);
                 end
             capacitance = parameter_value[40 + set] + parameter_value[42 + dac];
-            gain_r[tap] = magnitude == 0 ? 0.0 :
-                parameter_value[dac] * total_g / ((1.0 + total_g * parameter_value[44]) * capacitance);
-            gain_c1[tap] = magnitude == 0 ? 0.0 : total_c1 / capacitance;
-            gain[tap] = gain_r[tap] + gain_c1[tap];
+            total       = capacitance + total_c1;
+            a           = parameter_value[dac] * total_g / ((1.0 + total_g * parameter_value[44]) * total);
+            kept[tap]   = magnitude == 0 ? 1.0 : $exp(-a) * capacitance / total;
+            share[tap]  = magnitude == 0 ? 0.0 : $exp(-a) * total_c1 / total;
+            rate[tap]   = a / parameter_value[dac];
         end
         after[TAPS - 1] = 1.0;
         for (int tap = TAPS - 2; tap >= 0; tap--)
-            after[tap] = after[tap + 1] * (1.0 - gain[tap + 1]);
+            after[tap] = after[tap + 1] * kept[tap + 1];
 
         for (int index = 0; index < TONES; index++) begin
             expected_cos[index] = 0.0;
@@ -531,21 +517,27 @@ module sequencer_tb;
         end
         expected_scale = 0.0;
         for (int tap = 0; tap < TAPS; tap++) begin
+            if (memory[tap][5:0] == 0)
+                continue;
             dac     = tap % 2;
+            width   = parameter_value[dac];
             moment  = (start + (tap / 2) * PERIOD + dac * PERIOD / 2) * 1e-9;
             begin_s = moment + parameter_value[2 + dac];
-            end_s   = begin_s + parameter_value[dac];
-            // the resistive share sees the input averaged over the pulse, and C1 the input at its
-            // start, to which the off time has recharged it
             weight  = parameter_value[45] * after[tap] * (memory[tap][6] ? -1.0 : 1.0);
-            expected_scale = expected_scale + (weight < 0 ? -weight : weight) * gain[tap];
+            expected_scale = expected_scale + (weight < 0 ? -weight : weight) * (1.0 - kept[tap]);
             for (int index = 0; index < TONES; index++) begin
-                expected_cos[index] = expected_cos[index]
-                    + weight * gain_r[tap] * mean_cos(tone[index], begin_s, end_s)
-                    + weight * gain_c1[tap] * $cos(2.0 * 3.14159265358979323846 * tone[index] * begin_s);
-                expected_sin[index] = expected_sin[index]
-                    + weight * gain_r[tap] * mean_sin(tone[index], begin_s, end_s)
-                    + weight * gain_c1[tap] * $sin(2.0 * 3.14159265358979323846 * tone[index] * begin_s);
+                omega     = 2.0 * 3.14159265358979323846 * tone[index];
+                scale     = rate[tap] / (rate[tap] * rate[tap] + omega * omega);
+                rise_cos  = scale * (rate[tap] * ($cos(omega * width) - $exp(-rate[tap] * width))
+                                     + omega * $sin(omega * width));
+                rise_sin  = scale * (rate[tap] * $sin(omega * width)
+                                     - omega * ($cos(omega * width) - $exp(-rate[tap] * width)));
+                start_cos = $cos(omega * begin_s);
+                start_sin = $sin(omega * begin_s);
+                drive_cos = share[tap] * start_cos + start_cos * rise_cos - start_sin * rise_sin;
+                drive_sin = share[tap] * start_sin + start_cos * rise_sin + start_sin * rise_cos;
+                expected_cos[index] = expected_cos[index] + weight * drive_cos;
+                expected_sin[index] = expected_sin[index] + weight * drive_sin;
             end
         end
     endtask

@@ -112,3 +112,8 @@ sets should differ by a few tenths of a dB. Set 0's samples come from the first 
 `run` rises, in both runs of a tone, and that first window at slow carries about 100 uV that
 the model lacks. What in the first window does so (the first pulses of each driver after the
 start, or the sets' state when `run` rises) has not been found, and the row stays open.
+
+The CI run of revision 7f4dc53, with one four-window run a tone, gave 2.75, 5.79 and 1.75 dB at
+tt, slow and fast (transistors 62.10, 57.01 and 57.99 dB, set 0 and set 1 at slow 57.01 and
+62.83 dB). Set 0's 0 degree sample is still a first window there, and its 90 degree sample a
+third.

@@ -117,11 +117,10 @@ gain.
 
 ## Figures
 
-The figures below are the table headers' own, on the provisional corners file written from
-the model bench runs in `build/params0/tt`, `build/params0/slow` and `build/params0/fast` at
-revision 6869031 with local changes. The worst stopband is over the seven sets at their own
-g_unit on the 0.1 MHz grid, and the next column over the same sets with g_unit at 0.97, 1 and
-1.03. Every table reaches 40 dB, and bp70 alone reaches 45 dB.
+The figures below are the committed tables' headers, on the corners file written by `make
+corners` at revision 01a933c, after the single unit's switch was narrowed. The worst stopband is
+over the seven sets at their own g_unit on the 0.1 MHz grid, and the next column over the same
+sets with g_unit at 0.97, 1 and 1.03. Every table reaches 40 dB, and bp70 alone reaches 45 dB.
 
 | setting | worst stopband | at | corner | with g_unit 3 % off | nominal passband gain |
 |---|---|---|---|---|---|
@@ -137,7 +136,7 @@ g_unit on the 0.1 MHz grid, and the next column over the same sets with g_unit a
 | bp90 | 43.4 dB | 168.5 MHz | fast, -40 C | 43.3 dB | 0.624 |
 | bp100 | 44.3 dB | 28.8 MHz | slow, 85 C | 44.1 dB | 0.630 |
 | bp110 | 44.2 dB | 40.8 MHz | fast, -40 C | 44.0 dB | 0.586 |
-| bp120 | 42.7 dB | 8.9 MHz | fast, -40 C | 42.5 dB | 0.563 |
+| bp120 | 42.7 dB | 8.9 MHz | fast, -40 C | 42.5 dB | 0.564 |
 | bp130 | 42.8 dB | 31 MHz | slow, 85 C | 42.7 dB | 0.549 |
 | bp140 | 44.1 dB | 71.1 MHz | fast, -40 C | 44.0 dB | 0.587 |
 | bp150 | 42.0 dB | 5.3 MHz | fast, -40 C | 41.8 dB | 0.522 |
@@ -145,7 +144,10 @@ g_unit on the 0.1 MHz grid, and the next column over the same sets with g_unit a
 These figures are the designer's pulse on DAC-averaged, exactly binary branches. The
 real-number model takes each branch's own conductance, the separate DACs and the lines' charge
 from the previous window. It was run in Icarus (`becora.model.sweep`, 0.5 MHz sweep, worse of
-the two cap sets) on the same seven `model_params.txt` files, outside the sign-off command.
+the two cap sets) on the seven `model_params.txt` files of the provisional corners file (the runs
+before the narrowing, whose parameters differ by under 0.1 %), outside the sign-off command. The
+model bench on the final bank gives 41.80, 41.01 and 41.52 dB at tt, slow and fast, bp30 worst at
+each (`signoff sim signoff/becora.toml model --corner tt,slow,fast`, revision cf0a5e3).
 
 | set | worst stopband of the bank on the model | setting |
 |---|---|---|
@@ -157,9 +159,10 @@ the two cap sets) on the same seven `model_params.txt` files, outside the sign-o
 | fast, -40 C | 40.9 dB | bp30 |
 | fast, 85 C | 41.5 dB | bp30 |
 
-The bank was written by `python3 -m taps.bank build --jobs 3` in 10 min 27 s of wall time and
-28 min of CPU time (1063 s user, 630 s system) while other simulations loaded the machine. One
-setting took 75 to 166 s.
+The provisional bank was written by `python3 -m taps.bank build --jobs 3` in 10 min 27 s of wall
+time and 28 min of CPU time (1063 s user, 630 s system) while other simulations loaded the
+machine, and the final one by the same commands run four at a time in 8 min 21 s (18 min 22 s
+user, 10 min 37 s system). One setting took 75 to 166 s.
 
 ## Regeneration and check
 
