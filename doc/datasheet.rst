@@ -271,12 +271,13 @@ delay of the logic.
 Results
 -------
 
-The figures below were printed by ``signoff run`` in the CI run of revision e83450e on a clean
+The figures below were printed by ``signoff run`` in the CI run of revision 7f4dc53 on a clean
 clone (``bash .ci/run``), unless a row names another run. In the source column, "extracted"
 means a bench with the drawn RDAC pair in it, extracted with capacitance only, and "schematic" a
 bench without it, whose blocks carry junction areas and estimated wire loads. "Model" means the
 real-number model with block parameters simulated at the same corner. Rejection figures are the
-worse of the two cap sets.
+worse of the two cap sets, each tone's phasor taken from one four-window run that holds it at 0
+and at 90 degrees.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -285,38 +286,31 @@ worse of the two cap sets.
    * - Run
      - What was run
      - Revision
-   * - CI e83450e
+   * - CI 7f4dc53
      - ``bash .ci/run`` on a clean clone, which runs ``signoff run`` on ``signoff/becora.toml``
-       (SIGNOFF OPEN, with ``model_agreement`` alone failing, on the pending list) and
-       ``signoff/rdac_pair.toml`` (SIGNOFF PASS)
-     - e83450e
-   * - CI 9000cb8
-     - the same, after a window bench was made to take the held offset off a mismatch sample,
-       which no CI bench runs; the same verdicts and the same figures as CI e83450e
-     - 9000cb8
-   * - CI 543cd24
-     - the same, after the window runs were shortened to 1.5 cycles of set 1's read-out and the
-       power run to the same length, with its currents averaged over its last 32 cycles; the same
-       verdicts, and every printed figure the same as CI e83450e but the power
-     - 543cd24
-   * - CI b308c14
-     - the same, after the window transients were given the cores longest run first and then in
-       the order of request; the same verdicts and figures as CI 543cd24 (the last CI run)
-     - b308c14
+       (SIGNOFF FAIL: ``sequencer_bench`` failed, because its expected samples still followed
+       the first-order pulse, and with it the planted logic fault; ``model_agreement`` failed
+       at slow, on the pending list) and ``signoff/rdac_pair.toml`` (SIGNOFF PASS)
+     - 7f4dc53
+   * - CI 2878aaf
+     - the same, after the sequencer bench's expected samples were given the exponential pulse
+     - 2878aaf
    * - make dnl-slow, make dnl-ss-low-res
      - ``rdac_dnl`` with 30 mismatch samples on the drawn array at slow, and with ss transistors
-       on low-resistance poly at 1.62 V and -40 C
-     - 7c3ad80
+       on low-resistance poly at 1.62 V and -40 C, with the single unit's switch at 1.4 um
+     - 91feab2
    * - make bandpass60-mismatch
      - ``bandpass60`` with three mismatch samples at tt and at fast on the drawn array, each
-       sample with a run with no input whose held offset is taken off
+       sample with a run with no input whose held offset is taken off, two runs a tone and the
+       earlier bank
      - 0c4d8c9
    * - make crossed
      - each block's shortest bench at six crossed corners, schematic
      - e6e8749
 
-The make targets' records name their own revisions. ``make crossed`` ran before the single
-unit's switch was widened in 7c3ad80 and was not run again.
+The make targets' records name their own revisions. ``make crossed`` and ``make
+bandpass60-mismatch`` ran before the single unit's switch was changed and before the bank was
+searched again, and were not run again.
 
 Specification rows
 ~~~~~~~~~~~~~~~~~~
@@ -335,44 +329,44 @@ Specification rows
      - Run
    * - ``lowpass_rejection``, lowpass setting, 2 MHz against 100 MHz
      - >= 35 dB
-     - 70.2 dB
-     - 56.1 dB
-     - 59.4 dB
+     - 62.1 dB
+     - 57.0 dB
+     - 58.0 dB
      - extracted
      - ``lowpass``
-     - CI e83450e
+     - CI 7f4dc53
    * - ``bandpass60_rejection``, 60 MHz setting, 60 MHz against 100 MHz
      - >= 30 dB
-     - 49.6 dB
-     - 48.0 dB
-     - 48.1 dB
+     - 44.8 dB
+     - 46.5 dB
+     - 48.7 dB
      - extracted
      - ``bandpass60``
-     - CI e83450e
+     - CI 7f4dc53
    * - ``scan_typical``, 150 MHz setting, 150 MHz against 100 MHz
      - >= 35 dB
-     - 62.0 dB
+     - 40.9 dB
      - not judged
      - not judged
      - extracted
      - ``scan150``
-     - CI e83450e
+     - CI 7f4dc53
    * - ``scan_corners``, the same figure at every corner
      - >= 35 dB
-     - 62.0 dB
-     - 54.6 dB
-     - 48.8 dB
+     - 40.9 dB
+     - 42.1 dB
+     - 43.7 dB
      - extracted
      - ``scan150``
-     - CI e83450e
+     - CI 7f4dc53
    * - ``dac_dnl``, conductance DNL, worst of 30 mismatch samples
      - <= 0.5 LSB
-     - 0.043 LSB
+     - 0.042 LSB
      - not judged
      - not judged
      - extracted
      - ``rdac_dnl``
-     - CI e83450e
+     - CI 7f4dc53
    * - ``pulse_gap``, gap between the two DACs' switch pulses, -40 C / 85 C
      - >= 150 ps
      - 310 / 351 ps
@@ -380,7 +374,7 @@ Specification rows
      - 208 / 241 ps
      - extracted
      - ``pulse_gap``
-     - CI e83450e
+     - CI 7f4dc53
    * - ``output_noise``, differential output noise at 85 C, estimate from .noise plus kT/C
      - <= 80 uV
      - 62.1 uV
@@ -388,23 +382,23 @@ Specification rows
      - 65.4 uV
      - schematic
      - ``noise``
-     - CI e83450e
+     - CI 7f4dc53
    * - ``power``, at 400 MS/s
      - <= 10 mW
-     - 3.84 mW
+     - 3.89 mW
      - not judged
      - not judged
      - extracted
      - ``power``
-     - CI 543cd24
+     - CI 7f4dc53
    * - ``model_agreement``, model against transistors on the lowpass rejection
      - <= 3 dB
-     - 7.32 dB
-     - 8.46 dB
-     - 4.20 dB
+     - 2.75 dB
+     - 5.79 dB
+     - 1.75 dB
      - model and extracted
      - ``lowpass``
-     - CI e83450e
+     - CI 7f4dc53
 
 The specification states power at the typical corner, and ``scan_typical`` shows the whole
 scanner at typical alone, so neither is judged at slow or fast. ``dac_dnl`` is a mismatch row
@@ -425,18 +419,18 @@ transient.
      - Run
    * - ``model_stopband``, worst stopband rejection of every setting over 0 to 200 MHz
      - >= 45 dB
-     - 36.7 dB
-     - 37.0 dB
-     - 36.4 dB
+     - 41.8 dB
+     - 41.0 dB
+     - 41.5 dB
      - model
-     - CI e83450e
-   * - ``model_h3_image``, image of the third LO harmonic
+     - CI 7f4dc53
+   * - ``model_h3_image``, image of the third LO harmonic, worst setting where it is an image
      - <= -30 dBc
-     - -8.0 dBc
-     - -5.8 dBc
-     - -9.1 dBc
+     - -43.1 dBc
+     - -41.2 dBc
+     - -41.3 dBc
      - model
-     - CI e83450e
+     - CI 7f4dc53
 
 Project rows
 ~~~~~~~~~~~~
@@ -457,12 +451,12 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - Run
    * - ``bandpass60_image``, 60 MHz setting, 60 MHz against its 140 MHz image
      - >= 35 dB
-     - 44.3 dB
-     - 58.4 dB
-     - 43.1 dB
+     - 45.6 dB
+     - 64.9 dB
+     - 44.0 dB
      - extracted
      - ``bandpass60``
-     - CI e83450e
+     - CI 7f4dc53
    * - ``pulse_stray``, switch-gate pulses outside their own phase, -40 C / 85 C
      - 0
      - 0 / 0
@@ -470,7 +464,7 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - 0 / 0
      - extracted
      - ``pulse_gap``
-     - CI e83450e
+     - CI 7f4dc53
    * - ``pulse_width_match``, DAC A and B pulse-width difference, worst of 10 mismatch samples
      - <= 46 ps
      - 40.6 ps
@@ -478,23 +472,23 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - not judged
      - extracted
      - ``pulse_gap``
-     - CI e83450e
+     - CI 7f4dc53
    * - ``lowpass_sets``, passband agreement of the two cap sets, lowpass setting
      - <= 10 %
-     - 3.3 %
-     - 4.7 %
-     - 2.3 %
+     - 3.0 %
+     - 4.3 %
+     - 1.7 %
      - extracted
      - ``lowpass``
-     - CI e83450e
+     - CI 7f4dc53
    * - ``scan_sets``, the same at the 150 MHz setting
      - <= 10 %
-     - 5.0 %
-     - 6.0 %
-     - 2.1 %
+     - 3.5 %
+     - 5.6 %
+     - 1.4 %
      - extracted
      - ``scan150``
-     - CI e83450e
+     - CI 7f4dc53
    * - ``lowpass_reset``, residue of each cap set's reset while running, lowpass setting
      - <= 1 mV
      - below 0.05 uV
@@ -502,7 +496,7 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - 0.1 uV
      - extracted
      - ``lowpass``
-     - CI e83450e
+     - CI 7f4dc53
    * - ``scan_reset``, the same at the 150 MHz setting
      - <= 1 mV
      - below 0.05 uV
@@ -510,7 +504,7 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - 0.1 uV
      - extracted
      - ``scan150``
-     - CI e83450e
+     - CI 7f4dc53
    * - ``readout_memory``, change of a held sample per volt of the one before it, -40 C / 85 C
      - <= 100 ppm
      - 0.003 / 0.022 ppm
@@ -518,31 +512,40 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - 0.003 / 0.28 ppm
      - schematic
      - ``sampler_memory``
-     - CI e83450e
-   * - ``c1_recharge``, R_unit C1 of the worst unit
+     - CI 7f4dc53
+   * - ``c1_recharge``, R_unit C1 of the worst unit, -40 C / 85 C
      - <= 0.6 ns
-     - 0.50 ns
-     - 0.59 ns
-     - 0.41 ns
+     - 0.455 / 0.487 ns
+     - 0.558 / 0.598 ns
+     - 0.357 / 0.382 ns
      - extracted
      - ``c1_charge``
-     - CI e83450e
-   * - ``c1_branch_scaling``, C1 of branch 5 over 32 times that of branch 0
+     - CI 7f4dc53
+   * - ``c1_branch_scaling``, C1 of branch 5 over 32 times that of branch 0, -40 C / 85 C
      - 0.9 to 1.1
-     - 0.924
-     - 0.928
-     - 0.920
+     - 0.978 / 0.978
+     - 0.980 / 0.980
+     - 0.976 / 0.976
      - extracted
      - ``c1_charge``
-     - CI e83450e
-   * - ``settings_stopband``, worst rejection over the whole stopband of every setting
+     - CI 7f4dc53
+   * - ``scan_stopband``, 150 MHz setting, 150 MHz against its table's worst stopband frequency
+       (5.3 MHz)
      - >= 35 dB
-     - 36.7 dB
-     - 37.0 dB
-     - 36.4 dB
+     - 43.3 dB
+     - 45.2 dB
+     - 42.9 dB
+     - extracted
+     - ``scan150``
+     - CI 7f4dc53
+   * - ``settings_stopband``, worst rejection over the whole stopband of every setting
+     - >= 40 dB
+     - 41.8 dB
+     - 41.0 dB
+     - 41.5 dB
      - model
      - ``model``
-     - CI e83450e
+     - CI 7f4dc53
    * - Least V_SD of the follower current sources with a full-scale tone, printed and held by
        no row
      - >= 0.2 V
@@ -551,7 +554,7 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - 1.18 V
      - extracted
      - ``lowpass``
-     - CI e83450e
+     - CI 7f4dc53
 
 The limit of ``pulse_width_match`` is the difference at which the image that the widths alone
 cause stays 6 dB above the 35 dB of ``bandpass60_image``. The headroom limit is a budget of the
@@ -569,12 +572,12 @@ Mismatch and crossed corners
      - Run
      - Source
    * - Conductance DNL, 30 samples at slow
-     - 0.321 LSB worst (revision 7c3ad80)
+     - 0.356 LSB worst (revision 91feab2); 0.321 LSB with the single unit's NMOS at 1.5 um
      - make dnl-slow
      - extracted
    * - Conductance DNL, 30 samples, ss transistors on low-resistance poly at 1.62 V and -40 C
-     - 0.412 LSB worst (revision 7c3ad80); 0.5002 LSB before the single unit's switch was
-       widened from 1.3 to 1.5 um
+     - 0.452 LSB worst (revision 91feab2, single unit's NMOS 1.4 um and PMOS 0.42 um); 0.412
+       LSB at 1.5 um and 0.65 um, 0.5002 LSB at 1.3 um and 0.65 um
      - make dnl-ss-low-res
      - extracted
    * - 60 MHz setting, 60 MHz against 100 MHz, 3 samples, each set's held offset taken off
@@ -625,11 +628,12 @@ corners".
      - ss, 1.62 V, 85 C, low R and C
 
 The two switch figures are budgets of the design review, not rows, and both are missed. The unit
-switch also misses 3 % at the locked slow corner (9 to 21 % over 30 samples, make dnl-slow at
-revision 7c3ad80). Three recorded attempts reach 3 % only with R_unit C1 of 0.9 to 1.3 ns
-against 0.6 ns, so the switch stays near its least size; only the single unit's NMOS is 1.5 um
-in place of 1.3 um, for the DNL (design note "Unit switch resistance at mid-supply, slow
-corner").
+switch also misses 3 % at the locked slow corner (12 to 28 % over 30 samples, make dnl-slow at
+revision 91feab2). Three recorded attempts reach 3 % only with R_unit C1 of 0.9 to 1.3 ns
+against 0.6 ns, so the switch stays near its least size. The single unit's NMOS is 1.4 um in
+place of 1.3 um, for the DNL, and its PMOS 0.42 um, so that R_unit C1 holds 0.6 ns at slow and
+85 C (design notes "Unit switch resistance at mid-supply, slow corner" and "R_unit C1 at both
+temperature ends").
 
 The drawn RDAC pair
 -------------------
@@ -637,12 +641,12 @@ The drawn RDAC pair
 The pair is drawn in Magic by ``layout/rdac_pair.tcl`` as two rows of 126 unit columns at a 4 um
 pitch, the second row the point reflection of the first, with dummy columns at the row ends and
 at the centre and short dummies at the resistor ends. Each branch's units sit in groups of four
-with their own switch set beside them (branch 1 as a pair, branch 0 single, its NMOS 1.5 um
-wide), and the groups of DAC A, DAC B and every branch are placed about one centroid. The DAC
+with their own switch set beside them (branch 1 as a pair, branch 0 single, its NMOS 1.4 um
+and its PMOS 0.42 um wide), and the groups of DAC A, DAC B and every branch are placed about one centroid. The DAC
 outputs run between vss shields on tracks that are alike for all four, and both rows share one
 set of gate tracks. The GDS is built by ``make layout`` and is not committed.
 
-The figures below are from ``signoff run signoff/rdac_pair.toml`` in CI e83450e, which ended in
+The figures below are from ``signoff run signoff/rdac_pair.toml`` in CI 7f4dc53, which ended in
 SIGNOFF PASS. Every figure comes from the drawn layout, and the electrical ones from its extracted
 netlist.
 
@@ -667,11 +671,11 @@ netlist.
      -
      -
    * - C1 per unit, mean (least to most, the most on the single unit)
-     - 4.58 (4.58 to 4.95) fF
-     - 5.09 (5.08 to 5.48) fF
-     - 4.08 (4.07 to 4.43) fF
+     - 4.56 (4.55 to 4.66) fF at -40 C
+     - 5.09 (5.08 to 5.19) fF
+     - 4.07 (4.07 to 4.17) fF
    * - R_unit
-     - 100.5 kohm
+     - 97.6 kohm at -40 C
      - 107.5 kohm
      - 91.6 kohm
    * - ``extracted_output_balance``, largest difference between the four outputs' capacitances
@@ -685,9 +689,9 @@ netlist.
      -
      -
    * - ``extracted_c1_recharge`` (limit 0.6 ns) and ``extracted_c1_branch_scaling`` (0.9 to 1.1)
-     - 0.50 ns, 0.924
-     - 0.59 ns, 0.928
-     - 0.41 ns, 0.920
+     - 0.455 / 0.487 ns, 0.978 at -40 / 85 C
+     - 0.558 / 0.598 ns, 0.980
+     - 0.357 / 0.382 ns, 0.976
 
 The two capacitance rows read the extracted netlist, which no corner changes, so they are judged
 at tt only.
@@ -1007,7 +1011,8 @@ The plot below shows each setting's response from the model, relative to its own
 the transistor points of the three whole-scanner benches at tt in the colour of their setting. A
 pass point lies at 0 dB by definition, and a stop point at minus the bench's rejection. The plot
 was drawn by ``make plots PLOT_RUN=...`` (``doc/plots.py settings``) from the ``model`` bench's
-sweep at tt and the ``values.csv`` of CI e83450e.
+sweep at tt and the ``values.csv`` of the CI run of 7f4dc53, whose bank and benches are those
+of this release.
 
 .. figure:: settings_response.png
    :width: 800
@@ -1091,9 +1096,8 @@ Power
 -----
 
 Power is taken at tt by the ``power`` bench, the whole scanner running the 150 MHz setting at
-400 MS/s on the extracted RDAC pair, in CI 543cd24, averaged over the last 32 cycles of the
-run (two windows, a whole period of both cap sets; CI e83450e averaged over 48 cycles from the
-first window and gave 1.60, 1.40, 0.83 and 3.83 mW).
+400 MS/s on the extracted RDAC pair, in CI 7f4dc53, averaged over the last 32 cycles of the
+run (two windows, a whole period of both cap sets).
 
 .. list-table::
    :header-rows: 1
@@ -1106,14 +1110,14 @@ first window and gave 1.60, 1.40, 0.83 and 3.83 mW).
      - 1.60 mW
      - extracted
    * - ``vddd``, clock converters, switch drivers and standard cells
-     - 1.41 mW
+     - 1.47 mW
      - extracted
    * - Sequencer, estimated by OpenSTA from its synthesized netlist and the activity of the
        same workload, without a clock tree
-     - 0.83 mW
+     - 0.82 mW
      - synthesized netlist
    * - Total (limit 10 mW)
-     - 3.84 mW
+     - 3.89 mW
      -
 
 The co-simulated sequencer draws nothing in ngspice, which is why its share is estimated
@@ -1132,22 +1136,28 @@ one of them stands, except a row that analysis and three recorded attempts show 
    * - Item
      - State
    * - ``model_agreement``
-     - The model and the transistors differ on the lowpass rejection by 7.32, 8.46 and 4.20 dB
-       at tt, slow and fast in CI e83450e, against 3 dB, while the pass gains agree within 3 %.
-       The 100 MHz residue is about 1/1000 of the passband. Against tight tolerances the
-       transistors' figure at tt rises by 4 dB, away from the model, so the miss lies in the
-       model. Five attempts are recorded in the design note "Model against transistors at the
-       fast corner".
+     - The model and the transistors differ on the lowpass rejection by 2.75, 5.79 and 1.75 dB
+       at tt, slow and fast in CI 7f4dc53, against 3 dB. At slow, set 1 lies within 0.5 dB of
+       the model, and set 0, whose 0 degree window is the first after ``run`` rises, carries a
+       100 MHz response that neither set 1 nor the model shows. Six attempts are recorded in the
+       design note "Model against transistors at the fast corner".
    * - ``dr2:unit_switch_slow``
-     - The single unit's switch is 9.6 to 22.2 kohm (9 to 21 % of R_unit) at mid-supply at slow,
-       against 3 %.
+     - The single unit's switch is 12.7 to 30.3 kohm (12 to 28 % of R_unit) at mid-supply at
+       slow, against 3 %.
+   * - ``ci:window_transient``
+     - A whole-scanner transient holds both phases of a tone in four windows, 75.5 clock cycles
+       (108.5 for the port-written run), and takes 470 to 1,400 CPU-seconds against 210.
+   * - ``sweep:stopband_transistors``
+     - ``make stopband-transistors`` has been run on the 150 MHz setting alone (45.6 dB on the
+       transistors, 42.0 dB in the model, at fast and -40 C), not yet on the whole bank.
 
 CI e83450e took 46 min 31 s on eight cores and 338 CPU-minutes, CI 9000cb8 48 min 49 s and
 329 CPU-minutes, CI 543cd24, with shorter window runs, 53 min 29 s and 394 CPU-minutes (the
 same transients took 10 to 20 % more CPU time than in the earlier runs, on the same machine
 kind), CI 7c2839a, with the cores handed out in the order of request, 55 min 4 s and 380
 CPU-minutes, and CI b308c14, with the longest runs first, 49 min 55 s and 375 CPU-minutes, each
-with the same verdicts and figures. All are above the 30-minute aim, the 45-minute ceiling and the 200 CPU-minutes that keep
+with the same verdicts and figures. CI 7f4dc53, with one four-window run a tone and the stopband
+tone on ``scan150``, took 45 min 36 s and 329 CPU-minutes. All are above the 30-minute aim, the 45-minute ceiling and the 200 CPU-minutes that keep
 CI within its limit on a two-core machine. The 43 whole-scanner transients that the locked rows
 define need about 235 CPU-minutes alone at the rates measured on an idle core (design note
 "Whole-scanner transient too slow"), so the 200 CPU-minutes are out of reach for these benches.

@@ -30,8 +30,8 @@ Findings on the architecture
      - A 0.42 um unit switch at mid-supply varies the unit conductance by 2.5 % or more, and
        the DNL of 30 samples reaches 0.5 to 0.9 LSB.
      - high
-     - Unit transmission gate of a 1.3 um low-threshold NMOS per unit (1.5 um for the single
-       unit) and a 0.65 um low-threshold PMOS.
+     - Unit transmission gate of a 1.3 um low-threshold NMOS per unit (1.4 um for the single
+       unit) and a 0.65 um low-threshold PMOS (0.42 um for the single unit).
        The 3 % bound holds at typical only. At the slow corner (ss, 1.62 V, -40 C) no
        1.8 V switch of sensible size reaches it at mid-supply, which is recorded in the notes.
      - ``rdac_dnl`` with 30 samples prints ``switch_ohm`` and ``g_full_source_us``;
@@ -181,8 +181,8 @@ bench.
      - Not met. Three recorded attempts (a 5.2 um NMOS, a 5.2 um PMOS, and both) reach 3 % only
        with R_unit C1 of 0.9 to 1.3 ns against the 0.6 ns of DR4, so the budget stays open with
        its best figure. The DNL that it threatens holds on the extracted array, with the single
-       unit's NMOS widened to 1.5 um: 0.321 LSB worst of 30 samples at slow and 0.412 LSB with
-       ss transistors on low-resistance poly.
+       unit's NMOS at 1.4 um and PMOS at 0.42 um: 0.356 LSB worst of 30 samples at slow and
+       0.452 LSB with ss transistors on low-resistance poly.
      - ``make dnl-slow`` and ``make dnl-ss-low-res``, recorded in
        ``doc/notes/unit-switch-at-slow.md``. Open on the pending list as
        ``dr2:unit_switch_slow``.
@@ -228,7 +228,8 @@ bench.
        the select switch at ss, 1.62 V and 85 C (46.2 ohm against the 40 ohm of DR10). On the
        extracted array, 30 mismatch samples of ``rdac_dnl`` with ss transistors on
        low-resistance poly at -40 C reached 0.5002 LSB in one sample; with the single unit's
-       NMOS widened from 1.3 to 1.5 um they reach 0.412 LSB.
+       NMOS widened from 1.3 to 1.5 um they reach 0.412 LSB, and with the 1.4 um NMOS and
+       0.42 um PMOS that hold R_unit C1 at 85 C, 0.452 LSB.
      - ``make crossed``, ``make dnl-ss-low-res`` and the tables in
        ``doc/notes/crossed-corners.md`` and ``doc/notes/unit-switch-at-slow.md``.
    * - C8

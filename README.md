@@ -26,59 +26,58 @@ Periodically Time Varying Circuit" (J. Yang, M.S. thesis, UCLA, 2018), chapters 
 
 ## Results
 
-The figures below were printed by `signoff run` in a `.ci/run` of revision e83450e on a clean
+The figures below were printed by `signoff run` in a `.ci/run` of revision 7f4dc53 on a clean
 clone, where each bench runs at tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast
 (ff, 1.98 V, 85 C, low R and C). `rdac_pair` is simulated from its drawn layout, extracted with
 capacitance only. Every other analog block is its schematic with junction areas and estimated
 wire loads, and the sequencer is co-simulated behind kit standard cells. In the source column,
 "extracted" means a bench with the drawn RDAC pair in it, "schematic" one without it, and
 "model" the real-number model with block parameters simulated at the same corner on the
-extracted array. Rejection figures are the worse of the two cap sets. The run ended in SIGNOFF
-OPEN for `signoff/becora.toml`, where `model_agreement` alone failed and stands open on the
-pending list, while every other row and the three planted faults were met, and in SIGNOFF PASS
-for `signoff/rdac_pair.toml`. The CI run of revision 9000cb8, where a window bench also takes
-the held offset off a mismatch sample (which no CI bench runs), ended the same way and printed
-the same figures, and so did the later ones, of revisions 543cd24, 7c2839a and b308c14 (the
-last), whose window runs stop sooner and whose power run averages over its last 32 cycles: they
-printed every figure as e83450e did but the power, which the table gives from 543cd24 (b308c14
-printed the same 3.835 mW).
+extracted array. Rejection figures are the worse of the two cap sets, each tone's phasor taken
+from one four-window run that holds it at 0 and at 90 degrees. That run failed the sequencer
+bench, whose expected samples still followed the first-order pulse, and so the planted logic
+fault. Revision 2878aaf mends the bench alone, and the figures are those of the later run's
+revision where its CI run repeats them (see the closing records of CI time). `model_agreement`
+misses at slow and stands open on the pending list, and `signoff/rdac_pair.toml` ended in
+SIGNOFF PASS.
 
 | figure | limit | tt | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
-| lowpass, 2 MHz against 100 MHz | >= 35 dB | 70.2 dB | 56.1 dB | 59.4 dB | extracted | `lowpass` |
-| 60 MHz setting, 60 MHz against 100 MHz | >= 30 dB | 49.6 dB | 48.0 dB | 48.1 dB | extracted | `bandpass60` |
-| 60 MHz setting, 60 MHz against its 140 MHz image | >= 35 dB | 44.3 dB | 58.4 dB | 43.1 dB | extracted | `bandpass60` |
-| 150 MHz setting, 150 MHz against 100 MHz | >= 35 dB | 62.0 dB | 54.6 dB | 48.8 dB | extracted | `scan150` |
-| model against transistors, lowpass rejection | <= 3 dB | 7.32 dB | 8.46 dB | 4.20 dB | model and extracted | `lowpass` |
-| worst whole-stopband rejection of every setting | >= 35 dB | 36.7 dB | 37.0 dB | 36.4 dB | model | `model` |
-| stretch: the same | >= 45 dB | 36.7 dB | 37.0 dB | 36.4 dB | model | `model` |
-| stretch: LO third-harmonic image, worst setting | <= -30 dBc | -8.0 dBc | -5.8 dBc | -9.1 dBc | model | `model` |
+| lowpass, 2 MHz against 100 MHz | >= 35 dB | 62.1 dB | 57.0 dB | 58.0 dB | extracted | `lowpass` |
+| 60 MHz setting, 60 MHz against 100 MHz | >= 30 dB | 44.8 dB | 46.5 dB | 48.7 dB | extracted | `bandpass60` |
+| 60 MHz setting, 60 MHz against its 140 MHz image | >= 35 dB | 45.6 dB | 64.9 dB | 44.0 dB | extracted | `bandpass60` |
+| 150 MHz setting, 150 MHz against 100 MHz | >= 35 dB | 40.9 dB | 42.1 dB | 43.7 dB | extracted | `scan150` |
+| 150 MHz setting, 150 MHz against its table's worst stopband frequency (5.3 MHz) | >= 35 dB | 43.3 dB | 45.2 dB | 42.9 dB | extracted | `scan150` |
+| model against transistors, lowpass rejection | <= 3 dB | 2.75 dB | 5.79 dB | 1.75 dB | model and extracted | `lowpass` |
+| worst whole-stopband rejection of every setting | >= 40 dB (project row) | 41.8 dB | 41.0 dB | 41.5 dB | model | `model` |
+| stretch: the same | >= 45 dB | 41.8 dB | 41.0 dB | 41.5 dB | model | `model` |
+| stretch: LO third-harmonic image, worst setting where it is an image | <= -30 dBc | -43.1 dBc | -41.2 dBc | -41.3 dBc | model | `model` |
+| the same, where it folds inside the guard band (the 100 MHz setting) | printed | -8.2 dBc | -5.9 dBc | -9.2 dBc | model | `model` |
 | pulse gap at the switch gates, -40 C / 85 C | >= 150 ps | 310 / 351 ps | 492 / 517 ps | 208 / 241 ps | extracted | `pulse_gap` |
 | switch-gate pulses outside their phase | 0 | 0 | 0 | 0 | extracted | `pulse_gap` |
 | DAC A and B pulse-width difference, worst of 10 mismatch samples | <= 46 ps | 40.6 ps | | | extracted | `pulse_gap` |
 | output noise at 85 C, estimate from .noise plus kT/C | <= 80 uV | 62.1 uV | 59.0 uV | 65.4 uV | schematic | `noise` |
-| conductance DNL, worst of 30 mismatch samples | <= 0.5 LSB | 0.043 LSB | | | extracted | `rdac_dnl` |
-| power at 400 MS/s (CI 543cd24) | <= 10 mW | 3.84 mW | | | extracted | `power` |
+| conductance DNL, worst of 30 mismatch samples | <= 0.5 LSB | 0.042 LSB | | | extracted | `rdac_dnl` |
+| power at 400 MS/s | <= 10 mW | 3.89 mW | | | extracted | `power` |
 | read-out memory, -40 C / 85 C | <= 100 ppm | 0.003 / 0.022 | 0.91 / 35.2 | 0.003 / 0.28 | schematic | `sampler_memory` |
-| cap-set agreement, lowpass / 150 MHz | <= 10 % | 3.3 / 5.0 % | 4.7 / 6.0 % | 2.3 / 2.1 % | extracted | `lowpass`, `scan150` |
-| R_unit C1 of the worst unit | <= 0.6 ns | 0.50 ns | 0.59 ns | 0.41 ns | extracted | `c1_charge` |
-| C1 of branch 5 over 32 times branch 0 | 0.9 to 1.1 | 0.924 | 0.928 | 0.920 | extracted | `c1_charge` |
+| cap-set agreement, lowpass / 150 MHz | <= 10 % | 3.0 / 3.5 % | 4.3 / 5.6 % | 1.7 / 1.4 % | extracted | `lowpass`, `scan150` |
+| R_unit C1 of the worst unit, -40 C / 85 C | <= 0.6 ns | 0.455 / 0.487 ns | 0.558 / 0.598 ns | 0.357 / 0.382 ns | extracted | `c1_charge` |
+| C1 of branch 5 over 32 times branch 0, -40 C / 85 C | 0.9 to 1.1 | 0.978 / 0.978 | 0.980 / 0.980 | 0.976 / 0.976 | extracted | `c1_charge` |
 | least V_SD of the follower current sources, full-scale tone | >= 0.2 V | 0.80 V | 0.41 V | 1.18 V | extracted | `lowpass` |
-| sequencer bench and reset test, failed checks | 0 | 0 | | | RTL and model | `sequencer` |
+| sequencer bench and reset test, failed checks | 0 | 0 (`verif/run.sh` on 2878aaf) | | | RTL and model | `sequencer` |
 | sequencer setup and hold slack, routed, 5 % derate | >= 0 ns | setup 0.111 ns (slow), hold 0.312 ns (fast) | | | routed netlist | `flow` |
 | routing and DRC violations of the flow | 0 | 0 | | | routed netlist | `flow` |
 
-The power figure, from the CI run of 543cd24 (which averages the supply currents over the run's
-last 32 cycles, a whole period of both cap sets; CI e83450e gave 3.83 mW over 48 cycles), holds
-1.60 mW from `vdda`, 1.41 mW from `vddd` (clock converters, switch drivers and standard cells)
-and 0.83 mW for the sequencer, estimated by OpenSTA from its
+The power figure averages the supply currents over the run's last 32 cycles, a whole period of
+both cap sets, and holds 1.60 mW from `vdda`, 1.47 mW from `vddd` (clock converters, switch
+drivers and standard cells) and 0.82 mW for the sequencer, estimated by OpenSTA from its
 synthesized netlist and the activity of the same workload, without a clock tree. The model's
 figure of every setting, its parameters and its sweeps are in the datasheet
 (`doc/datasheet.rst`) and in the notes "Real-number model" and "Model sweeps beyond CI". The
-model misses the transistors' lowpass rejection by 4.2 to 8.5 dB, although the pass gains agree
-within 3 %, and the row stands open (note "Model against transistors at the fast corner"). The
-transistors' figure itself carries the simulator's error: on revision 5ecbde3, whose bench gave
-70.0 dB at tt, its two 100 MHz runs at tight tolerances gave 74.0 dB, further from the model.
+100 MHz tone of the lowpass bench lies 15 dB under its table's stopband floor in the model, and
+the model misses the transistors there by 5.8 dB at slow, where set 0, whose 0 degree window is
+the first after `run` rises, carries a 100 MHz response that set 1 and the model do not (note
+"Model against transistors at the fast corner").
 
 ### The drawn RDAC pair
 
@@ -88,15 +87,16 @@ centre, and short dummies at the resistor ends. Each branch's units sit in group
 their own switch set beside them (branch 1 as a pair, branch 0 single), and every group of DAC A,
 DAC B and every branch is placed about one centroid. The DAC outputs run between vss shields on
 tracks that are alike for all four, and both rows share one set of gate tracks. The figures below
-are from `signoff run signoff/rdac_pair.toml` in the same CI run, which ended in SIGNOFF PASS.
+are from `signoff run signoff/rdac_pair.toml` in the same CI run, which ended in SIGNOFF PASS,
+with the single unit's switch at 1.4 um NMOS and 0.42 um PMOS.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | DRC (KLayout deck and Magic) | clean | | |
 | LVS | match, 524 devices | | |
 | area | 181,080 um2 (546.8 x 330.9 um) | | |
-| C1 per unit, mean (least to most, the most on the single unit) | 4.58 (4.58 to 4.95) fF | 5.09 (5.08 to 5.48) fF | 4.08 (4.07 to 4.43) fF |
-| R_unit | 100.5 kohm | 107.5 kohm | 91.6 kohm |
+| C1 per unit, mean (least to most, the most on the single unit), `c1_charge` in the same run | 4.56 (4.55 to 4.66) fF at -40 C | 5.09 (5.08 to 5.19) fF | 4.07 (4.07 to 4.17) fF |
+| R_unit | 97.6 kohm at -40 C | 107.5 kohm | 91.6 kohm |
 | largest difference between the four outputs' capacitances | 0.91 fF (limit 3) | | |
 | largest coupling between a DAC A and a DAC B output | 1.80 fF (limit 2) | | |
 
@@ -106,35 +106,37 @@ are from `signoff run signoff/rdac_pair.toml` in the same CI run, which ended in
 
 Sixteen tap tables are committed: the lowpass and a bandpass every 10 MHz from 10 to 150 MHz,
 each generated by the tap designer with its own command in its header (`make taps-check`
-regenerates all 16 byte for byte). The model gives each setting's pass gain and its worst
-rejection over the whole stopband, every frequency from 0 to 200 MHz at least 50 MHz (40 MHz at
-60 MHz) from the centre and from its mirror, in the CI run of e83450e:
+regenerates all 16 byte for byte). The designer judges a table on the model's pulse transfer with
+the block parameters of every corner at both temperature ends (`make corners`), and searches its
+codes for the whole stopband. The model gives each setting's pass gain and its worst rejection
+over the whole stopband, every frequency from 0 to 200 MHz at least 50 MHz (40 MHz at 60 MHz)
+from the centre and from its mirror, in the CI run of 7f4dc53:
 
 | setting | pass gain, tt | worst stopband, tt / slow / fast |
 |---|---|---|
-| lowpass | 0.811 | 41.7 / 41.4 / 41.9 dB |
-| bp10 | 0.744 | 43.7 / 44.0 / 41.7 dB |
-| bp20 | 0.658 | 42.3 / 41.4 / 39.3 dB |
-| bp30 | 0.567 | 42.7 / 43.8 / 39.6 dB |
-| bp40 | 0.677 | 44.0 / 43.6 / 40.1 dB |
-| bp50 | 0.660 | 42.6 / 42.6 / 40.5 dB |
-| bp60 | 0.658 | 39.6 / 39.2 / 39.1 dB |
-| bp70 | 0.663 | 41.7 / 40.8 / 41.5 dB |
-| bp80 | 0.640 | 42.6 / 42.8 / 41.9 dB |
-| bp90 | 0.648 | 42.1 / 43.3 / 39.6 dB |
-| bp100 | 0.586 | 41.2 / 41.5 / 40.4 dB |
-| bp110 | 0.625 | 41.5 / 42.1 / 39.5 dB |
-| bp120 | 0.618 | 41.0 / 41.7 / 38.0 dB |
-| bp130 | 0.583 | 41.8 / 42.6 / 40.2 dB |
-| bp140 | 0.572 | 39.7 / 39.9 / 37.7 dB |
-| bp150 | 0.477 | 36.7 / 37.0 / 36.4 dB |
+| lowpass | 0.810 | 44.7 / 44.5 / 44.5 dB |
+| bp10 | 0.643 | 45.5 / 45.3 / 44.9 dB |
+| bp20 | 0.590 | 42.4 / 41.6 / 42.6 dB |
+| bp30 | 0.603 | 41.8 / 41.0 / 41.5 dB |
+| bp40 | 0.544 | 42.9 / 43.5 / 42.2 dB |
+| bp50 | 0.513 | 43.9 / 42.6 / 43.5 dB |
+| bp60 | 0.509 | 42.8 / 41.9 / 42.0 dB |
+| bp70 | 0.625 | 45.8 / 45.7 / 45.5 dB |
+| bp80 | 0.539 | 44.7 / 43.9 / 44.2 dB |
+| bp90 | 0.572 | 44.1 / 44.0 / 43.7 dB |
+| bp100 | 0.577 | 44.8 / 44.4 / 44.7 dB |
+| bp110 | 0.537 | 44.7 / 43.9 / 44.6 dB |
+| bp120 | 0.499 | 43.0 / 43.0 / 42.7 dB |
+| bp130 | 0.489 | 43.2 / 42.9 / 42.9 dB |
+| bp140 | 0.538 | 44.7 / 44.8 / 44.3 dB |
+| bp150 | 0.479 | 43.8 / 43.4 / 42.4 dB |
 
 ### Mismatch and crossed corners
 
 | record | result | run | source |
 |---|---|---|---|
-| conductance DNL, 30 samples at slow | 0.321 LSB worst (revision 7c3ad80) | `make dnl-slow` | extracted |
-| conductance DNL, 30 samples, ss with low-resistance poly at -40 C | 0.412 LSB worst (revision 7c3ad80; 0.5002 before the single unit's switch was widened) | `make dnl-ss-low-res` | extracted |
+| conductance DNL, 30 samples at slow | 0.356 LSB worst (the single unit's switch narrowed to 1.4 um; 0.321 LSB at 1.5 um) | `make dnl-slow` | extracted |
+| conductance DNL, 30 samples, ss with low-resistance poly at -40 C | 0.452 LSB worst (1.4 um; 0.412 LSB at 1.5 um, 0.5002 at 1.3 um) | `make dnl-ss-low-res` | extracted |
 | the 60 MHz setting, 60 MHz against 100 MHz, 3 samples, each set's held offset taken off | 48.2 to 50.7 dB at tt, 47.6 to 52.6 dB at fast (limit 30 dB), revision 0c4d8c9 | `make bandpass60-mismatch` | extracted |
 | the 60 MHz setting, 60 MHz against its 140 MHz image, 3 samples, offset taken off | 39.8 to 44.6 dB at tt, 39.3 to 43.7 dB at fast (the nominal row's 35 dB), revision 0c4d8c9 | `make bandpass60-mismatch` | extracted |
 
@@ -152,6 +154,7 @@ The records are in `doc/notes/crossed-corners.md` and `doc/notes/unit-switch-at-
 | 543cd24 | 53 min 29 s | 394 CPU-minutes (23,615 s and 186 s) | `bandpass60` at slow, 50 min |
 | 7c2839a | 55 min 4 s | 380 CPU-minutes (22,628 s and 181 s) | `scan150` at fast, 35 min |
 | b308c14 | 49 min 55 s | 375 CPU-minutes (22,300 s and 176 s) | `lowpass` at slow, 37 min |
+| 7f4dc53 | 45 min 36 s | 329 CPU-minutes (19,567 s and 164 s) | the `becora` configuration's rows, 41.6 min |
 
 All are above the 30-minute aim, the 45-minute ceiling and the 200 CPU-minutes that keep CI
 within its limit on a two-core machine, and all ended green with the same verdicts and figures
@@ -162,6 +165,9 @@ time includes its wait for cores: in 7c2839a the cores went to the transients in
 request, which bounded the longest command at 35 minutes but left the port-written run that
 asks last alone at the end, and from b308c14 the longest runs go first. In the run of b308c14
 the largest transient of each whole-scanner command took 371 to 688 CPU-seconds.
+From 7f4dc53 every tone takes one four-window run that holds both its phases, and `scan150` adds
+its table's worst stopband tone, so the three window benches simulate 637 clock cycles a corner
+against 667.5 before. Its largest transients took 528 to 763 CPU-seconds.
 
 On an idle core a whole-scanner transient costs 6.2 (stopband) to 7.6 (passband) CPU-seconds a
 clock cycle, 77 % of it the device equations, and its loading and expansion take under 5
