@@ -293,7 +293,10 @@ and at 90 degrees.
        at slow, on the pending list) and ``signoff/rdac_pair.toml`` (SIGNOFF PASS)
      - 7f4dc53
    * - CI 2878aaf
-     - the same, after the sequencer bench's expected samples were given the exponential pulse
+     - the same, after the sequencer bench's expected samples were given the exponential pulse:
+       SIGNOFF OPEN for ``signoff/becora.toml``, with ``model_agreement`` alone failing, on the
+       pending list, every other row and the three planted faults met, every figure the same as
+       CI 7f4dc53 but the sequencer bench's, and SIGNOFF PASS for ``signoff/rdac_pair.toml``
      - 2878aaf
    * - make dnl-slow, make dnl-ss-low-res
      - ``rdac_dnl`` with 30 mismatch samples on the drawn array at slow, and with ss transistors
@@ -1075,22 +1078,22 @@ and drives the DAC codes and the cap-set controls. In ngspice it runs under ``d_
      - 0
      - 0
      - RTL
-     - CI e83450e
+     - CI 2878aaf
    * - ``sequencer_setup_slack``, worst setup slack at slow and fast with a 5 % derate, routed
      - >= 0 ns
      - 0.111 ns (slow)
      - flow
-     - CI e83450e
+     - CI 2878aaf
    * - ``sequencer_hold_slack``, worst hold slack at slow and fast with a 5 % derate, routed
      - >= 0 ns
      - 0.312 ns (fast)
      - flow
-     - CI e83450e
+     - CI 2878aaf
    * - ``sequencer_route``, routing and DRC violations left by the stock flow
      - 0
      - 0
      - flow
-     - CI e83450e
+     - CI 2878aaf
 
 Power
 -----
@@ -1157,7 +1160,8 @@ same transients took 10 to 20 % more CPU time than in the earlier runs, on the s
 kind), CI 7c2839a, with the cores handed out in the order of request, 55 min 4 s and 380
 CPU-minutes, and CI b308c14, with the longest runs first, 49 min 55 s and 375 CPU-minutes, each
 with the same verdicts and figures. CI 7f4dc53, with one four-window run a tone and the stopband
-tone on ``scan150``, took 45 min 36 s and 329 CPU-minutes. All are above the 30-minute aim, the 45-minute ceiling and the 200 CPU-minutes that keep
+tone on ``scan150``, took 45 min 36 s and 329 CPU-minutes, and CI 2878aaf, beside a sweep at the
+lowest priority, 55 min 5 s and 305 CPU-minutes. All are above the 30-minute aim, the 45-minute ceiling and the 200 CPU-minutes that keep
 CI within its limit on a two-core machine. The 43 whole-scanner transients that the locked rows
 define need about 235 CPU-minutes alone at the rates measured on an idle core (design note
 "Whole-scanner transient too slow"), so the 200 CPU-minutes are out of reach for these benches.

@@ -26,7 +26,7 @@ Periodically Time Varying Circuit" (J. Yang, M.S. thesis, UCLA, 2018), chapters 
 
 ## Results
 
-The figures below were printed by `signoff run` in a `.ci/run` of revision 7f4dc53 on a clean
+The figures below were printed by `signoff run` in a `.ci/run` of revision 2878aaf on a clean
 clone, where each bench runs at tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast
 (ff, 1.98 V, 85 C, low R and C). `rdac_pair` is simulated from its drawn layout, extracted with
 capacitance only. Every other analog block is its schematic with junction areas and estimated
@@ -34,12 +34,11 @@ wire loads, and the sequencer is co-simulated behind kit standard cells. In the 
 "extracted" means a bench with the drawn RDAC pair in it, "schematic" one without it, and
 "model" the real-number model with block parameters simulated at the same corner on the
 extracted array. Rejection figures are the worse of the two cap sets, each tone's phasor taken
-from one four-window run that holds it at 0 and at 90 degrees. That run failed the sequencer
-bench, whose expected samples still followed the first-order pulse, and so the planted logic
-fault. Revision 2878aaf mends the bench alone, and the figures are those of the later run's
-revision where its CI run repeats them (see the closing records of CI time). `model_agreement`
-misses at slow and stands open on the pending list, and `signoff/rdac_pair.toml` ended in
-SIGNOFF PASS.
+from one four-window run that holds it at 0 and at 90 degrees. The run ended in SIGNOFF OPEN for
+`signoff/becora.toml`, where `model_agreement` alone failed, at slow, and stands open on the
+pending list, while every other row and the three planted faults were met, and in SIGNOFF PASS
+for `signoff/rdac_pair.toml`. The run of 7f4dc53 before it printed every figure the same but the
+sequencer bench's, whose expected samples still followed the first-order pulse.
 
 | figure | limit | tt | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
@@ -64,7 +63,7 @@ SIGNOFF PASS.
 | R_unit C1 of the worst unit, -40 C / 85 C | <= 0.6 ns | 0.455 / 0.487 ns | 0.558 / 0.598 ns | 0.357 / 0.382 ns | extracted | `c1_charge` |
 | C1 of branch 5 over 32 times branch 0, -40 C / 85 C | 0.9 to 1.1 | 0.978 / 0.978 | 0.980 / 0.980 | 0.976 / 0.976 | extracted | `c1_charge` |
 | least V_SD of the follower current sources, full-scale tone | >= 0.2 V | 0.80 V | 0.41 V | 1.18 V | extracted | `lowpass` |
-| sequencer bench and reset test, failed checks | 0 | 0 (`verif/run.sh` on 2878aaf) | | | RTL and model | `sequencer` |
+| sequencer bench and reset test, failed checks | 0 | 0 | | | RTL and model | `sequencer` |
 | sequencer setup and hold slack, routed, 5 % derate | >= 0 ns | setup 0.111 ns (slow), hold 0.312 ns (fast) | | | routed netlist | `flow` |
 | routing and DRC violations of the flow | 0 | 0 | | | routed netlist | `flow` |
 
@@ -110,7 +109,7 @@ regenerates all 16 byte for byte). The designer judges a table on the model's pu
 the block parameters of every corner at both temperature ends (`make corners`), and searches its
 codes for the whole stopband. The model gives each setting's pass gain and its worst rejection
 over the whole stopband, every frequency from 0 to 200 MHz at least 50 MHz (40 MHz at 60 MHz)
-from the centre and from its mirror, in the CI run of 7f4dc53:
+from the centre and from its mirror, in the CI run of 2878aaf:
 
 | setting | pass gain, tt | worst stopband, tt / slow / fast |
 |---|---|---|
@@ -155,6 +154,7 @@ The records are in `doc/notes/crossed-corners.md` and `doc/notes/unit-switch-at-
 | 7c2839a | 55 min 4 s | 380 CPU-minutes (22,628 s and 181 s) | `scan150` at fast, 35 min |
 | b308c14 | 49 min 55 s | 375 CPU-minutes (22,300 s and 176 s) | `lowpass` at slow, 37 min |
 | 7f4dc53 | 45 min 36 s | 329 CPU-minutes (19,567 s and 164 s) | the `becora` configuration's rows, 41.6 min |
+| 2878aaf | 55 min 5 s, beside a sweep at the lowest priority | 305 CPU-minutes (18,165 s and 152 s) | the `becora` configuration's rows |
 
 All are above the 30-minute aim, the 45-minute ceiling and the 200 CPU-minutes that keep CI
 within its limit on a two-core machine, and all ended green with the same verdicts and figures
