@@ -1151,8 +1151,10 @@ one of them stands, except a row that analysis and three recorded attempts show 
      - A whole-scanner transient holds both phases of a tone in four windows, 75.5 clock cycles
        (108.5 for the port-written run), and takes 470 to 1,400 CPU-seconds against 210.
    * - ``sweep:stopband_transistors``
-     - ``make stopband-transistors`` has been run on the 150 MHz setting alone (45.6 dB on the
-       transistors, 42.0 dB in the model, at fast and -40 C), not yet on the whole bank.
+     - ``make stopband-transistors`` has run on nine settings (lowpass, 10 to 80 MHz), which
+       hold 36.2 to 47.9 dB on the transistors at their worst frequency and corner. The 50 MHz
+       setting reads 36.2 dB at slow and 85 C against the model's 42.5 dB. The 90 to 150 MHz
+       settings have not been run.
 
 CI e83450e took 46 min 31 s on eight cores and 338 CPU-minutes, CI 9000cb8 48 min 49 s and
 329 CPU-minutes, CI 543cd24, with shorter window runs, 53 min 29 s and 394 CPU-minutes (the
