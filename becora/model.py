@@ -382,6 +382,7 @@ def block_parameters(folder, header, netlist, corner, vddd, runner=simulate):
 # the model in icarus
 
 def compile_model(folder, tones):
+    folder.mkdir(parents=True, exist_ok=True)
     binary = folder / f"scanner_tb_{tones}.vvp"
     done = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "verif"), "-P", f"scanner_tb.TONES={tones}", "-s", "scanner_tb",
                            "-o", str(binary), str(ROOT / "model" / "scanner_tb.sv"),
@@ -535,12 +536,13 @@ def h3_figures(results):
     return max(image), max(folded)
 
 
-def lowpass_rejection(folder, params_path):
-    """The lowpass bench's own figure from the model: 2 MHz against 100 MHz, worse cap set."""
-    tones = [LOWPASS_PASS, LOWPASS_STOP]
+def lowpass_rejection(folder, params_path, stops=(LOWPASS_STOP,)):
+    """The lowpass setting from the model: 2 MHz against each stop tone, worse cap set, one figure a tone."""
+    tones = [LOWPASS_PASS, *stops]
     binary = compile_model(folder, len(tones))
     held = run_setting(folder, binary, params_path, tables.load_codes("lowpass"), tones, "lowpass_tones")
-    return worst_rejection_db(magnitudes(held), 0, [1])
+    figures = [worst_rejection_db(magnitudes(held), 0, [index]) for index in range(1, len(tones))]
+    return figures[0] if len(figures) == 1 else figures
 
 
 def write_sweep(path, results):

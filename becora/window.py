@@ -40,7 +40,7 @@ STEP_LEAD = 1.2e-9
 
 BENCHES = {
     # name: (tap setting, passband tone, stopband tone, extra tones, first run writes through the port)
-    "lowpass": ("lowpass", 2e6, 100e6, {}, False),
+    "lowpass": ("lowpass", 2e6, 100e6, {"worst": None}, False),
     "bandpass60": ("bp60", 60e6, 100e6, {"image": 140e6}, False),
     "scan150": ("bp150", 150e6, 100e6, {"worst": None}, True),
     "power": ("bp150", 150e6, None, {}, False),
@@ -506,10 +506,18 @@ def window_bench(name):
     print(f"reset_residue_mv = {1e3 * max(residues):.4f}")
     print(f"tran_cpu_s = {max(cpu for _, cpu in results.values()):.1f}")
     if parameters:
+        # The model is held to the transistors at the table's worst stopband frequency, the floor
+        # of its stopband. The 100 MHz tone lies 15 dB under that floor, where the transistors'
+        # residue of 60 to 220 uV moved by up to 150 uV from window to window of one run at slow
+        # (design note "Model against transistors at the fast corner"); there the two are printed
+        # side by side and not held.
         _, params_path = parameters
-        predicted = model.lowpass_rejection(folder / "model", params_path)
-        print(f"model_rejection_db = {predicted:.2f}")
-        print(f"model_agreement_db = {abs(predicted - min(per_set)):.2f}")
+        at_stop, at_worst = model.lowpass_rejection(folder / "model", params_path, (stopband, tones["worst"]))
+        transistors = measure.rejection_db(phasors["pass"], phasors["worst"])
+        print(f"model_rejection_db = {at_stop:.2f}")
+        print(f"model_difference_db = {abs(at_stop - min(per_set)):.2f}")
+        print(f"model_stopband_rejection_db = {at_worst:.2f}")
+        print(f"model_agreement_db = {abs(at_worst - transistors):.2f}")
 
 
 def pass_tone(path):

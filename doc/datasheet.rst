@@ -722,12 +722,19 @@ stopband is the pass tone (2 MHz for the lowpass, the centre for a bandpass) aga
 tone of the stopband, for the worse cap set. The figures per corner come from the model with the
 block parameters of that corner on the extracted array (``signoff sim signoff/becora.toml model
 --corner tt,slow,fast`` on revision cf0a5e3, which the CI run of the same bank printed again).
-The last column is the designer's worst case over its corner sets, as each table's header gives
-it. The pass gain includes the read-out gain.
+The designer's column is its worst case over its corner sets, as each table's header gives it.
+The last column is the whole scanner with the extracted RDAC at that frequency, corner and
+temperature, pass tone against that tone for the worse cap set, with the model at the same
+corner and temperature beside it, from ``make stopband-transistors`` on the bank as committed at
+revision c7a29e4 (the design note "Both phases in one window run"). Every setting holds the
+specification's 35 dB there on the transistors. The model is 6.3 dB optimistic on the 50 MHz
+setting, at 151.4 MHz beside the 150 MHz image where the two DACs' responses cancel (design note
+"Model optimistic at the 50 MHz setting's alternation image"). The pass gain includes the
+read-out gain.
 
 .. list-table::
    :header-rows: 1
-   :widths: 9 7 16 7 7 7 9 9 9 20
+   :widths: 8 6 14 6 6 6 8 8 8 17 13
 
    * - Setting
      - Centre
@@ -739,6 +746,7 @@ it. The pass gain includes the read-out gain.
      - Worst stopband, slow
      - Worst stopband, fast
      - Designer's worst over the corner sets
+     - Transistors there (model)
    * - lowpass
      - 0
      - 50 to 200
@@ -749,6 +757,7 @@ it. The pass gain includes the read-out gain.
      - 44.5 dB
      - 44.5 dB
      - 44.3 dB at 76.6 MHz, fast -40 C
+     - 45.4 dB (44.2 dB)
    * - bp10
      - 10 MHz
      - 60 to 200
@@ -759,6 +768,7 @@ it. The pass gain includes the read-out gain.
      - 45.3 dB
      - 44.9 dB
      - 44.7 dB at 134.9 MHz, fast -40 C
+     - 45.3 dB (44.6 dB)
    * - bp20
      - 20 MHz
      - 70 to 200
@@ -769,6 +779,7 @@ it. The pass gain includes the read-out gain.
      - 41.6 dB
      - 42.6 dB
      - 42.1 dB at 88.2 MHz, slow 85 C
+     - 42.7 dB (41.5 dB)
    * - bp30
      - 30 MHz
      - 80 to 200
@@ -779,6 +790,7 @@ it. The pass gain includes the read-out gain.
      - 41.0 dB
      - 41.5 dB
      - 40.9 dB at 105.1 MHz, fast -40 C
+     - 40.2 dB (40.9 dB)
    * - bp40
      - 40 MHz
      - 90 to 200
@@ -789,6 +801,7 @@ it. The pass gain includes the read-out gain.
      - 43.5 dB
      - 42.2 dB
      - 42.0 dB at 141.9 MHz, fast -40 C
+     - 40.5 dB (41.9 dB)
    * - bp50
      - 50 MHz
      - 0 and 100 to 200
@@ -799,6 +812,7 @@ it. The pass gain includes the read-out gain.
      - 42.6 dB
      - 43.5 dB
      - 42.5 dB at 151.4 MHz, slow 85 C
+     - 36.2 dB (42.5 dB)
    * - bp60
      - 60 MHz
      - 0 to 20 and 100 to 200
@@ -809,6 +823,7 @@ it. The pass gain includes the read-out gain.
      - 41.9 dB
      - 42.0 dB
      - 41.6 dB at 190.8 MHz, slow 85 C
+     - 44.8 dB (41.6 dB)
    * - bp70
      - 70 MHz
      - 0 to 20 and 120 to 200
@@ -819,6 +834,7 @@ it. The pass gain includes the read-out gain.
      - 45.7 dB
      - 45.5 dB
      - 45.4 dB at 130.6 MHz, fast -40 C
+     - 47.2 dB (45.3 dB)
    * - bp80
      - 80 MHz
      - 0 to 30 and 130 to 200
@@ -829,6 +845,7 @@ it. The pass gain includes the read-out gain.
      - 43.9 dB
      - 44.2 dB
      - 44.4 dB at 136.7 MHz, slow 85 C
+     - 47.9 dB (43.7 dB)
    * - bp90
      - 90 MHz
      - 0 to 40 and 140 to 200
@@ -839,6 +856,7 @@ it. The pass gain includes the read-out gain.
      - 44.0 dB
      - 43.7 dB
      - 43.4 dB at 168.5 MHz, fast -40 C
+     - 43.7 dB (43.5 dB)
    * - bp100
      - 100 MHz
      - 0 to 50 and 150 to 200
@@ -849,6 +867,7 @@ it. The pass gain includes the read-out gain.
      - 44.4 dB
      - 44.7 dB
      - 44.3 dB at 28.8 MHz, slow 85 C
+     - 43.6 dB (44.2 dB)
    * - bp110
      - 110 MHz
      - 0 to 60 and 160 to 200
@@ -859,6 +878,7 @@ it. The pass gain includes the read-out gain.
      - 43.9 dB
      - 44.6 dB
      - 44.2 dB at 40.8 MHz, fast -40 C
+     - 46.6 dB (44.2 dB)
    * - bp120
      - 120 MHz
      - 0 to 70 and 170 to 200
@@ -869,6 +889,7 @@ it. The pass gain includes the read-out gain.
      - 43.0 dB
      - 42.7 dB
      - 42.7 dB at 8.9 MHz, fast -40 C
+     - 42.0 dB (42.5 dB)
    * - bp130
      - 130 MHz
      - 0 to 80 and 180 to 200
@@ -879,6 +900,7 @@ it. The pass gain includes the read-out gain.
      - 42.9 dB
      - 42.9 dB
      - 42.8 dB at 31 MHz, slow 85 C
+     - 41.2 dB (42.8 dB)
    * - bp140
      - 140 MHz
      - 0 to 90 and 190 to 200
@@ -889,6 +911,7 @@ it. The pass gain includes the read-out gain.
      - 44.8 dB
      - 44.3 dB
      - 44.1 dB at 71.1 MHz, fast -40 C
+     - 46.2 dB (44.0 dB)
    * - bp150
      - 150 MHz
      - 0 to 100 and 200
@@ -899,6 +922,7 @@ it. The pass gain includes the read-out gain.
      - 43.4 dB
      - 42.4 dB
      - 42.0 dB at 5.3 MHz, fast -40 C
+     - 46.2 dB (42.0 dB)
 
 The third LO harmonic of a bandpass setting is judged at three times its centre. The 400 MS/s tap
 rate folds it onto the frequency in the third column, where the taps reject it like any stopband
@@ -1138,23 +1162,18 @@ one of them stands, except a row that analysis and three recorded attempts show 
 
    * - Item
      - State
-   * - ``model_agreement``
-     - The model and the transistors differ on the lowpass rejection by 2.75, 5.79 and 1.75 dB
-       at tt, slow and fast in CI 7f4dc53, against 3 dB. At slow, set 1 lies within 0.5 dB of
-       the model, and set 0, whose 0 degree window is the first after ``run`` rises, carries a
-       100 MHz response that neither set 1 nor the model shows. Six attempts are recorded in the
-       design note "Model against transistors at the fast corner".
    * - ``dr2:unit_switch_slow``
      - The single unit's switch is 12.7 to 30.3 kohm (12 to 28 % of R_unit) at mid-supply at
        slow, against 3 %.
    * - ``ci:window_transient``
      - A whole-scanner transient holds both phases of a tone in four windows, 75.5 clock cycles
        (108.5 for the port-written run), and takes 470 to 1,400 CPU-seconds against 210.
-   * - ``sweep:stopband_transistors``
-     - ``make stopband-transistors`` has run on nine settings (lowpass, 10 to 80 MHz), which
-       hold 36.2 to 47.9 dB on the transistors at their worst frequency and corner. The 50 MHz
-       setting reads 36.2 dB at slow and 85 C against the model's 42.5 dB. The 90 to 150 MHz
-       settings have not been run.
+   * - ``model:dac_timing``
+     - The model is 6.3 dB optimistic on the 50 MHz setting at its worst stopband tone (151.4
+       MHz, slow, 85 C: 36.2 dB on the transistors, 42.5 dB in the model), where the two DACs'
+       responses cancel. Runs of each DAC's taps alone put about 25 ps more timing difference
+       between the DACs' pulses on the transistors than in the model (design note "Model
+       optimistic at the 50 MHz setting's alternation image").
 
 CI e83450e took 46 min 31 s on eight cores and 338 CPU-minutes, CI 9000cb8 48 min 49 s and
 329 CPU-minutes, CI 543cd24, with shorter window runs, 53 min 29 s and 394 CPU-minutes (the

@@ -373,10 +373,13 @@ review of the work that followed.
        30 dB under each table's stopband floor, where the transistors' figure moves with the
        simulator's tolerances.
      - medium
-     - Every table is searched for its whole stopband, so the named tones lie near the floor.
-       The ``scan150`` bench adds its table's worst stopband frequency as a tone.
-     - ``scan_stopband`` at every corner, and ``make stopband-transistors`` for every setting
-       at its own worst frequency and corner.
+     - Every table is searched for its whole stopband. The ``lowpass`` and ``scan150`` benches
+       add their table's worst stopband frequency as a tone, and ``model_agreement`` compares
+       model and transistors at the lowpass table's, its stopband floor, since at 100 MHz the
+       transistors' residue moved by up to 150 uV between windows of one run at slow.
+     - ``lowpass_stopband`` and ``scan_stopband`` at every corner, ``model_agreement``, ``make
+       stopband-transistors`` for every setting at its own worst frequency and corner, and the
+       design note "Model against transistors at the fast corner".
    * - E3
      - ``res_high_po`` rises about 6 % from -40 to 85 C, so R_unit C1 of the single unit was
        0.632 ns at slow and 85 C, while the row was judged at -40 C only (0.589 ns).

@@ -227,3 +227,14 @@ def test_model_and_tap_designer_agree_on_a_whole_sweep(tmp_path):
     difference = [abs(20 * math.log10(value / reference)) for value, reference in zip(found, expected)]
     assert max(difference) <= 0.05
     assert max(found) > 100 * min(found)
+
+
+def test_lowpass_rejection_gives_one_figure_for_each_stop_tone_in_order(tmp_path):
+    params_path = tmp_path / "params.txt"
+    model.write_parameters(params_path, ideal_parameters(4e-3), "test")
+    alone = model.lowpass_rejection(tmp_path / "alone", params_path)
+    forward = model.lowpass_rejection(tmp_path / "forward", params_path, (100e6, 76.6e6))
+    backward = model.lowpass_rejection(tmp_path / "backward", params_path, (76.6e6, 100e6))
+    assert forward[0] == pytest.approx(alone, abs=1e-9)
+    assert backward == pytest.approx(forward[::-1], abs=1e-9)
+    assert abs(forward[0] - forward[1]) > 1.0

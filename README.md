@@ -109,26 +109,30 @@ regenerates all 16 byte for byte). The designer judges a table on the model's pu
 the block parameters of every corner at both temperature ends (`make corners`), and searches its
 codes for the whole stopband. The model gives each setting's pass gain and its worst rejection
 over the whole stopband, every frequency from 0 to 200 MHz at least 50 MHz (40 MHz at 60 MHz)
-from the centre and from its mirror, in the CI run of 2878aaf:
+from the centre and from its mirror, in the CI run of 2878aaf. The last column is the whole
+scanner with the extracted RDAC at the worst tone, corner and temperature that the table's
+header names, beside the model there, from `make stopband-transistors` on the bank as committed
+at c7a29e4; every setting holds the specification's 35 dB, and the model is 6.3 dB optimistic
+on bp50 (note "Model optimistic at the 50 MHz setting's alternation image"):
 
-| setting | pass gain, tt | worst stopband, tt / slow / fast |
-|---|---|---|
-| lowpass | 0.810 | 44.7 / 44.5 / 44.5 dB |
-| bp10 | 0.643 | 45.5 / 45.3 / 44.9 dB |
-| bp20 | 0.590 | 42.4 / 41.6 / 42.6 dB |
-| bp30 | 0.603 | 41.8 / 41.0 / 41.5 dB |
-| bp40 | 0.544 | 42.9 / 43.5 / 42.2 dB |
-| bp50 | 0.513 | 43.9 / 42.6 / 43.5 dB |
-| bp60 | 0.509 | 42.8 / 41.9 / 42.0 dB |
-| bp70 | 0.625 | 45.8 / 45.7 / 45.5 dB |
-| bp80 | 0.539 | 44.7 / 43.9 / 44.2 dB |
-| bp90 | 0.572 | 44.1 / 44.0 / 43.7 dB |
-| bp100 | 0.577 | 44.8 / 44.4 / 44.7 dB |
-| bp110 | 0.537 | 44.7 / 43.9 / 44.6 dB |
-| bp120 | 0.499 | 43.0 / 43.0 / 42.7 dB |
-| bp130 | 0.489 | 43.2 / 42.9 / 42.9 dB |
-| bp140 | 0.538 | 44.7 / 44.8 / 44.3 dB |
-| bp150 | 0.479 | 43.8 / 43.4 / 42.4 dB |
+| setting | pass gain, tt | worst stopband, tt / slow / fast | transistors at the header's worst tone (model) |
+|---|---|---|---|
+| lowpass | 0.810 | 44.7 / 44.5 / 44.5 dB | 45.4 dB (44.2 dB), 76.6 MHz, fast -40 C |
+| bp10 | 0.643 | 45.5 / 45.3 / 44.9 dB | 45.3 dB (44.6 dB), 134.9 MHz, fast -40 C |
+| bp20 | 0.590 | 42.4 / 41.6 / 42.6 dB | 42.7 dB (41.5 dB), 88.2 MHz, slow 85 C |
+| bp30 | 0.603 | 41.8 / 41.0 / 41.5 dB | 40.2 dB (40.9 dB), 105.1 MHz, fast -40 C |
+| bp40 | 0.544 | 42.9 / 43.5 / 42.2 dB | 40.5 dB (41.9 dB), 141.9 MHz, fast -40 C |
+| bp50 | 0.513 | 43.9 / 42.6 / 43.5 dB | 36.2 dB (42.5 dB), 151.4 MHz, slow 85 C |
+| bp60 | 0.509 | 42.8 / 41.9 / 42.0 dB | 44.8 dB (41.6 dB), 190.8 MHz, slow 85 C |
+| bp70 | 0.625 | 45.8 / 45.7 / 45.5 dB | 47.2 dB (45.3 dB), 130.6 MHz, fast -40 C |
+| bp80 | 0.539 | 44.7 / 43.9 / 44.2 dB | 47.9 dB (43.7 dB), 136.7 MHz, slow 85 C |
+| bp90 | 0.572 | 44.1 / 44.0 / 43.7 dB | 43.7 dB (43.5 dB), 168.5 MHz, fast -40 C |
+| bp100 | 0.577 | 44.8 / 44.4 / 44.7 dB | 43.6 dB (44.2 dB), 28.8 MHz, slow 85 C |
+| bp110 | 0.537 | 44.7 / 43.9 / 44.6 dB | 46.6 dB (44.2 dB), 40.8 MHz, fast -40 C |
+| bp120 | 0.499 | 43.0 / 43.0 / 42.7 dB | 42.0 dB (42.5 dB), 8.9 MHz, fast -40 C |
+| bp130 | 0.489 | 43.2 / 42.9 / 42.9 dB | 41.2 dB (42.8 dB), 31 MHz, slow 85 C |
+| bp140 | 0.538 | 44.7 / 44.8 / 44.3 dB | 46.2 dB (44.0 dB), 71.1 MHz, fast -40 C |
+| bp150 | 0.479 | 43.8 / 43.4 / 42.4 dB | 46.2 dB (42.0 dB), 5.3 MHz, fast -40 C |
 
 ### Mismatch and crossed corners
 

@@ -168,11 +168,11 @@ At fast and -40 C a four-window run took 12.7 CPU-seconds a cycle, against 7.2 a
 ## The bank at its worst tones
 
 `make stopband-transistors` was run on the committed bank (revision cf0a5e3, as the tables stand
-in 2878aaf) by the same commands four settings at a time on eight shared slots, at the lowest
-priority beside a CI run for its first 55 minutes. Nine of the sixteen settings finished before
-the run was stopped, and the other seven (bp90 to bp150) were not run to the end. The model
-column is the real-number model at the same corner and temperature, and the header column the
-tap designer's own figure for that set.
+in c7a29e4) by the target's own commands (`signoff sim sweeps/stopband.toml stopband_SETTING
+--corner C --at temp=T -j 1`), four settings at a time on six or eight shared slots rather than
+one after another. The lowpass to bp80 ran beside a CI run; bp90 to bp150 ran in 1 h 46 min of
+wall time beside single-bench runs. The model column is the real-number model at the same corner
+and temperature, and the header column the tap designer's own figure for that set.
 
 | setting | corner | worst tone | transistors | model | header | largest transient, CPU-s |
 |---|---|---|---|---|---|---|
@@ -185,9 +185,18 @@ tap designer's own figure for that set.
 | bp60 | slow, 85 C | 190.8 MHz | 44.8 dB | 41.6 dB | 41.6 dB | 474 |
 | bp70 | fast, -40 C | 130.6 MHz | 47.2 dB | 45.3 dB | 45.4 dB | 979 |
 | bp80 | slow, 85 C | 136.7 MHz | 47.9 dB | 43.7 dB | 44.4 dB | 541 |
+| bp90 | fast, -40 C | 168.5 MHz | 43.7 dB | 43.5 dB | 43.4 dB | 895 |
+| bp100 | slow, 85 C | 28.8 MHz | 43.6 dB | 44.2 dB | 44.3 dB | 466 |
+| bp110 | fast, -40 C | 40.8 MHz | 46.6 dB | 44.2 dB | 44.2 dB | 861 |
+| bp120 | fast, -40 C | 8.9 MHz | 42.0 dB | 42.5 dB | 42.7 dB | 855 |
+| bp130 | slow, 85 C | 31 MHz | 41.2 dB | 42.8 dB | 42.8 dB | 451 |
+| bp140 | fast, -40 C | 71.1 MHz | 46.2 dB | 44.0 dB | 44.1 dB | 901 |
+| bp150 | fast, -40 C | 5.3 MHz | 46.2 dB | 42.0 dB | 42 dB | 851 |
 
-Every setting that ran holds the specification's 35 dB on the transistors at its worst
-frequency and corner. The transistors lie within 1.5 dB of the model on seven of the nine, and
-beat it by 3 to 4 dB on bp60 and bp80. The 50 MHz setting at slow and 85 C reads 36.2 dB against
-the model's 42.5 dB, 6.3 dB optimistic and only 1.2 dB above the specification. That miss of the
-model has not been looked into.
+Every setting holds the specification's 35 dB on the transistors at its worst frequency and
+corner, the least the 50 MHz setting with 36.2 dB. The transistors lie within 1.6 dB of the model
+on nine settings and beat it by 1.9 to 4.2 dB on six (bp60, bp70, bp80, bp110, bp140, bp150). The 50
+MHz setting at slow and 85 C reads 6.3 dB under the model, at 151.4 MHz, next to 150 MHz where
+each DAC alone passes its passband; the design note "Model optimistic at the 50 MHz setting's
+alternation image" traces most of it to a timing difference between the two DACs that the model
+lacks.

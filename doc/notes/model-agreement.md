@@ -117,3 +117,48 @@ The CI run of revision 7f4dc53, with one four-window run a tone, gave 2.75, 5.79
 tt, slow and fast (transistors 62.10, 57.01 and 57.99 dB, set 0 and set 1 at slow 57.01 and
 62.83 dB). Set 0's 0 degree sample is still a first window there, and its 90 degree sample a
 third.
+
+## The 100 MHz residue from window to window
+
+7. One run of the lowpass table at slow (-40 C) held the 100 MHz tone at one phase for six
+   windows, with no phase step, so that every window of a cap set saw the same input; a second
+   run did the same at 90 degrees, and a third had no input. Each was a four-window deck of
+   `becora/window.py` stretched to six windows, run once through `signoff sim` at slow from a
+   scratch bench on revision c7a29e4. Held samples at the output, windows 1 to 6 (set 0, set 1,
+   set 0, ...):
+
+| run | window 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|
+| 0 degrees | -113.6 | -63.3 | -202.1 | -68.8 | -168.0 | -215.8 uV |
+| 90 degrees | 131.5 | 60.4 | 118.2 | 56.8 | 171.3 | 205.5 uV |
+| no input | -9.8 | -8.5 | -8.8 | -8.5 | -8.9 | -8.5 uV |
+
+With no input the held value stays within 1.3 uV. With the tone, one cap set's held value moves
+by up to 150 uV between windows that saw the same input, set 1 from -69 to -216 uV between its
+second and third window. The lines carry 2 to 4 % of one window into the next, a few microvolts
+here, and a response of the circuit to an input that repeats in every window would repeat with
+it, as the run without input does. The residue is about 1/1000 of the 150 mV tone, the size of the transient's
+relative tolerance (`reltol` 1e-3), and at tt the residue had moved by 4 dB with `reltol` (attempt
+5). So the bench resolves the 100 MHz figure of the lowpass table, 15 dB under its stopband floor,
+to no better than a few dB, and the 5.79 dB at slow is as much the simulator's as the model's.
+
+8. The agreement is now taken where the lowpass table's stopband is weakest, at the worst
+   stopband frequency of its header (76.6 MHz), which is the floor that the specification's
+   stopband rejection speaks of. The lowpass bench adds that tone in one more four-window run a
+   corner, prints `stopband_rejection_db` (held to 35 dB by the project row `lowpass_stopband`)
+   and `model_stopband_rejection_db`, and `model_agreement_db` is the difference of the two. The
+   100 MHz figures are still printed side by side (`model_rejection_db`, `model_difference_db`)
+   and not held. The residue at 76.6 MHz is about 400 uV at the output at slow, nearly three times the
+   largest window-to-window move seen at 100 MHz.
+
+| corner | transistors, 2 against 76.6 MHz | model | difference | 100 MHz: transistors / model |
+|---|---|---|---|---|
+| tt | 47.38 dB | 46.26 dB | 1.12 dB | 62.10 / 59.35 dB |
+| slow | 48.83 dB | 47.79 dB | 1.04 dB | 57.01 / 62.80 dB |
+| fast | 45.31 dB | 44.75 dB | 0.56 dB | 57.99 / 56.25 dB |
+
+`signoff sim` of the lowpass bench at each corner on the working tree after revision c7a29e4,
+the same deck as the committed bench. The largest transient of each took 533, 513 and 475
+CPU-seconds, so the tone costs about 25 CPU-minutes a CI run. The 100 MHz figures are those of
+CI 7f4dc53 to the hundredth of a decibel. The row holds at every corner, within 1.2 dB, and
+leaves the pending list.

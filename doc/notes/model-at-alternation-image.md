@@ -1,0 +1,53 @@
+# Model optimistic at the 50 MHz setting's alternation image
+
+## Failure
+
+`make stopband-transistors` gave the 50 MHz setting 36.2 dB on the transistors at its worst
+stopband tone (151.4 MHz, slow, 85 C) against 42.5 dB in the model, 6.3 dB optimistic. Every other
+setting lies within 1.6 dB of the model or beats it (note "Both phases in one window run"). The
+specification's 35 dB holds there with 1.2 dB to spare.
+
+151.4 MHz lies 1.4 MHz from 150 MHz, where DAC A's taps alone and DAC B's taps alone each pass
+the 50 MHz passband: the two DACs take turns at 400 MS/s, so the difference between them is
+moved by 200 MHz, and 200 - 50 = 150 MHz. There the stopband is only the cancellation of two
+large responses, and any difference between the DACs' gains or pulse timing shows.
+
+## Runs
+
+The 50 MHz table was split into DAC A's taps alone (the odd taps zero) and DAC B's alone, and
+each ran on the whole scanner at 151.4 MHz, slow and 85 C, in one four-window run a table from a
+scratch bench (`signoff sim` at `--corner slow --at temp=85` on revision c7a29e4). The model ran
+the same codes with the block parameters of the same corner and temperature. Each DAC alone
+gives about 30 mV at the output for the 150 mV tone, so its response is a large signal and well
+resolved.
+
+| cap set | A alone, transistors / model | B over A, transistors / model | B's phase from opposing A, transistors / model |
+|---|---|---|---|
+| set 0 | 29.09 / 34.59 mV | 1.0217 / 1.0219 | 2.10 / 0.65 degrees |
+| set 1 | 32.39 / 37.67 mV | 1.0200 / 1.0209 | 1.91 / 0.69 degrees |
+
+- The ratio of the two DACs' responses agrees within 0.1 %, so their conductances, C1 and pulse
+  widths are modelled.
+- Their phases differ from opposition by 1.3 degrees more on the transistors. At 151.4 MHz that is
+  about 25 ps more timing difference between A's and B's pulses than the model has (it takes one
+  delay a DAC from the clock edge to the 50 % point of its gate, and both delays came out within
+  0.04 ps of each other at this corner).
+- Both DACs' responses at 151.4 MHz are 0.84 of the model's, while the full table's 50 MHz pass
+  tone is 0.95 of it. So the transistors also lose about 1.1 dB more between 50 and 151 MHz than
+  the model does.
+
+Added, the two split runs leave a residue of 4.3 % of one DAC's response on the transistors and
+2.5 % in the model. The DACs' amplitude ratio is the same in both, so the phase difference makes
+the whole of that factor of 1.75 (4.9 dB). The split runs do not add up to the full table
+exactly (with one DAC's codes at zero, the set does not decay during the other DAC's taps), so
+they show the direction and most of the size of the miss, not its 6.3 dB to the decibel.
+
+## Cause and fix
+
+Not fixed. The effective timing of a pulse is where its charge is delivered, which follows the
+switch's turn-on and turn-off through the gate edges. The model places each pulse by the 50 %
+point of one gate and takes its width from its charge, so a difference between the DACs' edge
+shapes, as A's and B's drivers see their own loads and the clock's two edges, is not in it. The
+pulse width and timing of the two DACs against the input clock's duty cycle and edges are the
+subject of the next change to the clock path, which also has to measure the timing difference
+by charge, not by gate voltage. The gap stands on the pending list as `model:dac_timing`.
