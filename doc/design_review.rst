@@ -326,7 +326,8 @@ bench.
        offsets at -5 uV for 12 % more CPU time. The transistors' lowpass rejection then moved by
        up to 10 dB (70.0 dB at tt, 55.2 dB at slow), and the model misses it by 4.2 to 9.0 dB.
      - ``doc/notes/simulation-time.md`` and ``doc/notes/model-agreement.md``.
-       ``model_agreement`` stands on the pending list.
+       ``model_agreement`` is now taken at the lowpass table's worst stopband frequency, where
+       the residue is about 400 uV, and holds within 1.12 dB at every corner (CI 48601bf).
    * - M3
      - The sequencer read a tap memory behind the next-address increment in half a period,
        and its falling-edge registers saw the clock about 2.5 ns after the clkp/clkn

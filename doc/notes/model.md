@@ -71,12 +71,16 @@ The largest difference seen in that sweep was 4e-11 dB.
 `model` prints the parameters, each setting's pass gain and its worst rejection over the whole
 stopband (every frequency from 0 to 200 MHz at least the header's guard band from the centre and
 from its mirror), `stopband_db` (the worst over every setting, held by the specification's
-stretch row at 45 dB and by the project row `settings_stopband` at 35 dB), `h3_image_dbc` and the
-lowpass setting's 2 MHz against 100 MHz rejection. The lowpass bench runs the same block decks
-and the model at its own corner and prints `model_agreement_db`.
+stretch row at 45 dB and by the project row `settings_stopband` at 40 dB), each setting's
+third-harmonic figure with `h3_image_dbc` and `h3_folded_dbc`, and the lowpass setting's 2 MHz
+against 100 MHz rejection. The lowpass bench runs the same block decks and the model at its own
+corner, at the pass tone, the 100 MHz tone and its table's worst stopband frequency, and prints
+`model_agreement_db` at the worst stopband frequency (design note "Model against transistors at
+the fast corner").
 
-The LO third-harmonic image is counted only for settings whose third harmonic lies beyond the
-guard band (30 MHz and up). For a setting at f0 the input at 3 f0 falls, for 3 f0 above
-200 MHz, on 400 MHz - 3 f0, where only the pulse's sinc attenuates it. At 100 MHz that alias is
-the passband itself (300 = 400 - 100), so the image is about -8 dBc there. Return-to-infinity
-switching leaves these spurs, and the stretch row is not met.
+The LO third harmonic of a setting at f0 lies at 3 f0. Above 200 MHz the 400 MS/s tap rate folds
+it onto 400 MHz - 3 f0, where only the pulse's own response attenuates it. For the 100 MHz
+setting that alias is the passband itself (300 = 400 - 100), so the figure is about -8 dBc
+there, and for 10, 20, 90 and 110 MHz it falls inside the guard band. `h3_image_dbc` is the worst
+over the other settings, where the third harmonic is an image that the taps reject (the stretch
+row, met at -41.2 dBc at worst in CI 48601bf), and `h3_folded_dbc` the worst where it folds.
