@@ -1197,8 +1197,10 @@ one of them stands, except a row that analysis and three recorded attempts show 
      - The model is 6.3 dB optimistic on the 50 MHz setting at its worst stopband tone (151.4
        MHz, slow, 85 C: 36.2 dB on the transistors, 42.5 dB in the model), where the two DACs'
        responses cancel. Runs of each DAC's taps alone put about 25 ps more timing difference
-       between the DACs' pulses on the transistors than in the model (design note "Model
-       optimistic at the 50 MHz setting's alternation image").
+       between the DACs' pulses on the transistors than in the model. A window run there put
+       B's phase 29 ps wider and its centre 12 ps later than A's, which neither the model's
+       pulse deck nor ``pulse_gap`` shows (design note "Model optimistic at the 50 MHz
+       setting's alternation image").
 
 CI e83450e took 46 min 31 s on eight cores and 338 CPU-minutes, CI 9000cb8 48 min 49 s and
 329 CPU-minutes, CI 543cd24, with shorter window runs, 53 min 29 s and 394 CPU-minutes (the

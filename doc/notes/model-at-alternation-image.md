@@ -42,12 +42,37 @@ the whole of that factor of 1.75 (4.9 dB). The split runs do not add up to the f
 exactly (with one DAC's codes at zero, the set does not decay during the other DAC's taps), so
 they show the direction and most of the size of the miss, not its 6.3 dB to the decibel.
 
+## Switch gates in the whole scanner
+
+The model's pulse deck at this corner and temperature (its own clock path, drivers and array,
+static codes, DC inputs) puts B's charge centroid 2.49969 ns after A's, against half a period of
+2.5 ns, and both gates' 50 % widths at 1.980 ns. The `pulse_gap` bench printed 0.1 ps of width
+difference at slow and 85 C in CI 48601bf. A window run of the full 50 MHz table at 151.4 MHz,
+slow and 85 C, with the phases and the branch 0 and 5 gates saved (one run from a scratch bench
+on revision 48601bf; the table never turns branch 5 on), measured at the 50 % points against
+the clock crossings:
+
+| net | pulses | 50 % width, mean (spread) | centre after its clock edge, mean (spread) |
+|---|---|---|---|
+| `phase_a` | 75 | 1888.8 (9.1) ps | 2350.1 (6.4) ps |
+| `phase_b` | 75 | 1917.6 (16.7) ps | 2361.9 (7.7) ps |
+| `a_s0`, `a_x0` | 9, 13 | 1950.0, 1946.5 ps | 2835.7, 2837.9 ps |
+| `b_s0`, `b_x0` | 14, 23 | 1983.8, 1991.2 ps | 2851.0, 2856.5 ps |
+
+In the whole scanner, B's phase is 29 ps wider than A's and its centre 12 ps later, and the
+branch 0 gates differ by 35 to 45 ps in width and by about 16 ps in centre. Neither block bench
+shows this. The widths also spread by 9 to 25 ps from pulse to pulse, which points at loads that
+change with the codes and selects in the whole scanner, which neither block bench has. That
+spread may also be in part the resolution of the saved time points. It was not looked into
+further. The branch 0 widths differ by 2 %, while the split runs put the two DACs' amplitude
+ratio within 0.1 % of the model's, so the lower branches alone do not set the ratio.
+
 ## Cause and fix
 
-Not fixed. The effective timing of a pulse is where its charge is delivered, which follows the
-switch's turn-on and turn-off through the gate edges. The model places each pulse by the 50 %
-point of one gate and takes its width from its charge, so a difference between the DACs' edge
-shapes, as A's and B's drivers see their own loads and the clock's two edges, is not in it. The
-pulse width and timing of the two DACs against the input clock's duty cycle and edges are the
-subject of the next change to the clock path, which also has to measure the timing difference
-by charge, not by gate voltage. The gap stands on the pending list as `model:dac_timing`.
+Not fixed. The model takes both DACs' pulse timing and widths from its pulse deck, which
+drives static codes into the drivers. In the whole scanner the two phases and the gates come out
+tens of picoseconds apart at slow and 85 C, and the model has none of it. The pulse widths and
+timing of the two DACs, against the input clock's duty cycle and edges and under the codes as
+they run, are the subject of the next change to the clock path. Its pulse measurement has to
+see the drivers as the whole scanner loads them. The gap stands on the pending list as
+`model:dac_timing`.
