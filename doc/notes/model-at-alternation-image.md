@@ -61,11 +61,18 @@ the clock crossings:
 
 In the whole scanner, B's phase is 29 ps wider than A's and its centre 12 ps later, and the
 branch 0 gates differ by 35 to 45 ps in width and by about 16 ps in centre. Neither block bench
-shows this. The widths also spread by 9 to 25 ps from pulse to pulse, which points at loads that
-change with the codes and selects in the whole scanner, which neither block bench has. That
-spread may also be in part the resolution of the saved time points. It was not looked into
-further. The branch 0 widths differ by 2 %, while the split runs put the two DACs' amplitude
-ratio within 0.1 % of the model's, so the lower branches alone do not set the ratio.
+shows this: the model's pulse deck drives static codes, and `pulse_gap` toggles its codes from
+ideal sources through standard cells. The widths also spread by 9 to 25 ps from pulse to pulse,
+some of which may be the resolution of the saved time points. The whole scanner differs from
+`pulse_gap` in several ways:
+- the sequencer's interface cells;
+- clock edges of 100 against 80 ps;
+- the array's inputs at 0.55 V with the tone, against 0.9 V DC;
+- the cap sets and lines.
+
+Which of them moves the phases was not looked into. The branch 0 widths differ by 2 %, while
+the split runs put the two DACs' amplitude ratio within 0.1 % of the model's, so the lower
+branches alone do not set the ratio.
 
 ## Cause and fix
 
@@ -74,5 +81,5 @@ drives static codes into the drivers. In the whole scanner the two phases and th
 tens of picoseconds apart at slow and 85 C, and the model has none of it. The pulse widths and
 timing of the two DACs, against the input clock's duty cycle and edges and under the codes as
 they run, are the subject of the next change to the clock path. Its pulse measurement has to
-see the drivers as the whole scanner loads them. The gap stands on the pending list as
+see the drivers as the whole scanner drives and loads them. The gap stands on the pending list as
 `model:dac_timing`.
