@@ -537,12 +537,11 @@ def h3_figures(results):
 
 
 def lowpass_rejection(folder, params_path, stops=(LOWPASS_STOP,)):
-    """The lowpass setting from the model: 2 MHz against each stop tone, worse cap set, one figure a tone."""
+    """The lowpass setting from the model: 2 MHz against each stop tone, worse cap set, a list of one figure a tone."""
     tones = [LOWPASS_PASS, *stops]
     binary = compile_model(folder, len(tones))
     held = run_setting(folder, binary, params_path, tables.load_codes("lowpass"), tones, "lowpass_tones")
-    figures = [worst_rejection_db(magnitudes(held), 0, [index]) for index in range(1, len(tones))]
-    return figures[0] if len(figures) == 1 else figures
+    return [worst_rejection_db(magnitudes(held), 0, [index]) for index in range(1, len(tones))]
 
 
 def write_sweep(path, results):
@@ -604,7 +603,7 @@ def main(argv):
     image, folded = h3_figures(results)
     print(f"h3_image_dbc = {image:.2f}")
     print(f"h3_folded_dbc = {folded:.2f}")
-    print(f"lowpass_rejection_db = {lowpass_rejection(folder, params_path):.2f}")
+    print(f"lowpass_rejection_db = {lowpass_rejection(folder, params_path)[0]:.2f}")
     if arguments.top > SWEEP_TOP:
         # above the sweep the pulse's sinc and the aliases of the 400 MS/s tap rate remain
         for name, result in results.items():

@@ -491,7 +491,8 @@ def window_bench(name):
         image = measure.rejection_db(phasors["pass"], phasors["image"])
         print(f"image_rejection_db = {image:.2f}")
     if "worst" in phasors:
-        print(f"stopband_rejection_db = {measure.rejection_db(phasors['pass'], phasors['worst']):.2f}")
+        stopband_rejection = measure.rejection_db(phasors["pass"], phasors["worst"])
+        print(f"stopband_rejection_db = {stopband_rejection:.2f}")
     gain = abs(phasors["pass"][0]) / AMPLITUDE
     gain_on_set = abs(on_sets["pass"][0]) / AMPLITUDE
     print(f"pass_gain = {gain:.4f}")
@@ -513,11 +514,10 @@ def window_bench(name):
         # side by side and not held.
         _, params_path = parameters
         at_stop, at_worst = model.lowpass_rejection(folder / "model", params_path, (stopband, tones["worst"]))
-        transistors = measure.rejection_db(phasors["pass"], phasors["worst"])
         print(f"model_rejection_db = {at_stop:.2f}")
         print(f"model_difference_db = {abs(at_stop - min(per_set)):.2f}")
         print(f"model_stopband_rejection_db = {at_worst:.2f}")
-        print(f"model_agreement_db = {abs(at_worst - transistors):.2f}")
+        print(f"model_agreement_db = {abs(at_worst - stopband_rejection):.2f}")
 
 
 def pass_tone(path):

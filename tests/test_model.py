@@ -235,6 +235,7 @@ def test_lowpass_rejection_gives_one_figure_for_each_stop_tone_in_order(tmp_path
     alone = model.lowpass_rejection(tmp_path / "alone", params_path)
     forward = model.lowpass_rejection(tmp_path / "forward", params_path, (100e6, 76.6e6))
     backward = model.lowpass_rejection(tmp_path / "backward", params_path, (76.6e6, 100e6))
-    assert forward[0] == pytest.approx(alone, abs=1e-9)
+    assert len(alone) == 1
+    assert forward[0] == pytest.approx(alone[0], abs=1e-9)
     assert backward == pytest.approx(forward[::-1], abs=1e-9)
     assert abs(forward[0] - forward[1]) > 1.0
