@@ -1187,12 +1187,20 @@ one of them stands, except a row that analysis and three recorded attempts show 
 
    * - Item
      - State
+   * - ``dr9:duty_cycle_mismatch``
+     - The duty cycle that ``pulse_gap`` prints spans 49.53 to 50.31 % over its 10 mismatch
+       samples at tt (CI 48601bf), against the design review's 50 +- 0.1 %. The width
+       difference meets ``pulse_width_match`` in every sample.
+   * - ``dr10:select_switch_ss``
+     - The select switch is 46.2 ohm with ss transistors at 1.62 V and 85 C (``make crossed``),
+       against 40 ohm.
    * - ``dr2:unit_switch_slow``
      - The single unit's switch is 12.7 to 30.3 kohm (12 to 28 % of R_unit) at mid-supply at
        slow, against 3 %.
    * - ``ci:window_transient``
      - A whole-scanner transient holds both phases of a tone in four windows, 75.5 clock cycles
-       (108.5 for the port-written run), and takes 470 to 1,400 CPU-seconds against 210.
+       (108.5 for the port-written run). In CI 48601bf the largest of each command took 490 to
+       723 CPU-seconds against 210.
    * - ``model:dac_timing``
      - The model is 6.3 dB optimistic on the 50 MHz setting at its worst stopband tone (151.4
        MHz, slow, 85 C: 36.2 dB on the transistors, 42.5 dB in the model), where the two DACs'
@@ -1201,6 +1209,11 @@ one of them stands, except a row that analysis and three recorded attempts show 
        B's phase 29 ps wider and its centre 12 ps later than A's, which neither the model's
        pulse deck nor ``pulse_gap`` shows (design note "Model optimistic at the 50 MHz
        setting's alternation image").
+   * - ``second_spice_fault``
+     - The specification asks for two planted faults in circuits. One sits in a SPICE block
+       (``sampler_hold_inverted``). The one that moves a figure of the model
+       (``rdac_branch_units``) patches the layout script, so a second fault in a SPICE block is
+       not yet built.
 
 CI e83450e took 46 min 31 s on eight cores and 338 CPU-minutes, CI 9000cb8 48 min 49 s and
 329 CPU-minutes, CI 543cd24, with shorter window runs, 53 min 29 s and 394 CPU-minutes (the
