@@ -1225,7 +1225,8 @@ tone on ``scan150``, took 45 min 36 s and 329 CPU-minutes, and CI 2878aaf, besid
 lowest priority, 55 min 5 s and 305 CPU-minutes. All are above the 30-minute aim, the
 45-minute ceiling and the 200 CPU-minutes that keep CI within its limit on a two-core machine.
 CI 48601bf, with the lowpass bench's worst stopband tone added, took 42 min 41 s and 305
-CPU-minutes (18,153 s user, 140 s system), under the 45-minute ceiling and still above the
-30-minute aim and the 200 CPU-minutes. The 43 whole-scanner transients that the locked rows
+CPU-minutes (18,153 s user, 140 s system), and CI 4ae9896, with every figure the same, 44 min
+38 s and 329 CPU-minutes, both under the 45-minute ceiling and still above the 30-minute aim and
+the 200 CPU-minutes. The 43 whole-scanner transients that the locked rows
 define need about 235 CPU-minutes alone at the rates measured on an idle core (design note
 "Whole-scanner transient too slow"), so the 200 CPU-minutes are out of reach for these benches.

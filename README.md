@@ -160,12 +160,15 @@ The records are in `doc/notes/crossed-corners.md` and `doc/notes/unit-switch-at-
 | 7f4dc53 | 45 min 36 s | 329 CPU-minutes (19,567 s and 164 s) | the `becora` configuration's rows, 41.6 min |
 | 2878aaf | 55 min 5 s, beside a sweep at the lowest priority | 305 CPU-minutes (18,165 s and 152 s) | the `becora` configuration's rows |
 | 48601bf | 42 min 41 s | 305 CPU-minutes (18,153 s and 140 s) | the `becora` configuration's rows, 38.9 min |
+| 4ae9896 | 44 min 38 s | 329 CPU-minutes (19,579 s and 157 s) | the `becora` configuration's rows, 40.8 min |
 
 All are above the 30-minute aim and the 200 CPU-minutes that keep CI within its limit on a
-two-core machine, and all but 48601bf above the 45-minute ceiling. The runs up to b308c14 ended
+two-core machine, and all but 48601bf and 4ae9896 above the 45-minute ceiling. The runs up to b308c14 ended
 green with the same verdicts and figures (the power changed with its averaging in 543cd24),
 7f4dc53 failed the sequencer bench, whose expected samples 2878aaf mended, and 48601bf ended in
-SIGNOFF PASS for both configurations. The run of 543cd24 shortened every window run
+SIGNOFF PASS for both configurations. 4ae9896, which changed the pending list and the lowpass
+bench's code but no figure, printed every figure the same, its transients taking 6 to 10 % more
+CPU time on the same machine. The run of 543cd24 shortened every window run
 but the first of each bench by 3 of its 46.5 clock cycles, and its transients still took 10 to
 20 % more CPU time than the same ones in the earlier runs, on the same machine kind. A command's
 time includes its wait for cores: in 7c2839a the cores went to the transients in the order of
