@@ -167,8 +167,8 @@ two-core machine, and all but 48601bf and 4ae9896 above the 45-minute ceiling. T
 green with the same verdicts and figures (the power changed with its averaging in 543cd24),
 7f4dc53 failed the sequencer bench, whose expected samples 2878aaf mended, and 48601bf ended in
 SIGNOFF PASS for both configurations. 4ae9896, which changed the pending list and the lowpass
-bench's code but no figure, printed every figure the same, with about 8 % more CPU time in all
-CPU time on the same machine. The run of 543cd24 shortened every window run
+bench's code but no figure, printed every figure the same, with about 8 % more CPU time in all on
+the same machine. The run of 543cd24 shortened every window run
 but the first of each bench by 3 of its 46.5 clock cycles, and its transients still took 10 to
 20 % more CPU time than the same ones in the earlier runs, on the same machine kind. A command's
 time includes its wait for cores: in 7c2839a the cores went to the transients in the order of
