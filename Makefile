@@ -3,7 +3,7 @@ CONFIG := signoff/becora.toml
 CORNER ?= tt
 
 .PHONY: all setup rtl layout taps test scan signoff sim crossed dnl-slow dnl-ss-low-res bandpass60-mismatch \
-	taps-check corners model-wide model-mismatch logic flow timing plots stopband-transistors clean
+	taps-check corners model-wide model-mismatch logic flow timing width-match image-duty plots stopband-transistors clean
 
 all: rtl layout
 
@@ -88,10 +88,27 @@ logic:
 flow:
 	flow/run.sh build/flow
 
+# clock and phase times at both corners and both limits of the input duty cycle, with the slowest
+# input edge, written into flow/clock_figures.tcl for the sequencer's constraints
 timing: layout
-	for corner in slow fast; do \
-	  signoff sim sweeps/timing.toml clock_delays --corner $$corner --out build/sweeps/timing.$$corner; \
-	done
+	for corner in slow fast; do for duty in 48 52; do \
+	  signoff sim sweeps/timing.toml clock_delays --corner $$corner --at duty=0.$$duty --at tedge=200p \
+	    --out build/sweeps/timing.$$corner.d$$duty || exit 1; \
+	done; done
+	$(PYTHON) -m flow.clock_figures $(foreach corner,slow fast,$(foreach duty,48 52,$(corner):$(duty)=build/sweeps/timing.$(corner).d$(duty)))
+
+# pulse_gap under 30 mismatch samples at each corner, each at its own temperature, for the mean
+# and spread of the DAC A and DAC B width difference
+width-match: layout
+	signoff sim sweeps/width_match.toml pulse_gap --corner tt --at temp=27 --samples 30 -j 4 --out build/sweeps/width_match.tt
+	signoff sim sweeps/width_match.toml pulse_gap --corner slow --at temp=-40 --samples 30 -j 4 --out build/sweeps/width_match.slow
+	signoff sim sweeps/width_match.toml pulse_gap --corner fast --at temp=85 --samples 30 -j 4 --out build/sweeps/width_match.fast
+
+# the 60 MHz setting's 140 MHz image at both limits of the clock input's duty cycle, with its
+# slowest edge, at every corner
+image-duty: rtl layout
+	signoff sim signoff/becora.toml bandpass60 --corner tt,slow,fast --at duty=0.48,0.52 --at tedge=200p -j 6 \
+	  --out build/sweeps/image_duty
 
 # the model at typical swept on to 800 MHz, and under the 30 rdac_dnl mismatch samples
 model-wide: layout

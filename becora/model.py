@@ -141,29 +141,51 @@ def branch_deck(header, netlist, vddd):
     return "\n".join(lines).replace("$&const.vddd_level", f"{vddd:g}") + "\n"
 
 
+def clock_input():
+    """Duty cycle and 10-90 % edge time of the clock input, from the run's parameters."""
+    duty = float(os.environ.get("SIGNOFF_DUTY", "0.5"))
+    edge = os.environ.get("SIGNOFF_TEDGE", "100p").strip().lower()
+    match = re.fullmatch(r"(\d+(?:\.\d+)?)(p|n)?", edge)
+    if not match:
+        raise ModelError(f"clock edge '{edge}' is not a time such as 200p")
+    edge_s = float(match.group(1)) * {"p": 1e-12, "n": 1e-9, None: 1.0}[match.group(2)]
+    if not 0.4 <= duty <= 0.6 or not 10e-12 <= edge_s <= 500e-12:
+        raise ModelError(f"clock input at {duty} duty and {edge_s:.3g} s edges lies outside the bench's range")
+    return duty, edge_s
+
+
 def pulse_deck(header, netlist, vddd):
     """Clock path and switch drivers on the extracted rdac_pair: pulse width and delay of each dac."""
     gates = gate_ports("a") + gate_ports("b")
+    duty, edge = clock_input()
+    ramp = edge / 0.8
     lines = deck_head("switch pulses of both dacs", header, netlist) + [
-        "* clock path and drivers, code 63 on both dacs, cap set 0",
-        "vclkp clkp_src 0 pulse(0.8 1.0 0.5n 80p 80p 2.42n 5n)",
-        "vclkn clkn_src 0 pulse(1.0 0.8 0.5n 80p 80p 2.42n 5n)",
+        "* clock path and drivers, code 63 on both dacs, cap set 0, 400 MHz clock input",
+        f"vclkp clkp_src 0 pulse(0.8 1.0 {0.5e-9 - ramp / 2:.4e} {ramp:.4e} {ramp:.4e} {duty * 2.5e-9 - ramp:.4e} 2.5n)",
+        f"vclkn clkn_src 0 pulse(1.0 0.8 {0.5e-9 - ramp / 2:.4e} {ramp:.4e} {ramp:.4e} {duty * 2.5e-9 - ramp:.4e} 2.5n)",
         "rclkp clkp_src clkp 50",
         "rclkn clkn_src clkn 50",
+        f"vrst_n rst_n_src 0 pwl(0 0 0.15n 0 0.2n {vddd:g})",
+        "rrst_n rst_n_src rst_n 50",
         "ibias vdda ibias 20u",
-        "xclock clkp clkn ibias nbias clk clk_b clk_dig vdda vddd 0 cml_buffer",
+        "xclock clkp clkn ibias nbias clk2x clk2x_b vdda vddd 0 cml_buffer",
+        "xdivider clk2x clk2x_b rst_n clk clk_b clk_dig vddd 0 clock_divider",
         "xsequencer_clock clk_dig 0 0 vddd vddd clk_seq sky130_fd_sc_hd__buf_1",
         "xgap clk clk_b phase_a phase_b vddd 0 nonoverlap",
     ]
     for dac, phase, other in (("a", "phase_a", "phase_b"), ("b", "phase_b", "phase_a")):
         codes = " ".join(["one"] * 6 + ["zero", "zero"])
         lines.append(f"xdriver_{dac} {phase} {other} {codes} " + " ".join(f"p_{port}" for port in gate_ports(dac))
-                     + f" {dac}_lsel {dac}_lsel_b vddd 0 rz_driver")
+                     + f" {dac}_lsel {dac}_lsel_b {dac}_lrst vddd 0 rz_driver")
         # select switch gate load, 2 x 48 um lvt per line
         for line in (f"{dac}_lsel", f"{dac}_lsel_b"):
             for index in range(2):
                 lines.append(f"xload_{line}_{index} 0 {line} 0 0 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 "
                              "ad=13.92 as=13.92 pd=96.58 ps=96.58")
+        # line reset gate load, 2 x 20 um lvt
+        for index in range(2):
+            lines.append(f"xload_{dac}_lrst_{index} 0 {dac}_lrst 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 "
+                         "ad=5.8 as=5.8 pd=40.58 ps=40.58")
     lines += [
         f"vinp2 inp2 0 {INPUT_CM + INPUT_STEP}",
         f"vinn2 inn2 0 {INPUT_CM - INPUT_STEP}",
@@ -173,7 +195,7 @@ def pulse_deck(header, netlist, vddd):
         f"vbn2 dbn2 0 {INPUT_CM}",
         "xpulsed inp2 inn2 dap2 dan2 dbp2 dbn2 " + " ".join(f"p_{port}" for port in gates) + " vdda 0 rdac_pair",
         "",
-        ".options klu",
+        ".options klu gminsteps=0",
         ".control",
         "set num_threads=1",
     ]
@@ -215,7 +237,7 @@ rvcm vcm_src vcm 10
 
 * select switch of cap set 0, 100 ua through each side
 vcm cm 0 {INPUT_CM}
-xsel selp seln idlep idlen zero one zero one zero one set0p set0n set1p set1n cm one 0 pingpong
+xsel selp seln idlep idlen zero one zero one zero zero zero one set0p set0n set1p set1n cm one 0 pingpong
 vset0p set0p cm 0
 vset0n set0n cm 0
 iselp 0 selp 100u
@@ -238,7 +260,7 @@ xbload load_int 0 0 vddd vddd a_sel_b sky130_fd_sc_hd__buf_2
 xbload_b load_int 0 0 vddd vddd b_sel sky130_fd_sc_hd__buf_2
 xbrd0 rd0_int 0 0 vddd vddd rd0 sky130_fd_sc_hd__buf_2
 xbrd0_b rd0_int 0 0 vddd vddd rd0_b sky130_fd_sc_hd__inv_2
-xcaps dap dan dbp dbn zero a_sel_b b_sel zero zero zero c0p c0n c1p c1n vcm vddd 0 pingpong
+xcaps dap dan dbp dbn zero a_sel_b b_sel zero zero zero zero zero c0p c0n c1p c1n vcm vddd 0 pingpong
 xread c0p c0n c1p c1n rd0 rd0_b zero one gp gn vcm vddd 0 sampler
 xbuffer gp gn outp outn nbias vdda 0 output_buffer
 cadcp outp 0 1p

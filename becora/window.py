@@ -141,12 +141,14 @@ def port_waveforms(codes, vddd, plan):
     words = tables.write_words(codes) if plan["writes"] else []
     levels = {name: [] for name in ["rst_n", "run", "tap_we"] + [f"tap_addr{i}" for i in range(5)] + [f"tap_data{i}" for i in range(7)]}
 
-    def change(name, cycle, value):
-        # inputs move on the falling clock edge, half a cycle away from the sampling edge
-        levels[name].append(((cycle + 0.5) * PERIOD, value))
+    def change(name, cycle, value, at=0.5):
+        # inputs move half a cycle away from the sampling edge
+        levels[name].append(((cycle + at) * PERIOD, value))
 
+    # rst_n also holds the clock divider, which then starts on the first rising input edge after
+    # it, so it rises at a falling input edge, a quarter cycle before that of cycle RESET_CYCLES + 1
     change("rst_n", 0, 0)
-    change("rst_n", RESET_CYCLES, 1)
+    change("rst_n", RESET_CYCLES, 1, at=0.75)
     change("run", 0, 0)
     change("run", plan["run_cycle"], 1)
     change("tap_we", 0, 0)
@@ -199,11 +201,13 @@ def write_run(folder, header, netlist, frequency, phase_deg, codes, vddd, plan, 
     (folder / "writes.spice").write_text(port_waveforms(codes, vddd, plan))
     (folder / "tone.spice").write_text(tone_sources(frequency, phase_deg, amplitude, plan))
     turn = "then 90 degrees" if plan["phase_step"] is not None else "only"
+    duty, edge = model.clock_input()
     deck = f"""* becora window run, tone {frequency:g} Hz at {phase_deg:g} degrees {turn}
 .include {header}
 .include {netlist}
 .include {ROOT / 'spice' / 'sequencer_io.spice'}
 .include {ROOT / 'spice' / 'becora.spice'}
+.param duty={duty:g} tedge={edge:.4g}
 .csparam tstop={plan['stop']:.4e}
 .csparam tpower_from={plan['power_from']:.4e}
 .include writes.spice

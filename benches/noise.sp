@@ -13,7 +13,7 @@ ibias vdda nbias 20u
 xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * dacs on set 1 held in reset, set 0 read out
-xcaps dac dac dac dac one zero one zero zero one c0p c0n c1p c1n vcm vddd 0 pingpong
+xcaps dac dac dac dac one zero one zero zero zero zero one c0p c0n c1p c1n vcm vddd 0 pingpong
 rdac dac vcm 1k noisy=0
 xread c0p c0n c1p c1n one zero zero one gp gn vcm vddd 0 sampler
 xbuffer gp gn outp outn nbias vdda 0 output_buffer

@@ -38,7 +38,7 @@ vs5b s5_b 0 {vddd}
 
 * select switch of cap set 0 alone at the cap sets' 0.55 v, 100 ua through each side
 vcm cm 0 0.55
-xsel selp seln dbp_idle dbn_idle zero one zero one zero one set0p set0n set1p set1n cm one 0 pingpong
+xsel selp seln dbp_idle dbn_idle zero one zero one zero zero zero one set0p set0n set1p set1n cm one 0 pingpong
 vset0p set0p cm 0
 vset0n set0n cm 0
 iselp 0 selp 100u

@@ -32,7 +32,7 @@ xbrd0_b rd0_int 0 0 vddd vddd rd0_b sky130_fd_sc_hd__inv_2
 xbrd1_b rd1_int 0 0 vddd vddd rd1_b sky130_fd_sc_hd__inv_2
 
 * blocks
-xcaps dap dan dbp dbn a_sel zero zero b_sel_b zero rst1 c0p c0n c1p c1n vcm vddd 0 pingpong
+xcaps dap dan dbp dbn a_sel zero zero b_sel_b zero zero zero rst1 c0p c0n c1p c1n vcm vddd 0 pingpong
 xread c0p c0n c1p c1n rd0 rd0_b rd1 rd1_b gp gn vcm vddd 0 sampler
 xbuffer gp gn outp outn nbias vdda 0 output_buffer
 cadcp outp 0 1p

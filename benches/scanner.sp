@@ -8,9 +8,11 @@
 vsupa vdda 0 {vdd}
 vsupd vddd 0 {vddd}
 
-* 200 MHz clock from a 50 ohm generator, 0.9 V common mode, 400 mVpp differential
-vclkp clkp_src 0 pulse(0.8 1.0 0 100p 100p 2.4n 5n)
-vclkn clkn_src 0 pulse(1.0 0.8 0 100p 100p 2.4n 5n)
+* 400 MHz clock from a 50 ohm generator, 0.9 V common mode, 400 mVpp differential, with the
+* duty cycle and 10-90 % edge time (duty, tedge) of the run
+.param trise={tedge/0.8}
+vclkp clkp_src 0 pulse(0.8 1.0 0 {trise} {trise} {duty*2.5n-trise} 2.5n)
+vclkn clkn_src 0 pulse(1.0 0.8 0 {trise} {trise} {duty*2.5n-trise} 2.5n)
 rclkp clkp_src clkp 50
 rclkn clkn_src clkn 50
 
@@ -36,6 +38,9 @@ cadcn outn 0 1p
 * bypass stays off, because at fast it left up to 75 uV of false offset on a held sample
 * (see doc/notes/simulation-time.md)
 .options klu xtrtol=7
+* source stepping only: gmin stepping can end in a false operating point with nbias near ground,
+* which starts the clock late
+.options gminsteps=0
 
 .control
 set num_threads=1

@@ -9,7 +9,8 @@ import re
 import sys
 from pathlib import Path
 
-CORNERS = ("slow", "fast")
+# each corner at both limits of the input duty cycle, in per cent
+TIMINGS = ("slow_48", "slow_52", "fast_48", "fast_52")
 
 
 class ReportError(Exception):
@@ -62,18 +63,18 @@ def flow_figures(folder):
         "drc": folder.joinpath("reports", *base, "5_route_drc.rpt"),
         "route_log": folder.joinpath("logs", *base, "5_2_route.log"),
     }
-    for corner in CORNERS:
-        files[corner] = folder / "sta" / f"{corner}.log"
+    for timing in TIMINGS:
+        files[timing] = folder / "sta" / f"{timing}.log"
     for path in files.values():
         if not path.is_file():
             raise ReportError(f"{path} is missing")
 
     figures = route_violations(files["metrics"].read_text(), files["drc"].read_text(), files["route_log"].read_text())
     setup, hold = {}, {}
-    for corner in CORNERS:
-        setup[corner], hold[corner] = corner_slacks(files[corner].read_text(), corner)
-        figures[f"{corner}_setup_slack_ns"] = setup[corner]
-        figures[f"{corner}_hold_slack_ns"] = hold[corner]
+    for timing in TIMINGS:
+        setup[timing], hold[timing] = corner_slacks(files[timing].read_text(), timing)
+        figures[f"{timing}_setup_slack_ns"] = setup[timing]
+        figures[f"{timing}_hold_slack_ns"] = hold[timing]
     figures["setup_slack_ns"] = min(setup.values())
     figures["hold_slack_ns"] = min(hold.values())
     return figures

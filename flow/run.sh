@@ -28,19 +28,23 @@ for file in "$results/6_final.odb" "$results/6_final.spef"; do
   [ -f "$file" ] || { echo "flow: $file is missing" >&2; exit 1; }
 done
 
-# each corner alone, with its own clock and phase timing, from the routed database and its extraction
+# each corner at each limit of the input duty cycle alone, with its own clock and phase timing, from
+# the routed database and its extraction
 rm -rf "$out/sta"
 mkdir -p "$out/sta"
-for corner in slow fast; do
+for run in slow_48 slow_52 fast_48 fast_52; do
+  corner="${run%_*}"
+  duty="${run#*_}"
   case $corner in
     slow) liberty="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib" ;;
     fast) liberty="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib" ;;
   esac
-  cat > "$out/sta/$corner.tcl" <<TCL
+  cat > "$out/sta/$run.tcl" <<TCL
 read_liberty $liberty
 read_db $results/6_final.odb
 read_spef $results/6_final.spef
 set ::timing_corner $corner
+set ::timing_duty $duty
 read_sdc $root/flow/sequencer.sdc
 set_propagated_clock [get_clocks clk]
 check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops -generated_clocks
@@ -49,8 +53,8 @@ report_checks -path_delay min -group_path_count 8 -fields {slew cap input_pins} 
 puts "setup_slack [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "hold_slack [sta::format_time [sta::worst_slack_cmd min] 4]"
 TCL
-  openroad -no_splash -exit "$out/sta/$corner.tcl" > "$out/sta/$corner.log" 2>&1 \
-    || { tail -20 "$out/sta/$corner.log" >&2; echo "flow: timing at $corner failed" >&2; exit 1; }
+  openroad -no_splash -exit "$out/sta/$run.tcl" > "$out/sta/$run.log" 2>&1 \
+    || { tail -20 "$out/sta/$run.log" >&2; echo "flow: timing of $run failed" >&2; exit 1; }
 done
 
 python3 -m flow.reports "$out"

@@ -157,9 +157,14 @@ module scanner_model #(parameter int TONES = 1) (
         if (line_set[dac] == set) return;
         alone = group_capacitance(set);
         joined = alone + c_line[dac];
+
+        // the driver resets the line to vcm between the selects, so the line brings no signal and
+        // only dilutes the set
         for (int tone = 0; tone < TONES; tone++) begin
-            set_cos[set][tone] = (alone * set_cos[set][tone] + c_line[dac] * line_cos[dac][tone]) / joined;
-            set_sin[set][tone] = (alone * set_sin[set][tone] + c_line[dac] * line_sin[dac][tone]) / joined;
+            set_cos[set][tone] = alone * set_cos[set][tone] / joined;
+            set_sin[set][tone] = alone * set_sin[set][tone] / joined;
+            line_cos[dac][tone] = 0.0;
+            line_sin[dac][tone] = 0.0;
         end
         line_set[dac] = set;
     endtask

@@ -1,4 +1,4 @@
-.subckt pingpong dap dan dbp dbn a_sel a_sel_b b_sel b_sel_b rst0 rst1
+.subckt pingpong dap dan dbp dbn a_sel a_sel_b b_sel b_sel_b a_lrst b_lrst rst0 rst1
 + c0p c0n c1p c1n vcm vddd vss
 
 * select switches
@@ -10,6 +10,12 @@ xsb0p dbp b_sel_b c0p vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74
 xsb0n dbn b_sel_b c0n vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=8 mult=8
 xsb1p dbp b_sel c1p vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=8 mult=8
 xsb1n dbn b_sel c1n vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=8 mult=8
+
+* dac output lines to vcm while their selects change
+xlap dap a_lrst vcm vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4  $ 20 um, about 5 tau on 530 fF in the reset at slow
+xlan dan a_lrst vcm vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
+xlbp dbp b_lrst vcm vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
+xlbn dbn b_lrst vcm vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 
 * reset to vcm
 xr0p c0p rst0 vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tau near 1 ns on 4 pF, small injection

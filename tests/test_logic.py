@@ -16,7 +16,8 @@ def timing_log(setup, hold):
     return f"Startpoint: cycle\nsetup_slack {setup}\nhold_slack {hold}\n"
 
 
-def write_flow(folder, slow, fast, drc=0):
+def write_flow(folder, slow, fast, drc=0, late=(1.0, 1.0)):
+    """Slow and fast at one duty-cycle limit, and `late` at the other limit of both corners."""
     logs = folder / "logs" / "sky130hd" / "sequencer" / "base"
     found = folder / "reports" / "sky130hd" / "sequencer" / "base"
     logs.mkdir(parents=True)
@@ -25,8 +26,10 @@ def write_flow(folder, slow, fast, drc=0):
     (logs / "5_2_route.log").write_text(f"[INFO DRT-0199]   Number of violations = {drc}.\n")
     (found / "5_route_drc.rpt").write_text("violation type: Short\n" * drc)
     (folder / "sta").mkdir()
-    (folder / "sta" / "slow.log").write_text(timing_log(*slow))
-    (folder / "sta" / "fast.log").write_text(timing_log(*fast))
+    (folder / "sta" / "slow_48.log").write_text(timing_log(*slow))
+    (folder / "sta" / "fast_48.log").write_text(timing_log(*fast))
+    (folder / "sta" / "slow_52.log").write_text(timing_log(*late))
+    (folder / "sta" / "fast_52.log").write_text(timing_log(*late))
 
 
 def test_clean_route_counts_nothing():
@@ -83,9 +86,17 @@ def test_worst_of_both_corners_in_either_order(tmp_path, slow, fast):
 
 def test_missing_corner_fails(tmp_path):
     write_flow(tmp_path, (1, 1), (1, 1))
-    (tmp_path / "sta" / "fast.log").unlink()
+    (tmp_path / "sta" / "fast_52.log").unlink()
     with pytest.raises(ReportError):
         reports.flow_figures(tmp_path)
+
+
+@pytest.mark.parametrize("early, late", [((-0.2, 0.4), (0.3, 0.05)), ((0.3, 0.05), (-0.2, 0.4))])
+def test_worst_of_both_duty_limits_in_either_order(tmp_path, early, late):
+    write_flow(tmp_path, early, (2, 2), late=late)
+    figures = reports.flow_figures(tmp_path)
+    assert figures["setup_slack_ns"] == -0.2
+    assert figures["hold_slack_ns"] == 0.05
 
 
 def test_missing_drc_report_fails(tmp_path):

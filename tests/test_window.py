@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from becora import window
+from becora import model, window
 from becora.measure import MeasureError
 
 PERIOD = window.PERIOD
@@ -482,3 +482,31 @@ def test_summary_refuses_a_missing_duplicate_or_short_row(tmp_path):
     write_row(tmp_path / "short", "bp10 slow -40 137\n")
     with pytest.raises(window.BenchError, match="6 fields"):
         window.stopband_summary(tmp_path / "short", ["bp10"])
+
+
+def test_reset_ends_at_a_falling_input_edge_before_the_first_clock():
+    plan = window.schedule(writes=False)
+    text = window.port_waveforms([0] * 32, VDDD, plan)
+    first = (window.RESET_CYCLES + 1) * PERIOD
+    # the 400 MHz input falls a quarter cycle before each rising edge of the divided clock
+    assert pwl_level(text, "rst_n", first - 0.3 * PERIOD) < VDDD / 2
+    assert pwl_level(text, "rst_n", first - 0.2 * PERIOD + window.EDGE) > VDDD / 2
+
+
+@pytest.mark.parametrize("duty, edge, expected", [("0.48", "200p", (0.48, 200e-12)), ("0.52", "0.1n", (0.52, 100e-12)),
+                                                  (None, None, (0.5, 100e-12))])
+def test_clock_input_reads_duty_and_edge(monkeypatch, duty, edge, expected):
+    for name, value in (("SIGNOFF_DUTY", duty), ("SIGNOFF_TEDGE", edge)):
+        if value is None:
+            monkeypatch.delenv(name, raising=False)
+        else:
+            monkeypatch.setenv(name, value)
+    assert model.clock_input() == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("duty, edge", [("48", "200p"), ("0.5", "fast"), ("0.5", "2n"), ("x", "100p")])
+def test_clock_input_outside_range_or_garbled_fails(monkeypatch, duty, edge):
+    monkeypatch.setenv("SIGNOFF_DUTY", duty)
+    monkeypatch.setenv("SIGNOFF_TEDGE", edge)
+    with pytest.raises((model.ModelError, ValueError)):
+        model.clock_input()
