@@ -36,9 +36,9 @@ Block diagram
 
 ::
 
-    clkp/clkn -> cml_buffer -> nonoverlap -> phase_a -> rz_driver A --+
-                     |                    -> phase_b -> rz_driver B --+ switch gates
-                     +-> clk_dig -> sequencer -> codes, selects ------+
+    clkp/clkn -> cml_buffer -> clock_divider -> nonoverlap -> phase_a -> rz_driver A --+
+      400 MHz                  |                          -> phase_b -> rz_driver B --+ switch gates
+                               +-> clk_dig -> sequencer -> codes, selects ------------+
                                       |
     inp/inn -> rdac_pair (A, B: 2 x 63 units a side, drawn) -> pingpong (2 cap sets, 4 pF a side)
                                       +- rd, rst -> sampler -> output_buffer -> outp/outn (1 pF ADC)
@@ -51,8 +51,13 @@ Block diagram
      - Function
      - Simulated as
    * - ``cml_buffer``
-     - Differential clock receiver with its tail from ``ibias``, and two matched CML-to-CMOS
-       converters that give ``clk``, ``clk_b`` and ``clk_dig``
+     - Differential 400 MHz clock receiver with its tail from ``ibias``, and two matched
+       CML-to-CMOS converters that give ``clk2x`` and ``clk2x_b``
+     - schematic
+   * - ``clock_divider``
+     - Differential master-slave divider by two, clocked only by the rising edge of ``clk2x``,
+       giving ``clk``, ``clk_b`` and ``clk_dig`` at 200 MHz with equal high times whatever the
+       input's duty cycle. ``rst_n`` holds ``clk`` low
      - schematic
    * - ``nonoverlap``
      - Cross-coupled NAND non-overlap generator giving ``phase_a`` and ``phase_b``
@@ -68,8 +73,9 @@ Block diagram
        by the sign bit
      - drawn layout, extracted with capacitance only
    * - ``pingpong``
-     - Select switches onto two cap sets of 4 pF ``cap_mim_m3_1`` per side, and their resets
-       to ``vcm``
+     - Select switches onto two cap sets of 4 pF ``cap_mim_m3_1`` per side, their resets to
+       ``vcm``, and line-reset switches that take each DAC output line to ``vcm`` while its
+       select changes
      - schematic
    * - ``sampler``
      - Read-out gates from the resting cap set to the follower gates, which are held at
@@ -124,14 +130,26 @@ Operating conditions
      -
      -
      - 300 mVpp
-   * - Clock frequency
+   * - Clock input frequency
      -
-     - 200 MHz
+     - 400 MHz
      -
-   * - Clock input, differential
+   * - Clock input swing, differential
      -
-     - 400 mVpp at 0.9 V common mode
+     - 400 mVpp
      -
+   * - Clock input common mode
+     -
+     - 0.9 V
+     -
+   * - Clock input duty cycle
+     - 48 %
+     - 50 %
+     - 52 %
+   * - Clock input edge time, 10 to 90 %
+     -
+     - 80 ps
+     - 200 ps
    * - Bias current sunk at ``ibias``
      -
      - 20 uA
@@ -198,7 +216,7 @@ Ports
      - High while the held sample is settled
    * - ``clkp``, ``clkn``
      - input
-     - 200 MHz differential clock, 0.9 V common mode, 400 mVpp differential
+     - 400 MHz differential clock, 0.9 V common mode, 400 mVpp differential
    * - ``vcm``
      - input
      - 0.55 V reset reference
@@ -207,7 +225,7 @@ Ports
      - 20 uA bias current sunk by the IP
    * - ``rst_n``
      - input
-     - Sequencer reset, active low
+     - Reset of the sequencer and the clock divider, active low
    * - ``run``
      - input
      - Scan enable
@@ -218,11 +236,25 @@ Ports
      - supply
      - 1.8 V analog and logic supplies, and ground
 
+Clock input and reset
+---------------------
+
+The clock input runs at the tap rate of 400 MHz. The divider takes only its rising crossings, so
+each 200 MHz cycle of the scanner is two input periods long. DAC A conducts in the first of them
+and DAC B in the second, and their pulses are equally wide at any duty cycle within the operating
+conditions (the project row ``pulse_width_duty``).
+
+While ``rst_n`` is low the divider holds ``clk`` low and the sequencer is reset. ``rst_n`` must
+rise at a falling crossing of the clock input. The first cycle then starts at the next rising
+crossing, and every second rising crossing after it starts a cycle. These are the sampling edges
+of the sequencer. ``run`` and the write port must change at the rising crossing between two
+sampling edges, half a cycle away from both.
+
 Tap word and write port
 -----------------------
 
-A setting is 32 signed taps, written one word per clock cycle through the write port. The port
-is sampled on the rising clock edge. Writes are taken only while ``run`` is low and are ignored
+A setting is 32 signed taps, written one word per 200 MHz cycle through the write port. The port
+is sampled on the sampling edges. Writes are taken only while ``run`` is low and are ignored
 while it is high, so a setting can never change within a scan.
 
 .. list-table::
@@ -1090,7 +1122,7 @@ and drives the DAC codes and the cap-set controls. In ngspice it runs under ``d_
      - Description
    * - ``clk``
      - input
-     - 200 MHz clock (``clk_dig`` from ``cml_buffer``)
+     - 200 MHz clock (``clk_dig`` from ``clock_divider``)
    * - ``rst_n``, ``run``
      - input
      - Reset, active low, and scan enable

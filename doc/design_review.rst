@@ -344,7 +344,7 @@ Findings of the review of the built scanner
 -------------------------------------------
 
 The built scanner was reviewed by reading its netlists, benches, model and tests, and by running
-the transistors at typical on stopband tones that no bench names. WO1, WO2 and WO5 come from the
+the transistors at typical on stopband tones that no bench names. WO1 to WO5 come from the
 review of the work that followed.
 
 .. list-table::
@@ -398,6 +398,34 @@ review of the work that followed.
        The stretch figure is taken over the settings where it is an image, and the folded
        figure is printed beside it.
      - Tests of the fold and of both figures in either order, and the ``model`` bench.
+   * - E5
+     - Each DAC output line (about 530 fF a side) moved a fifth of the finished cap set's
+       voltage onto the fresh set at every window boundary, which left 1.9 to 4.4 % of each
+       sample in the next. No row saw it, and ``lowpass_sets`` and ``scan_sets`` measured it in
+       place of set matching.
+     - medium
+     - Each ``rz_driver`` makes a line-reset pulse between its select's break and make, and four
+       switches in ``pingpong`` tie the lines to ``vcm`` during it. The model's lines join a set
+       at ``vcm``.
+     - ``window_memory`` at every corner and at -40 and 85 C (``line_memory`` bench), the
+       design note "Memory through the DAC output lines".
+   * - E6
+     - DAC A conducted while the 200 MHz clock was high and DAC B while it was low, so an input
+       at 51 % duty cycle made the widths differ by about 100 ps and imaged 140 MHz onto the
+       60 MHz setting at about -33 dB. The benches drove an exact 50 % clock.
+     - high
+     - A 400 MHz clock input, divided by two on its rising edges only, so the widths no longer
+       follow the input's duty cycle. The datasheet states the duty cycle (48 to 52 %) and edge
+       time (up to 200 ps) of the clock input.
+     - ``pulse_width_duty`` at both duty limits with 200 ps edges at every corner, ``make
+       image-duty``, the design note "Clock divider".
+   * - E7
+     - ``pulse_width_match`` was judged on ten samples at typical, whose spread (24.2 ps) let
+       about one die in fourteen exceed 46 ps.
+     - medium
+     - The divider removes the converters' mismatch, which carried most of the spread.
+     - ``make width-match``, 30 samples at each corner with the mean and spread recorded in the
+       design note "Clock divider".
    * - WO1
      - The stopband tone on ``scan150`` adds six transients (about 30 CPU-minutes) to a CI run
        that already exceeds its aim.
@@ -414,6 +442,23 @@ review of the work that followed.
        what the model still misses. The transistor sweep runs every setting at its worst
        frequency and corner.
      - ``settings_stopband`` and ``make stopband-transistors``.
+   * - WO3
+     - The non-overlap gap does not move with the input duty cycle, but the A/B width difference
+       did, by 200 ps at 48 %, about 28 dB of image, and no run varied the duty cycle.
+     - high
+     - The divider of E6. ``pulse_gap`` takes the duty cycle and edge time as parameters.
+     - ``pulse_width_duty`` and ``make image-duty``.
+   * - WO4
+     - ``flow/sequencer.sdc`` and the model's pulse deck typed an exact 50 % clock, and DAC B's
+       setup slack at slow was 0.111 ns.
+     - medium
+     - ``make timing`` runs ``clock_delays`` at slow and fast at both duty limits with 200 ps
+       edges and writes ``flow/clock_figures.tcl``, which the constraints read. The flow is
+       timed at each corner and duty limit alone. The selects are also held to the line-reset
+       sequence before their own pulse. The model's pulse deck takes the clock input's duty
+       cycle and edge time from the run's parameters.
+     - ``sequencer_setup_slack`` and ``sequencer_hold_slack`` over the four timing runs, and
+       ``tests/test_clock_figures.py``.
    * - WO5
      - Mending the array after a bank has been searched moves g_LSB and C1 under the tables.
      - medium

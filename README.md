@@ -196,14 +196,19 @@ samples (see the note "Whole-scanner transient too slow").
 | `inp`, `inn` | input | differential signal, 0.55 V common mode, 300 mVpp differential full scale |
 | `outp`, `outn` | output | held differential sample into the ADC, 1 pF per side |
 | `out_valid` | output | high while the held sample is settled |
-| `clkp`, `clkn` | input | 200 MHz differential clock, 0.9 V common mode, 400 mVpp differential |
+| `clkp`, `clkn` | input | 400 MHz differential clock, 0.9 V common mode, 400 mVpp differential, 48 to 52 % duty cycle, edges up to 200 ps (10 to 90 %) |
 | `vcm` | input | 0.55 V reset reference |
 | `ibias` | input | 20 uA bias current sunk by the IP |
-| `rst_n`, `run` | input | sequencer reset (active low) and scan enable |
-| `tap_we`, `tap_addr[4:0]`, `tap_data[6:0]` | input | tap write port, sampled on the rising clock while `run` is low |
+| `rst_n`, `run` | input | reset of the sequencer and the clock divider (active low), and scan enable |
+| `tap_we`, `tap_addr[4:0]`, `tap_data[6:0]` | input | tap write port, sampled on the sampling edges while `run` is low |
 | `vdda`, `vddd`, `vss` | supply | 1.8 V +- 10 % analog and logic supplies, ground |
 
 A tap word holds the sign in bit 6 (1 for a negative tap) and the magnitude in bits 5 to 0.
+The clock input is divided by two, and each 200 MHz cycle starts at every second rising
+crossing of it. `rst_n` must rise at a falling crossing: the first cycle starts at the next
+rising crossing, and those that start cycles are the sampling edges. `run` and the write port
+change at the rising crossing between two sampling edges.
+
 Address k writes tap k, so even addresses fill DAC A's memory and odd ones DAC B's. Writes are
 ignored while `run` is high. While `run` is low both cap sets are held at `vcm`. After `run`
 rises, one start cycle precedes the first window, and `out_valid` is asserted for cycles 6 to 9
@@ -237,7 +242,9 @@ Run the tests, the same as CI (unit tests, then `signoff run` on every configura
 | `make corners` | the model's block parameters of tt at 27 C and of every corner at -40 and 85 C, written to `taps/corners.txt` for the tap designer |
 | `make logic` | the sequencer's self-checking bench and reset test |
 | `make flow` | the sequencer through the stock OpenROAD flow, timed at slow and fast |
-| `make timing` | the clock, phase, latch and buffer delays at slow and fast that the flow's output constraints take |
+| `make timing` | the clock, phase, latch and buffer delays at slow and fast and both duty-cycle limits, written to `flow/clock_figures.tcl` for the flow's constraints |
+| `make width-match` | `pulse_gap` with 30 mismatch samples at each corner, with the mean and spread of the A/B width difference |
+| `make image-duty` | the 60 MHz setting's 140 MHz image at both duty-cycle limits with 200 ps edges, at every corner |
 | `make model-wide` | the model at typical swept from 0 to 800 MHz |
 | `make model-mismatch` | the model under the 30 `rdac_dnl` mismatch samples at typical |
 | `make plots` | the datasheet's plots, from a sign-off run in `build/signoff/becora` |
