@@ -112,7 +112,7 @@ xload_rst0_n vcm rst0 vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.
 
 * source stepping only: gmin stepping ended in a false operating point at tt and -40 C, with nbias
 * near ground, which started the clock about 10 ns late
-.options gminsteps=0
+.options klu gminsteps=0
 .tran 10p 12.6n
 
 .control

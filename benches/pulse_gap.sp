@@ -100,7 +100,9 @@ xbuf_b_sel in_b_sel 0 0 vddd_seq vddd_seq b_sel sky130_fd_sc_hd__buf_2
 * source stepping only: gmin stepping ended in a false operating point at tt and -40 C, with nbias
 * near ground, which started the clock about 10 ns late
 .options gminsteps=0
-.tran 10p 48.0n
+* 20 ps steps move the gap by 2 ps and the width difference by 0.2 ps against 10 ps, for about
+* 40 % less cpu (see doc/notes/simulation-time.md)
+.tran 20p 48.0n
 
 .control
 set num_threads=1

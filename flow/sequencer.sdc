@@ -85,31 +85,35 @@ set dac_a [get_ports {code_a[*]}]
 set_output_delay -clock reference -max [timing max {expr {[code_buffer_slow $corner] - [code_a_required $corner]}}] $dac_a
 set_output_delay -clock reference -min [timing min {expr {[code_buffer_quick $corner] - [code_a_earliest $corner]}}] $dac_a
 
-# sel_a and sel_b: a select must also have broken, reset its dac's lines and made again before its
-# own pulse starts, with the same setup margin as a code
+# sel_a: launched on the rising edge, a cycle before the pulse that it selects. It must reach the
+# latch after the latch's previous window has closed, and early enough that the driver's break,
+# line reset and make all end before its own pulse, with the same margin as a code
 proc select_a_required {corner} {
     return [tcl::mathfunc::min [code_a_required $corner] [expr {[corner_figure $corner pulse_a_start] \
-        - [corner_figure $corner select_sequence] - [corner_figure $corner setup_before_pulse]}]]
-}
-proc select_b_required {corner} {
-    return [tcl::mathfunc::min [code_b_required $corner] [expr {[corner_figure $corner pulse_b_start] \
         - [corner_figure $corner select_sequence] - [corner_figure $corner setup_before_pulse]}]]
 }
 set select_a [get_ports sel_a]
 set_output_delay -clock reference -max [timing max {expr {[code_buffer_slow $corner] - [select_a_required $corner]}}] $select_a
 set_output_delay -clock reference -min [timing min {expr {[code_buffer_quick $corner] - [code_a_earliest $corner]}}] $select_a
 
-# code_b and sel_b: the same against rz_driver b, which closes when phase_a falls after the falling crossing
+# code_b: the same against rz_driver b, which closes when phase_a falls after the crossing half a cycle on
 set dac_b [get_ports {code_b[*]}]
 set_output_delay -clock reference -clock_fall -max \
     [timing max {expr {[code_buffer_slow $corner] - [code_b_required $corner]}}] $dac_b
 set_output_delay -clock reference -clock_fall -min \
     [timing min {expr {[code_buffer_quick $corner] - [code_b_earliest $corner]}}] $dac_b
+
+# sel_b: launched on the falling edge, half a cycle before the rising crossing that starts the
+# cycle of its pulse, so its times are taken from that crossing, with rz_driver b's times half a
+# cycle later
+proc select_b_required {corner} {
+    return [expr {2.5 + [tcl::mathfunc::min [code_b_required $corner] [expr {[corner_figure $corner pulse_b_start] \
+        - [corner_figure $corner select_sequence] - [corner_figure $corner setup_before_pulse]}]]}]
+}
 set select_b [get_ports sel_b]
-set_output_delay -clock reference -clock_fall -max \
-    [timing max {expr {[code_buffer_slow $corner] - [select_b_required $corner]}}] $select_b
-set_output_delay -clock reference -clock_fall -min \
-    [timing min {expr {[code_buffer_quick $corner] - [code_b_earliest $corner]}}] $select_b
+set_output_delay -clock reference -max [timing max {expr {[code_buffer_slow $corner] - [select_b_required $corner]}}] $select_b
+set_output_delay -clock reference -min \
+    [timing min {expr {[code_buffer_quick $corner] - 2.5 - [code_b_earliest $corner]}}] $select_b
 
 # rst0 and rst1: a reset ends one cycle before its set's first pulse, when phase_a next rises. No pulse
 # reaches a set near its reset edges, so hold is held only to the launching crossing.

@@ -59,7 +59,6 @@ module sequencer (
     end
 
     // rising edge, dac b and cap control
-    logic sel_a_ahead;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -70,8 +69,7 @@ module sequencer (
             set         <= 1'b0;
             primed      <= 1'b0;
             code_b      <= 7'd0;
-            sel_b       <= 1'b0;
-            sel_a_ahead <= 1'b0;
+            sel_a       <= 1'b0;
             rst0        <= 1'b1;
             rst1        <= 1'b1;
             rd0         <= 1'b0;
@@ -85,8 +83,7 @@ module sequencer (
             set         <= 1'b0;
             primed      <= 1'b0;
             code_b      <= 7'd0;
-            sel_b       <= 1'b0;
-            sel_a_ahead <= 1'b0;
+            sel_a       <= 1'b0;
             rst0        <= 1'b1;
             rst1        <= 1'b1;
             rd0         <= 1'b0;
@@ -96,7 +93,7 @@ module sequencer (
             running     <= 1'b1;
             start_cycle <= 1'b1;
             select_a    <= 16'd2;
-            sel_a_ahead <= 1'b0;
+            sel_a       <= 1'b0;
             rst0        <= 1'b0;
             rst1        <= 1'b0;
         end else begin
@@ -106,8 +103,7 @@ module sequencer (
             set         <= set_next;
             primed      <= primed_next;
             code_b      <= memory_b[cycle_next];
-            sel_b       <= set_next;
-            sel_a_ahead <= set_next ^ select_a[0];
+            sel_a       <= set_next ^ select_a[0];
             rd0         <= primed_next & set_next & (cycle_next <= 4'd9);
             rd1         <= primed_next & ~set_next & (cycle_next <= 4'd9);
             out_valid   <= primed_next & (cycle_next >= 4'd6) & (cycle_next <= 4'd9);
@@ -137,17 +133,18 @@ module sequencer (
         read_high <= word_high;
     end
 
-    // falling edge, dac a
-    // running clears these registers asynchronously, so that code_a and sel_a go idle on the
-    // rising edge that stops the run with no gate between the registers and the outputs. rst_n
-    // reaches them through running.
+    // falling edge, dac a's code and dac b's select
+    // each select leaves half a cycle before its latch in the rz_driver opens, because the
+    // driver's break, line reset and make must all end before the dac's own pulse. running clears
+    // these registers asynchronously, so that they go idle on the rising edge that stops the run
+    // with no gate between the registers and the outputs. rst_n reaches them through running.
     always_ff @(negedge clk or negedge running) begin
         if (!running) begin
             code_a <= 7'd0;
-            sel_a  <= 1'b0;
+            sel_b  <= 1'b0;
         end else begin
             code_a <= read_low | read_high;
-            sel_a  <= sel_a_ahead;
+            sel_b  <= set_next;
         end
     end
 

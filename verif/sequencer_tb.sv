@@ -91,14 +91,16 @@ module sequencer_tb;
         cycle  = since_run - 1;
         window = cycle / WINDOW;
         step   = cycle % WINDOW;
+        // each select shows the set of its dac's next pulse from half a cycle before that pulse's
+        // latch opens: sel_a from the rising edge, sel_b from the falling edge
         expected_code_b = memory[2 * step + 1];
-        expected_sel_b  = window % 2;
+        expected_sel_a  = ((cycle + 1) / WINDOW) % 2;
         if (high) begin
             expected_code_a = memory[2 * step];
-            expected_sel_a  = window % 2;
+            expected_sel_b  = window % 2;
         end else begin
             expected_code_a = memory[(2 * step + 2) % TAPS];
-            expected_sel_a  = ((cycle + 1) / WINDOW) % 2;
+            expected_sel_b  = ((cycle + 1) / WINDOW) % 2;
         end
 
         // the set that rests in this window: read, then reset one cycle before its next window
@@ -139,24 +141,32 @@ module sequencer_tb;
             finished_b[set] = 0;
         end
 
+    // the select that a pulse uses is the one its driver latched in the half cycle before it
+    logic   latched_sel_a = 1'bx;
+    logic   latched_sel_b = 1'bx;
+
     task automatic watch_windows(input bit high);
         integer set, other;
-        if (high && !$isunknown(sel_a)) begin
-            set = sel_a;
+        if (high && !$isunknown(latched_sel_a)) begin
+            set = latched_sel_a;
             other = 1 - set;
             streak_a[set] = streak_a[set] + 1;
             if (streak_a[other] > 0)
                 finished_a[other] = streak_a[other];
             streak_a[other] = 0;
         end
-        if (!high && !$isunknown(sel_b)) begin
-            set = sel_b;
+        if (!high && !$isunknown(latched_sel_b)) begin
+            set = latched_sel_b;
             other = 1 - set;
             streak_b[set] = streak_b[set] + 1;
             if (streak_b[other] > 0)
                 finished_b[other] = streak_b[other];
             streak_b[other] = 0;
         end
+        if (high)
+            latched_sel_b = sel_b;
+        else
+            latched_sel_a = sel_a;
         if (rst0 !== 1'b0) begin
             streak_a[0] = 0;
             streak_b[0] = 0;
