@@ -423,9 +423,12 @@ review of the work that followed.
      - ``pulse_width_match`` was judged on ten samples at typical, whose spread (24.2 ps) let
        about one die in fourteen exceed 46 ps.
      - medium
-     - The divider removes the converters' mismatch, which carried most of the spread.
+     - The divider removes the converters' mismatch, which carried most of the spread at tt
+       (now 0.7 +- 12.3 ps, bounds at three standard deviations within 38 ps). At slow and
+       -40 C the spread is 25.8 ps and the bounds reach 82 ps. A matching change in
+       ``nonoverlap`` and the drivers is not built yet, and the item stays on the pending list.
      - ``make width-match``, 30 samples at each corner with the mean and spread recorded in the
-       design note "Clock divider".
+       design note "Clock divider", and the pending item ``e7:width_match_slow``.
    * - WO1
      - The stopband tone on ``scan150`` adds six transients (about 30 CPU-minutes) to a CI run
        that already exceeds its aim.

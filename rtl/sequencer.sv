@@ -59,6 +59,9 @@ module sequencer (
     end
 
     // rising edge, dac b and cap control
+    // sel_b_ahead is the set of dac b's pulse in the cycle after the one this edge starts, so
+    // that the falling edge only copies it
+    logic sel_b_ahead;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -70,6 +73,7 @@ module sequencer (
             primed      <= 1'b0;
             code_b      <= 7'd0;
             sel_a       <= 1'b0;
+            sel_b_ahead <= 1'b0;
             rst0        <= 1'b1;
             rst1        <= 1'b1;
             rd0         <= 1'b0;
@@ -84,6 +88,7 @@ module sequencer (
             primed      <= 1'b0;
             code_b      <= 7'd0;
             sel_a       <= 1'b0;
+            sel_b_ahead <= 1'b0;
             rst0        <= 1'b1;
             rst1        <= 1'b1;
             rd0         <= 1'b0;
@@ -94,6 +99,7 @@ module sequencer (
             start_cycle <= 1'b1;
             select_a    <= 16'd2;
             sel_a       <= 1'b0;
+            sel_b_ahead <= 1'b0;
             rst0        <= 1'b0;
             rst1        <= 1'b0;
         end else begin
@@ -104,6 +110,7 @@ module sequencer (
             primed      <= primed_next;
             code_b      <= memory_b[cycle_next];
             sel_a       <= set_next ^ select_a[0];
+            sel_b_ahead <= set_next ^ (cycle_next == 4'd15);
             rd0         <= primed_next & set_next & (cycle_next <= 4'd9);
             rd1         <= primed_next & ~set_next & (cycle_next <= 4'd9);
             out_valid   <= primed_next & (cycle_next >= 4'd6) & (cycle_next <= 4'd9);
@@ -144,7 +151,7 @@ module sequencer (
             sel_b  <= 1'b0;
         end else begin
             code_a <= read_low | read_high;
-            sel_b  <= set_next;
+            sel_b  <= sel_b_ahead;
         end
     end
 

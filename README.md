@@ -257,17 +257,17 @@ Run the tests, the same as CI (unit tests, then `signoff run` on every configura
 
 | folder | contents |
 |---|---|
-| `spice/` | one subcircuit a file: `cml_buffer`, `nonoverlap`, `rz_driver`, `rdac_pair`, `pingpong`, `sampler`, `output_buffer`, the sequencer interface `sequencer_io` and the top level `becora` |
+| `spice/` | one subcircuit a file: `cml_buffer`, `clock_divider`, `nonoverlap`, `rz_driver`, `rdac_pair`, `pingpong`, `sampler`, `output_buffer`, the sequencer interface `sequencer_io` and the top level `becora` |
 | `layout/` | the Magic script of `rdac_pair`, its picture script, the output-balance and gate-load checkers, and the planted layout fault |
 | `rtl/` | `sequencer.sv` and its `d_cosim` wrapper |
 | `model/` | the real-number model of the signal path and its sweep testbench |
 | `verif/` | the sequencer's self-checking testbench, its reset test and their runner |
-| `flow/` | the OpenROAD flow of the sequencer with its constraints, and its synthesis and power estimate |
+| `flow/` | the OpenROAD flow of the sequencer with its constraints, the clock figures that `make timing` generates for them, and its synthesis and power estimate |
 | `taps/` | the tap designer, its bank check and the generated tables |
 | `benches/` | ngspice decks of the block benches and the whole-scanner bench |
 | `becora/` | measurement code, the runner of the whole-scanner benches and the model's bench |
 | `signoff/` | sign-off configurations (`becora` for the whole IP, `rdac_pair` for the drawn block), the locked limits and the pending list |
-| `sweeps/` | the crossed-corner, model, timing and plot configurations, outside CI |
+| `sweeps/` | the crossed-corner, model, timing, width-match and plot configurations, outside CI |
 | `faults/` | planted circuit and logic faults |
 | `tests/` | unit tests, with their own inputs in `tests/cases/` |
 | `doc/` | datasheet and its plot script, design review, design notes and pictures |

@@ -146,6 +146,31 @@ of its falling edges). The rest arises after the divider, in `nonoverlap` (whose
 are w=0.42 l=0.36) and in the drivers, and the split between them was not measured. Wider gap
 inverters at the same delay would be the next step if more margin is wanted.
 
+## Width match at every corner
+
+`make width-match` runs `pulse_gap` with 30 mismatch samples (fixed seeds 1 to 30) at each corner
+and its own temperature, with the committed benches and the divider in place, and prints the
+mean and standard deviation of `width_diff_ps` and the bounds at three standard deviations.
+
+| corner | temperature (C) | mean (ps) | standard deviation (ps) | mean - 3 sigma, mean + 3 sigma (ps) | worst sample (ps) | run |
+|---|---|---|---|---|---|---|
+| tt | 27 | 0.67 | 12.30 | -36.2, 37.6 | 26.7 | `build/sweeps/width_match.tt` |
+| slow | -40 | 4.43 | 25.75 | -72.8, 81.7 | 61.1 | `build/sweeps/width_match.slow` |
+
+These runs stepped at 10 ps, before `pulse_gap` took 20 ps steps. At tt every sample holds the
+46 ps of `pulse_width_match`, and so do the bounds at three standard deviations. At slow, sample
+16 stopped in its operating point (the transient operating point failed after source stepping),
+so the table gives the other 29, and signoff printed no statistic for that run. There the bounds
+reach 82 ps and the worst sample (2) is 61.1 ps. With the C1 share of 0.84 and a 2.02 ns pulse,
+that sample alone leaves the 140 MHz image at about 37.9 dB, above the 35 dB of
+`bandpass60_image` but below the 41 dB that the limit of 46 ps keeps. At ss, 1.62 V and -40 C the
+gates have the least overdrive, so the same threshold mismatch moves their delays most. The
+divider passes little of it, and the rest arises in `nonoverlap` and the drivers. No matching
+change has been made for it yet, and the fast corner has not been run. The item stands on the
+pending list as `e7:width_match_slow`. Against the 10 ps that the architecture's budget allows
+for the pulse widths, the spread is too wide at every corner, so that budget stays open too
+(`dr9`).
+
 ## Power and delay
 
 | figure | before, 200 MHz input | with the divider |

@@ -108,8 +108,11 @@ simulations.
 ## Timing margin
 
 In the bench the select reaches the latch before the other phase opens it, so the sequence starts
-at the latch opening and the margins above hold. In the driver alone at slow and -40 C, the
-sequence from a select edge at the latch input to the new select's half-supply crossing took
-1.5 ns. The output constraint of `sel_a` and `sel_b` in Sequencer timing (Outputs) still allows
-the select to arrive 0.5 ns before the DAC's own phase at slow, which that sequence does not
-fit. The select outputs need their own latest arrival, about 1.8 ns before the phase at slow.
+at the latch opening and the margins above hold. In `clock_delays`, where the select moves early
+in the open latch, the sequence from the select at the driver's input to the new select's
+half-supply crossing takes 1.574 ns at slow and 0.845 ns at fast (`select_sequence` in
+`flow/clock_figures.tcl`). The routed sequencer first put `sel_b` 2.96 ns after the rising
+crossing at slow, 1.24 ns later than that sequence allows before the pulse with the 0.5 ns setup
+margin. The sequencer now launches each select half a cycle earlier (`sel_a` on the rising edge,
+`sel_b` on the falling edge), so it reaches its driver before the latch opens, and the
+constraints hold each select to the sequence (design note "Sequencer timing").

@@ -1,10 +1,11 @@
 # Sequencer timing
 
 Every output of the sequencer is taken by a transistor-level block, so each is constrained
-against the edge at which that block takes it. Times are counted from the crossing of clkp and
-clkn at the IP's pins, which is the virtual clock `reference` in `flow/sequencer.sdc`. The
-sequencer's own clock `clk` reaches its pin through the clock receiver and a buf_1, which is its
-source latency, and the routed clock tree adds the rest. The output buffers (buf_2) and their
+against the edge at which that block takes it. Times are counted from the rising crossing of clkp and
+clkn at the IP's pins that starts a half cycle, which is the virtual clock `reference` in
+`flow/sequencer.sdc` (its falling edge is the rising crossing half a cycle on, since the 400 MHz
+input is divided by two). The sequencer's own clock `clk` reaches its pin through the clock
+receiver, the divider and a buf_1, which is its source latency, and the routed clock tree adds the rest. The output buffers (buf_2) and their
 wires lie outside the routed design, so their delay is part of each output delay. The
 co-simulation bridges are not in the routed design and take no part.
 
@@ -12,8 +13,10 @@ co-simulation bridges are not in the routed design and take no part.
 
 | output | launched at | taken by | latest arrival | earliest change |
 |---|---|---|---|---|
-| code_a, sel_a | falling edge | rz_driver A latch, which closes when phase_b falls after the rising crossing | latch setup before it closes, and at slow also 0.5 ns before phase_a rises | after the previous closing edge, less the latch's own window |
-| code_b, sel_b | rising edge | rz_driver B latch, which closes when phase_a falls after the falling crossing | as for DAC A, against phase_b rising | as for DAC A |
+| code_a | falling edge | rz_driver A latch, which closes when phase_b falls after the rising crossing | latch setup before it closes, and at slow also 0.5 ns before phase_a rises | after the previous closing edge, less the latch's own window |
+| code_b | rising edge | rz_driver B latch, which closes when phase_a falls after the crossing half a cycle on | as for DAC A, against phase_b rising | as for DAC A |
+| sel_a | rising edge, a cycle before its pulse | rz_driver A latch, whose break, line reset and make follow | as for code_a, and the select sequence plus 0.5 ns before phase_a rises | as for code_a |
+| sel_b | falling edge, half a cycle before its latch opens | rz_driver B latch | as for code_b, and the select sequence plus 0.5 ns before phase_b rises | as for code_b |
 | rst0, rst1 | rising edge | pingpong reset switches | before phase_a next rises, since a reset ends one cycle before its set's first pulse | the launching crossing, since no pulse reaches a set near its reset edges |
 | rd0, rd1 | rising edge | sampler read gates | within the cycle, since the output buffer needs the next five cycles to settle | after DAC B's last pulse into the set has ended at its switch gates |
 | out_valid | rising edge | output port | the next rising edge at a receiver clocked like the sequencer | the same receiver edge |
@@ -23,39 +26,48 @@ applies at the slow corner.
 
 ## Figures
 
-Every figure below was printed by `signoff sim sweeps/timing.toml clock_delays --corner slow`
-and `--corner fast` (deck `benches/clock_delays.sp`). The deck drives the clock receiver from a
-200 MHz, 400 mVpp source through 50 ohm, loads clk_dig with the sequencer's buf_1 and the top
-level's wire estimate, and runs both switch drivers onto the extracted RDAC pair. Edges are read at
-half the supply. The latch window comes from a bisection on the data edge at the D pin of two code
-bits of DAC A (one rising, one falling), which counts a bit as captured when it holds its new value
-1 ns after the close. Seven steps over 1.4 ns leave 11 ps of resolution. The read and reset buffers
-were measured on their rising edge only.
+`make timing` runs `signoff sim sweeps/timing.toml clock_delays` (deck `benches/clock_delays.sp`)
+at slow and fast, each at both limits of the clock input's duty cycle (48 and 52 %) with 200 ps
+edges, and writes every figure into `flow/clock_figures.tcl`, which the constraints read. The
+deck drives the clock receiver from a 400 MHz, 400 mVpp source through 50 ohm, loads clk_dig with
+the sequencer's buf_1 and the top level's wire estimate, and runs both switch drivers onto the
+extracted RDAC pair with their select and line-reset loads. Edges are read at half the supply.
+The latch window comes from a bisection on the data edge at the D pin of two code bits of DAC A
+(one rising, one falling), which counts a bit as captured when it holds its new value 1 ns after
+the close. Seven steps over 1.4 ns leave 11 ps of resolution. The read and reset buffers were
+measured on their rising edge only. The select sequence runs from DAC A's select at the driver's
+input, moved early in the open latch, to the new select's half-supply crossing.
+
+The figures of the committed file follow, at 48 % (those at 52 % differ by at most 1 ps).
 
 | deck figure | meaning | slow | fast |
 |---|---|---|---|
-| `clock_rise_ns`, `clock_fall_ns` | crossing to clk at the sequencer pin, rising and falling | 0.684, 0.627 | 0.474, 0.460 |
+| `clock_rise_ns`, `clock_fall_ns` | crossing to clk at the sequencer pin, rising and falling | 0.949, 0.767 | 0.611, 0.543 |
 | `clock_rise_slew_ns`, `clock_fall_slew_ns` | 20 to 80 % transition of that clock | 0.157, 0.050 | 0.072, 0.036 |
-| `close_a_ns` | rising crossing to the fall of rz_driver A's latch enable | 0.890 | 0.606 |
-| `close_b_ns` | falling crossing to the fall of rz_driver B's latch enable | 0.890 | 0.606 |
-| `pulse_a_start_ns`, `pulse_b_start_ns` | crossing to the rise of the DAC's own phase | 1.354, 1.354 | 0.842, 0.842 |
-| `pulse_b_end_ns` | rising crossing to the fall of DAC B's branch 5 switch gate | 1.294 | 0.850 |
+| `close_a_ns` | rising crossing to the fall of rz_driver A's latch enable | 1.024 | 0.680 |
+| `close_b_ns` | the same for rz_driver B, from the crossing half a cycle on | 1.024 | 0.680 |
+| `pulse_a_start_ns`, `pulse_b_start_ns` | crossing to the rise of the DAC's own phase | 1.489, 1.489 | 0.916, 0.916 |
+| `pulse_b_end_ns` | rising crossing to the fall of DAC B's branch 5 switch gate | 1.428 | 0.924 |
+| `select_sequence_ns` | select at the driver's input to the new select's make | 1.574 | 0.845 |
 | `latch_setup_rise_ns`, `latch_setup_fall_ns` | last capturing data edge before the close | 0.327, 0.156 | 0.149, 0.082 |
 | `code_buffer_rise_ns`, `code_buffer_fall_ns` | buf_2 into a latch input and its wire | 0.184, 0.197 | 0.089, 0.086 |
 | `read_buffer_rise_ns` | buf_2 into the sampler's read gates, inv_2 beside it | 0.408 | 0.201 |
 | `reset_buffer_rise_ns` | buf_2 into two reset switch gates | 0.240 | 0.117 |
 
-The figures are typed into the corner table of `flow/sequencer.sdc`. For DAC A the latest arrival
-at the latch is the smaller of `close_a_ns` less the larger setup and `pulse_a_start_ns` less
-0.5 ns at slow, and the output delay is the slower code buffer less that time. The earliest change
-is `close_a_ns` less the smaller setup, and the minimum output delay is the quicker buffer less it.
-DAC B uses the same rule on its own figures, against the falling edge of `reference`. Reset, read
-and out_valid follow the table above with their buffer figures.
+For DAC A the latest arrival at the latch is the smaller of `close_a_ns` less the larger setup
+and `pulse_a_start_ns` less 0.5 ns at slow, and the output delay is the slower code buffer less
+that time. The earliest change is `close_a_ns` less the smaller setup, and the minimum output
+delay is the quicker buffer less it. DAC B uses the same rule on its own figures, against the
+falling edge of `reference`. A select's latest arrival is further held to `pulse_a_start_ns` (or
+`pulse_b_start_ns`) less `select_sequence_ns` and 0.5 ns, and `sel_b`'s times are taken from the
+rising edge that follows its launch, half a cycle later than those of `code_b`. Reset, read and
+out_valid follow the table above with their buffer figures. `rst_n` rises at the falling input
+crossing before a sampling edge, 1.0 to 1.5 ns after the reference's falling edge.
 
-The flow repairs both corners in one session, so there each figure takes its bound over the two
-corners (latest arrivals from the larger output delay, earliest from the smaller, and the
+The flow repairs both corners in one session, so there each figure takes its bound over the four
+runs (latest arrivals from the larger output delay, earliest from the smaller, and the
 source latency as an early and a late value). `flow/run.sh` then times the routed design once per
-corner with only that corner's Liberty and figures loaded, with a 5 % derate on every cell and
+corner and duty-cycle limit with only that corner's Liberty and that run's figures loaded, with a 5 % derate on every cell and
 wire delay. The slow corner is ss_n40C_1v60 and the fast one ff_100C_1v95, the kit's Liberty
 nearest to the slow (1.62 V, -40 C) and fast (1.98 V, 85 C) corners of the specification.
 
@@ -72,14 +84,14 @@ one-hot select, in two halves registered apart, and the falling edge only takes 
 | `cycle_next` | rising | cycle that the next rising edge starts, 0 while idle and in the start cycle |
 | `select_a` | rising | word of memory A that the next rising edge reads (one-hot), word 0 while idle |
 | `read_low`, `read_high` | rising | selected word of memory A from words 0 to 7 and 8 to 15, zero in the half that holds no selected word |
-| `sel_a_ahead` | rising | set that DAC A plays from the next falling edge |
-| `code_b`, `sel_b` | rising | memory B at `cycle_next`, and the set of DAC B |
-| `code_a`, `sel_a` | falling | OR of `read_low` and `read_high`, and `sel_a_ahead` |
+| `sel_a`, `sel_b_ahead` | rising | set of DAC A's next pulse, a cycle ahead, and of DAC B's pulse in the following cycle |
+| `code_b` | rising | memory B at `cycle_next` |
+| `code_a`, `sel_b` | falling | OR of `read_low` and `read_high`, and `sel_b_ahead` |
 
-`running` clears `code_a` and `sel_a` asynchronously, and `rst_n` reaches them through `running`.
-DAC A therefore goes idle on the rising edge that stops a run with no gate after its registers. The release
-of that clear is timed as a recovery check against the falling edge. Every output changes on the
-same edge and to the same value as in the structure that read memory A on the falling edge.
+`running` clears `code_a` and `sel_b` asynchronously, and `rst_n` reaches them through `running`.
+Both therefore go idle on the rising edge that stops a run with no gate after their registers. The release
+of that clear is timed as a recovery check against the falling edge. Every code changes on the same
+edge and to the same value as in the structure that read memory A on the falling edge.
 
 ## Clock tree
 

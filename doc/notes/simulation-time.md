@@ -300,3 +300,20 @@ run"). With the tone that the row `scan_stopband` adds to `scan150`, the three w
 simulate 637 clock cycles a corner against 667.5 before, and the largest transient of a bench
 holds 75.5 cycles (108.5 for the port-written one), further from the 210 CPU-seconds of
 `ci:window_transient`.
+
+## The 400 MHz clock input
+
+The clock divider doubles the clock path's activity: the receiver, the converters and the
+divider's master latch now switch at the quarter points of each cycle, between the DAC pulses'
+edges, and every such edge shortens the time step of the whole circuit. The `power` bench's
+two-window transient at tt took 262 CPU-seconds before the divider and the line reset and 350
+after, run side by side on the same machine (`build/try14/power_old`, `build/try14/power_new`),
+so a window transient costs about a third more. A clock source from a behavioural generator
+with smooth edges and no breakpoints took 347 CPU-seconds (`build/try14/power_smooth`), so the
+source's breakpoints are not the cause, and the benches keep their PULSE sources.
+
+`pulse_gap` steps at 20 ps rather than 10 ps. At tt and 27 C the gap moved from 333.0 to
+335.1 ps, the mean width of DAC A from 2160.7 to 2158.7 ps and the width difference from -0.52
+to -0.74 ps, against limits of 150 ps and 46 ps, and the run took 104 CPU-seconds
+(`build/try14/pg_tt`, `build/try14/pgs20_tt`), about 40 % less, as the table above found for
+this step limit. The 50 ps limit moved the gap by 8 ps and was not taken.
