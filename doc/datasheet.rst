@@ -1112,6 +1112,9 @@ and drives the DAC codes and the cap-set controls. In ngspice it runs under ``d_
 (Icarus), and its outputs reach the analog blocks through kit standard-cell buffers on
 ``vddd``. Code A changes on the falling clock edge and code B on the rising one, and each
 ``rz_driver`` latches them again, so the hand-over between taps is ordered by the transistors.
+Each select leaves half a cycle before its driver's latch opens (``sel_a`` on the rising edge,
+``sel_b`` on the falling edge), because the driver's break, line reset and make must end before
+the DAC's own pulse.
 
 .. list-table::
    :header-rows: 1

@@ -458,7 +458,8 @@ review of the work that followed.
      - ``make timing`` runs ``clock_delays`` at slow and fast at both duty limits with 200 ps
        edges and writes ``flow/clock_figures.tcl``, which the constraints read. The flow is
        timed at each corner and duty limit alone. The selects are also held to the line-reset
-       sequence before their own pulse. The model's pulse deck takes the clock input's duty
+       sequence before their own pulse, and the sequencer launches each select half a cycle
+       earlier than before, so that the sequence fits at slow. The model's pulse deck takes the clock input's duty
        cycle and edge time from the run's parameters.
      - ``sequencer_setup_slack`` and ``sequencer_hold_slack`` over the four timing runs, and
        ``tests/test_clock_figures.py``.
