@@ -23,7 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 5e-9
 AMPLITUDE = 0.15         # differential peak, full scale (300 mVpp)
 WRITE_START = 3          # first write cycle, after rst_n
-RESET_CYCLES = 2
+RESET_CYCLES = 2         # run rises after this many cycles, with rst_n released in the first
 EDGE = 100e-12
 PORT_OHM = 50
 INPUT_CM = 0.55
@@ -146,9 +146,11 @@ def port_waveforms(codes, vddd, plan):
         levels[name].append(((cycle + at) * PERIOD, value))
 
     # rst_n also holds the clock divider, which then starts on the first rising input edge after
-    # it, so it rises at a falling input edge, a quarter cycle before that of cycle RESET_CYCLES + 1
+    # it, so it rises at a falling input edge, a quarter cycle before the edge of cycle 1. While
+    # the clock is held low, phase_b stays high and dac b conducts with the code that its latch
+    # held at power-up, so run rises two cycles later and the cap sets' resets clear what it left
     change("rst_n", 0, 0)
-    change("rst_n", RESET_CYCLES, 1, at=0.75)
+    change("rst_n", 0, 1, at=0.75)
     change("run", 0, 0)
     change("run", plan["run_cycle"], 1)
     change("tap_we", 0, 0)

@@ -250,6 +250,11 @@ crossing, and every second rising crossing after it starts a cycle. These are th
 of the sequencer. ``run`` and the write port must change at the rising crossing between two
 sampling edges, half a cycle away from both.
 
+While the divider holds ``clk`` low, ``phase_b`` stays high, and DAC B conducts with whatever
+code its latch held at power-up while both cap sets are held at ``vcm``. ``run`` must therefore
+be low at the first two sampling edges after ``rst_n`` rises, so that the cap sets' resets clear
+what DAC B left on them.
+
 Tap word and write port
 -----------------------
 

@@ -484,13 +484,16 @@ def test_summary_refuses_a_missing_duplicate_or_short_row(tmp_path):
         window.stopband_summary(tmp_path / "short", ["bp10"])
 
 
-def test_reset_ends_at_a_falling_input_edge_before_the_first_clock():
+def test_reset_ends_at_a_falling_input_edge_two_cycles_before_run():
     plan = window.schedule(writes=False)
     text = window.port_waveforms([0] * 32, VDDD, plan)
-    first = (window.RESET_CYCLES + 1) * PERIOD
+    first = PERIOD
     # the 400 MHz input falls a quarter cycle before each rising edge of the divided clock
     assert pwl_level(text, "rst_n", first - 0.3 * PERIOD) < VDDD / 2
     assert pwl_level(text, "rst_n", first - 0.2 * PERIOD + window.EDGE) > VDDD / 2
+    # the sequencer sees run at least two rising edges after the divider has started
+    assert pwl_level(text, "run", (plan["run_cycle"] + 1) * PERIOD + 0.4e-9) > VDDD / 2
+    assert pwl_level(text, "run", 2 * PERIOD + 0.4e-9) < VDDD / 2
 
 
 @pytest.mark.parametrize("duty, edge, expected", [("0.48", "200p", (0.48, 200e-12)), ("0.52", "0.1n", (0.52, 100e-12)),

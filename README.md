@@ -207,7 +207,8 @@ A tap word holds the sign in bit 6 (1 for a negative tap) and the magnitude in b
 The clock input is divided by two, and each 200 MHz cycle starts at every second rising
 crossing of it. `rst_n` must rise at a falling crossing: the first cycle starts at the next
 rising crossing, and those that start cycles are the sampling edges. `run` and the write port
-change at the rising crossing between two sampling edges.
+change at the rising crossing between two sampling edges, and `run` is low at the first two
+sampling edges after `rst_n` rises.
 
 Address k writes tap k, so even addresses fill DAC A's memory and odd ones DAC B's. Writes are
 ignored while `run` is high. While `run` is low both cap sets are held at `vcm`. After `run`

@@ -91,6 +91,27 @@ release may fall anywhere from the rise of the internal `clk2x` up to the master
 its next rise. A release at the falling input edge reaches the divider while `clk2x` is still
 high or just low, inside that window at every corner.
 
+### DAC B while the clock is held
+
+The first `bandpass60` runs at both duty limits held `rst_n` low for the first two and three
+quarter cycles, and `run` rose with it, so the sequencer started on the first clock edge. At fast,
+cap set 0 then followed the input by up to 8.7 mV while it was held in reset, kept -8.0 mV when
+its reset ended, and carried 1.4 mV of it into its first window. The 100 MHz residue of that
+window was -1383 uV against about 200 uV in the others, and the run read 35.3 dB of rejection
+on set 0 and 49.8 dB on set 1 (`build/sweeps/image_duty`, the `stop` run at fast and 48 %).
+
+While the divider holds `clk` low, `phase_b` stays high and `phase_a` low. DAC B's latch opens
+only while `phase_a` is high, so it keeps the code that the operating point left in it, and DAC
+B conducts that code into the set that its select latch holds, against the set's reset switch.
+At tt and slow the operating point left zero codes there, and at fast it did not. The latches
+of a real die start in any state.
+
+The fix is a rule: `run` is low at the first two sampling edges after `rst_n` rises. The first
+`phase_a` loads DAC B's latch with the sequencer's idle code, and both cap sets stay in reset
+while `run` is low, so the resets clear what DAC B left (about 10 ns at tt, ten reset time
+constants). The window benches now release `rst_n` at the falling input crossing before the
+first clock edge, so the sequencer sees `run` low at two edges and high at the third. The datasheet states the rule.
+
 ## Figures
 
 Every figure comes from the schematic with the extracted `rdac_pair`, in a copy of `pulse_gap`
