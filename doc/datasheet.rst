@@ -1228,9 +1228,16 @@ one of them stands, except a row that analysis and three recorded attempts show 
    * - Item
      - State
    * - ``dr9:duty_cycle_mismatch``
-     - The duty cycle that ``pulse_gap`` prints spans 49.53 to 50.31 % over its 10 mismatch
-       samples at tt (CI 48601bf), against the design review's 50 +- 0.1 %. The width
-       difference meets ``pulse_width_match`` in every sample.
+     - The budget's aim is pulse widths of DAC A and DAC B equal within 10 ps. With the clock
+       divider they differ by 0.1 to 1.9 ps on nominal devices, but 30 mismatch samples at tt
+       (``make width-match``) give a standard deviation of 12.3 ps and a worst of 26.7 ps. The
+       duty cycle that ``pulse_gap`` prints no longer measures the widths.
+   * - ``e7:width_match_slow``
+     - At slow and -40 C, 29 mismatch samples of ``pulse_gap`` give 4.4 +- 25.8 ps of width
+       difference, bounds of -72.8 and 81.7 ps at three standard deviations against 46 ps, and
+       a worst sample of 61.1 ps (about 37.9 dB of 140 MHz image from the widths alone). The
+       spread arises in ``nonoverlap`` and the drivers, and no matching change is built yet. The
+       fast corner was not run.
    * - ``dr10:select_switch_ss``
      - The select switch is 46.2 ohm with ss transistors at 1.62 V and 85 C (``make crossed``),
        against 40 ohm.
