@@ -341,6 +341,25 @@ and at 90 degrees.
        the three planted faults of ``signoff/becora.toml`` met, every figure the same as CI
        2878aaf but ``model_agreement`` and the new ``lowpass_stopband``
      - 48601bf
+   * - CI 2bd7e9a
+     - the same, with the 400 MHz clock input and its divider, the line reset, the selects
+       launched half a cycle earlier and the bank generated again. When this datasheet was written the
+       run was still going: every row that had ended was met, and ``line_memory`` at tt and fast
+       at -40 C had run for 20 CPU-minutes without finishing. Rows whose Run names CI 48601bf
+       were not copied from this run
+     - 2bd7e9a
+   * - make width-match
+     - ``pulse_gap`` with 30 mismatch samples at tt (27 C) and slow (-40 C), 10 ps steps; fast
+       not run (design note "Clock divider")
+     - 060b9ad
+   * - make image-duty
+     - ``bandpass60`` at 48 and 52 % input duty cycle with 200 ps edges, tt and slow on
+       revision 060b9ad, fast again on ef3f2ab (design note "Clock divider")
+     - ef3f2ab
+   * - make timing, make flow
+     - ``clock_delays`` at slow and fast at both duty limits into ``flow/clock_figures.tcl``,
+       and the sequencer's flow timed on it
+     - 23ab5bc
    * - make dnl-slow, make dnl-ss-low-res
      - ``rdac_dnl`` with 30 mismatch samples on the drawn array at slow, and with ss transistors
        on low-resistance poly at 1.62 V and -40 C, with the single unit's switch at 1.4 um
@@ -431,14 +450,14 @@ Specification rows
      - CI 48601bf
    * - ``power``, at 400 MS/s
      - <= 10 mW
-     - 3.89 mW
+     - 4.07 mW
      - not judged
      - not judged
      - extracted
      - ``power``
      - CI 48601bf
    * - ``model_agreement``, model against transistors on the lowpass stopband rejection, 2 MHz
-       against its table's worst stopband frequency (76.6 MHz)
+       against its table's worst stopband frequency (120.7 MHz)
      - <= 3 dB
      - 1.12 dB
      - 1.04 dB
@@ -455,12 +474,13 @@ transient.
 
 ``model_agreement`` compares model and transistors at the lowpass table's worst stopband
 frequency, the floor of its stopband. The ``lowpass`` bench also prints the two at its 100 MHz
-tone, 15 dB under that floor, where they differ by 2.75, 5.79 and 1.75 dB at tt, slow and fast
-(transistors 62.10, 57.01 and 57.99 dB, model 59.35, 62.80 and 56.25 dB). That difference is not
-held: one run at slow that held the 100 MHz tone at one phase for six windows moved a cap set's
-held residue by up to 150 uV between windows that saw the same input, about 1/1000 of the tone
-and the size of the transient's relative tolerance (design note "Model against transistors at
-the fast corner").
+tone, where they differ by 0.45, 0.24 and 0.27 dB at tt, slow and fast (transistors 46.02, 46.31
+and 45.27 dB, model 45.57, 46.07 and 44.99 dB, CI 2bd7e9a). That difference is not held. On the
+earlier bank the 100 MHz tone lay 15 dB under the floor, the two differed by up to 5.79 dB, and
+one run at slow that held the tone at one phase for six windows moved a cap set's held residue
+by up to 150 uV between windows that saw the same input, about 1/1000 of the tone and the size
+of the transient's relative tolerance (design note "Model against transistors at the fast
+corner").
 
 .. list-table:: Stretch rows, printed and gating nothing
    :header-rows: 1
@@ -521,6 +541,15 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - extracted
      - ``pulse_gap``
      - CI 48601bf
+   * - ``pulse_width_duty``, DAC A and B pulse-width difference at 48 % and 52 % input duty
+       cycle with 200 ps edges, nominal devices, worse of the two
+     - <= 46 ps
+     - 0.70 ps
+     - 0.61 ps
+     - 0.51 ps
+     - extracted
+     - ``pulse_gap``
+     - CI 2bd7e9a
    * - ``pulse_width_match``, DAC A and B pulse-width difference, worst of 10 mismatch samples
      - <= 46 ps
      - 40.6 ps
@@ -561,6 +590,15 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - extracted
      - ``scan150``
      - CI 48601bf
+   * - ``window_memory``, change of a fresh window's held cap-set voltage per volt of the
+       sample before it, through the DAC output lines, -40 C / 85 C
+     - <= 0.1 %
+     - not finished / 0.038 %
+     - 0.009 / 0.019 %
+     - not finished / 0.053 %
+     - extracted
+     - ``line_memory``
+     - CI 2bd7e9a
    * - ``readout_memory``, change of a held sample per volt of the one before it, -40 C / 85 C
      - <= 100 ppm
      - 0.003 / 0.022 ppm
@@ -586,7 +624,7 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - ``c1_charge``
      - CI 48601bf
    * - ``lowpass_stopband``, lowpass setting, 2 MHz against its table's worst stopband frequency
-       (76.6 MHz)
+       (120.7 MHz)
      - >= 35 dB
      - 47.4 dB
      - 48.8 dB
@@ -595,7 +633,7 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - ``lowpass``
      - CI 48601bf
    * - ``scan_stopband``, 150 MHz setting, 150 MHz against its table's worst stopband frequency
-       (5.3 MHz)
+       (15.6 MHz)
      - >= 35 dB
      - 43.3 dB
      - 45.2 dB
@@ -782,16 +820,15 @@ The stopband of a setting is every frequency from 0 to 200 MHz at least its guar
 40 MHz for the 60 MHz setting) from its centre and from its mirror at minus the centre. The worst
 stopband is the pass tone (2 MHz for the lowpass, the centre for a bandpass) against the largest
 tone of the stopband, for the worse cap set. The figures per corner come from the model with the
-block parameters of that corner on the extracted array (``signoff sim signoff/becora.toml model
---corner tt,slow,fast`` on revision cf0a5e3, which the CI run of the same bank printed again).
-The designer's column is its worst case over its corner sets, as each table's header gives it.
-The last column is the whole scanner with the extracted RDAC at that frequency, corner and
-temperature, pass tone against that tone for the worse cap set, with the model at the same
-corner and temperature beside it, from ``make stopband-transistors`` on the bank as committed at
-revision c7a29e4 (the design note "Both phases in one window run"). Every setting holds the
-specification's 35 dB there on the transistors. The model is 6.3 dB optimistic on the 50 MHz
-setting, at 151.4 MHz beside the 150 MHz image where the two DACs' responses cancel (design note
-"Model optimistic at the 50 MHz setting's alternation image"). The pass gain includes the
+block parameters of that corner on the extracted array, printed by the ``model`` bench of CI
+2bd7e9a. The designer's column is its worst case over its corner sets, as each table's header gives
+it. The last column is for the whole scanner with the extracted RDAC at that frequency, corner
+and temperature (``make stopband-transistors``). It has not been run on this bank, which was
+generated again after the clock divider and the line reset. On the previous bank (revision
+c7a29e4) every setting held the specification's 35 dB there on the transistors, from 36.2 dB
+(50 MHz setting) to 47.9 dB, and the model was 6.3 dB optimistic on the 50 MHz setting at
+151.4 MHz (design notes "Both phases in one window run" and "Model optimistic at the 50 MHz
+setting's alternation image"). The pass gain includes the
 read-out gain.
 
 .. list-table::
@@ -812,179 +849,179 @@ read-out gain.
    * - lowpass
      - 0
      - 50 to 200
-     - 0.810
-     - 0.748
-     - 0.830
-     - 44.7 dB
-     - 44.5 dB
-     - 44.5 dB
-     - 44.3 dB at 76.6 MHz, fast -40 C
-     - 45.4 dB (44.2 dB)
+     - 0.823
+     - 0.765
+     - 0.841
+     - 45.1 dB
+     - 44.8 dB
+     - 44.9 dB
+     - 44.7 dB at 120.7 MHz, fast -40 C
+     - not run
    * - bp10
      - 10 MHz
      - 60 to 200
-     - 0.643
-     - 0.577
-     - 0.677
+     - 0.642
+     - 0.576
+     - 0.678
+     - 45.6 dB
      - 45.5 dB
-     - 45.3 dB
-     - 44.9 dB
-     - 44.7 dB at 134.9 MHz, fast -40 C
-     - 45.3 dB (44.6 dB)
+     - 45.0 dB
+     - 44.8 dB at 134.9 MHz, fast -40 C
+     - not run
    * - bp20
      - 20 MHz
      - 70 to 200
-     - 0.590
-     - 0.532
-     - 0.618
-     - 42.4 dB
-     - 41.6 dB
-     - 42.6 dB
-     - 42.1 dB at 88.2 MHz, slow 85 C
-     - 42.7 dB (41.5 dB)
+     - 0.602
+     - 0.547
+     - 0.627
+     - 42.8 dB
+     - 42.5 dB
+     - 42.7 dB
+     - 42.4 dB at 92.7 MHz, fast -40 C
+     - not run
    * - bp30
      - 30 MHz
      - 80 to 200
-     - 0.603
-     - 0.546
-     - 0.629
-     - 41.8 dB
-     - 41.0 dB
-     - 41.5 dB
-     - 40.9 dB at 105.1 MHz, fast -40 C
-     - 40.2 dB (40.9 dB)
+     - 0.521
+     - 0.458
+     - 0.559
+     - 42.4 dB
+     - 41.7 dB
+     - 42.8 dB
+     - 41.5 dB at 92.9 MHz, slow 85 C
+     - not run
    * - bp40
      - 40 MHz
      - 90 to 200
+     - 0.601
      - 0.544
-     - 0.481
-     - 0.582
-     - 42.9 dB
-     - 43.5 dB
-     - 42.2 dB
-     - 42.0 dB at 141.9 MHz, fast -40 C
-     - 40.5 dB (41.9 dB)
+     - 0.629
+     - 44.0 dB
+     - 44.0 dB
+     - 43.6 dB
+     - 43.2 dB at 172.6 MHz, fast -40 C
+     - not run
    * - bp50
      - 50 MHz
      - 0 and 100 to 200
-     - 0.513
-     - 0.455
-     - 0.547
-     - 43.9 dB
-     - 42.6 dB
-     - 43.5 dB
-     - 42.5 dB at 151.4 MHz, slow 85 C
-     - 36.2 dB (42.5 dB)
+     - 0.510
+     - 0.452
+     - 0.546
+     - 42.9 dB
+     - 42.7 dB
+     - 42.9 dB
+     - 42.6 dB at 144.4 MHz, slow 85 C
+     - not run
    * - bp60
      - 60 MHz
      - 0 to 20 and 100 to 200
-     - 0.509
-     - 0.451
+     - 0.508
+     - 0.450
      - 0.544
-     - 42.8 dB
+     - 43.0 dB
      - 41.9 dB
-     - 42.0 dB
+     - 42.1 dB
      - 41.6 dB at 190.8 MHz, slow 85 C
-     - 44.8 dB (41.6 dB)
+     - not run
    * - bp70
      - 70 MHz
      - 0 to 20 and 120 to 200
-     - 0.625
-     - 0.582
-     - 0.639
-     - 45.8 dB
-     - 45.7 dB
-     - 45.5 dB
-     - 45.4 dB at 130.6 MHz, fast -40 C
-     - 47.2 dB (45.3 dB)
+     - 0.578
+     - 0.527
+     - 0.604
+     - 44.7 dB
+     - 44.5 dB
+     - 44.0 dB
+     - 43.8 dB at 11 MHz, fast -40 C
+     - not run
    * - bp80
      - 80 MHz
      - 0 to 30 and 130 to 200
-     - 0.539
-     - 0.488
-     - 0.565
-     - 44.7 dB
-     - 43.9 dB
+     - 0.616
+     - 0.584
+     - 0.622
+     - 44.5 dB
+     - 44.3 dB
      - 44.2 dB
-     - 44.4 dB at 136.7 MHz, slow 85 C
-     - 47.9 dB (43.7 dB)
+     - 44.0 dB at 19.9 MHz, fast -40 C
+     - not run
    * - bp90
      - 90 MHz
      - 0 to 40 and 140 to 200
-     - 0.572
      - 0.530
-     - 0.590
-     - 44.1 dB
+     - 0.482
+     - 0.557
      - 44.0 dB
-     - 43.7 dB
-     - 43.4 dB at 168.5 MHz, fast -40 C
-     - 43.7 dB (43.5 dB)
+     - 43.5 dB
+     - 43.5 dB
+     - 43.4 dB at 0 MHz, fast -40 C
+     - not run
    * - bp100
      - 100 MHz
      - 0 to 50 and 150 to 200
-     - 0.577
-     - 0.569
-     - 0.568
+     - 0.575
+     - 0.566
+     - 0.567
+     - 45.4 dB
      - 44.8 dB
-     - 44.4 dB
-     - 44.7 dB
-     - 44.3 dB at 28.8 MHz, slow 85 C
-     - 43.6 dB (44.2 dB)
+     - 44.9 dB
+     - 44.6 dB at 165.4 MHz, fast -40 C
+     - not run
    * - bp110
      - 110 MHz
      - 0 to 60 and 160 to 200
-     - 0.537
-     - 0.498
+     - 0.536
+     - 0.497
      - 0.555
-     - 44.7 dB
-     - 43.9 dB
+     - 44.9 dB
+     - 44.1 dB
      - 44.6 dB
      - 44.2 dB at 40.8 MHz, fast -40 C
-     - 46.6 dB (44.2 dB)
+     - not run
    * - bp120
      - 120 MHz
      - 0 to 70 and 170 to 200
-     - 0.499
-     - 0.455
-     - 0.525
+     - 0.522
+     - 0.481
+     - 0.543
+     - 43.1 dB
      - 43.0 dB
      - 43.0 dB
-     - 42.7 dB
-     - 42.7 dB at 8.9 MHz, fast -40 C
-     - 42.0 dB (42.5 dB)
+     - 42.8 dB at 21.9 MHz, slow 85 C
+     - not run
    * - bp130
      - 130 MHz
      - 0 to 80 and 180 to 200
-     - 0.489
-     - 0.453
-     - 0.507
-     - 43.2 dB
-     - 42.9 dB
-     - 42.9 dB
-     - 42.8 dB at 31 MHz, slow 85 C
-     - 41.2 dB (42.8 dB)
+     - 0.566
+     - 0.552
+     - 0.563
+     - 44.8 dB
+     - 44.8 dB
+     - 44.2 dB
+     - 44.1 dB at 43.8 MHz, fast -40 C
+     - not run
    * - bp140
      - 140 MHz
      - 0 to 90 and 190 to 200
-     - 0.538
-     - 0.521
-     - 0.540
-     - 44.7 dB
-     - 44.8 dB
-     - 44.3 dB
-     - 44.1 dB at 71.1 MHz, fast -40 C
-     - 46.2 dB (44.0 dB)
+     - 0.553
+     - 0.542
+     - 0.549
+     - 42.2 dB
+     - 42.2 dB
+     - 41.3 dB
+     - 41.5 dB at 49.2 MHz, fast -40 C
+     - not run
    * - bp150
      - 150 MHz
      - 0 to 100 and 200
-     - 0.479
-     - 0.456
-     - 0.489
-     - 43.8 dB
-     - 43.4 dB
+     - 0.470
+     - 0.445
+     - 0.481
+     - 42.5 dB
      - 42.4 dB
-     - 42.0 dB at 5.3 MHz, fast -40 C
-     - 46.2 dB (42.0 dB)
+     - 42.9 dB
+     - 42.3 dB at 15.6 MHz, slow 85 C
+     - not run
 
 The third LO harmonic of a bandpass setting is judged at three times its centre. The 400 MS/s tap
 rate folds it onto the frequency in the third column, where the taps reject it like any stopband
@@ -1167,22 +1204,24 @@ the DAC's own pulse.
      - 0
      - 0
      - RTL
-     - CI 2878aaf
-   * - ``sequencer_setup_slack``, worst setup slack at slow and fast with a 5 % derate, routed
+     - CI 2bd7e9a
+   * - ``sequencer_setup_slack``, worst setup slack at slow and fast, each at 48 and 52 % input
+       duty cycle, with a 5 % derate, routed
      - >= 0 ns
-     - 0.111 ns (slow)
+     - 0.145 ns (slow, ``code_b``)
      - flow
-     - CI 2878aaf
-   * - ``sequencer_hold_slack``, worst hold slack at slow and fast with a 5 % derate, routed
+     - CI 2bd7e9a
+   * - ``sequencer_hold_slack``, worst hold slack at slow and fast, each at 48 and 52 % input duty
+       cycle, with a 5 % derate, routed
      - >= 0 ns
-     - 0.312 ns (fast)
+     - 0.306 ns (fast)
      - flow
-     - CI 2878aaf
+     - CI 2bd7e9a
    * - ``sequencer_route``, routing and DRC violations left by the stock flow
      - 0
      - 0
      - flow
-     - CI 2878aaf
+     - CI 2bd7e9a
 
 Power
 -----
@@ -1199,17 +1238,17 @@ run (two windows, a whole period of both cap sets).
      - Power
      - Source
    * - ``vdda``, the analog blocks
-     - 1.60 mW
+     - 1.62 mW
      - extracted
    * - ``vddd``, clock converters, switch drivers and standard cells
-     - 1.47 mW
+     - 1.61 mW
      - extracted
    * - Sequencer, estimated by OpenSTA from its synthesized netlist and the activity of the
        same workload, without a clock tree
-     - 0.82 mW
+     - 0.84 mW
      - synthesized netlist
    * - Total (limit 10 mW)
-     - 3.89 mW
+     - 4.07 mW
      -
 
 The co-simulated sequencer draws nothing in ngspice, which is why its share is estimated
@@ -1255,7 +1294,8 @@ one of them stands, except a row that analysis and three recorded attempts show 
        between the DACs' pulses on the transistors than in the model. A window run there put
        B's phase 29 ps wider and its centre 12 ps later than A's, which neither the model's
        pulse deck nor ``pulse_gap`` shows (design note "Model optimistic at the 50 MHz
-       setting's alternation image").
+       setting's alternation image"). All of it was measured before the clock divider and was
+       not run again.
    * - ``second_spice_fault``
      - The specification asks for two planted faults in circuits. One sits in a SPICE block
        (``sampler_hold_inverted``). The one that moves a figure of the model

@@ -418,7 +418,7 @@ review of the work that followed.
        follow the input's duty cycle. The datasheet states the duty cycle (48 to 52 %) and edge
        time (up to 200 ps) of the clock input.
      - ``pulse_width_duty`` at both duty limits with 200 ps edges at every corner, ``make
-       image-duty``, the design note "Clock divider".
+       image-duty`` (image 43.3 to 49.8 dB at the limits), the design note "Clock divider".
    * - E7
      - ``pulse_width_match`` was judged on ten samples at typical, whose spread (24.2 ps) let
        about one die in fourteen exceed 46 ps.

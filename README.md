@@ -26,7 +26,7 @@ Periodically Time Varying Circuit" (J. Yang, M.S. thesis, UCLA, 2018), chapters 
 
 ## Results
 
-The figures below were printed by `signoff run` in a `.ci/run` of revision 48601bf on a clean
+The figures below were printed by `signoff run` in a `.ci/run` of revision 2bd7e9a on a clean
 clone, where each bench runs at tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast
 (ff, 1.98 V, 85 C, low R and C). `rdac_pair` is simulated from its drawn layout, extracted with
 capacitance only. Every other analog block is its schematic with junction areas and estimated
@@ -34,30 +34,34 @@ wire loads, and the sequencer is co-simulated behind kit standard cells. In the 
 "extracted" means a bench with the drawn RDAC pair in it, "schematic" one without it, and
 "model" the real-number model with block parameters simulated at the same corner on the
 extracted array. Rejection figures are the worse of the two cap sets, each tone's phasor taken
-from one four-window run that holds it at 0 and at 90 degrees. The run ended in SIGNOFF PASS for
-both `signoff/becora.toml` (every row and the three planted faults met) and
-`signoff/rdac_pair.toml`. Items still open stand on the pending list that CI prints.
+from one four-window run that holds it at 0 and at 90 degrees. When this README was written the run had
+not ended: every row of `signoff/becora.toml` that had been judged was met, and two runs of
+`line_memory` (tt and fast at -40 C) had taken 20 CPU-minutes without finishing. The earlier run
+of 48601bf ended in SIGNOFF PASS for both configurations. Items still open stand on the pending
+list that CI prints.
 
 | figure | limit | tt | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
-| lowpass, 2 MHz against 100 MHz | >= 35 dB | 62.1 dB | 57.0 dB | 58.0 dB | extracted | `lowpass` |
-| 60 MHz setting, 60 MHz against 100 MHz | >= 30 dB | 44.8 dB | 46.5 dB | 48.7 dB | extracted | `bandpass60` |
-| 60 MHz setting, 60 MHz against its 140 MHz image | >= 35 dB | 45.6 dB | 64.9 dB | 44.0 dB | extracted | `bandpass60` |
-| 150 MHz setting, 150 MHz against 100 MHz | >= 35 dB | 40.9 dB | 42.1 dB | 43.7 dB | extracted | `scan150` |
-| 150 MHz setting, 150 MHz against its table's worst stopband frequency (5.3 MHz) | >= 35 dB | 43.3 dB | 45.2 dB | 42.9 dB | extracted | `scan150` |
-| lowpass, 2 MHz against its table's worst stopband frequency (76.6 MHz) | >= 35 dB | 47.4 dB | 48.8 dB | 45.3 dB | extracted | `lowpass` |
-| model against transistors, lowpass stopband rejection at 76.6 MHz | <= 3 dB | 1.12 dB | 1.04 dB | 0.56 dB | model and extracted | `lowpass` |
-| worst whole-stopband rejection of every setting | >= 40 dB (project row) | 41.8 dB | 41.0 dB | 41.5 dB | model | `model` |
-| stretch: the same | >= 45 dB | 41.8 dB | 41.0 dB | 41.5 dB | model | `model` |
-| stretch: LO third-harmonic image, worst setting where it is an image | <= -30 dBc | -43.1 dBc | -41.2 dBc | -41.3 dBc | model | `model` |
-| the same, where it folds inside the guard band (the 100 MHz setting) | printed | -8.2 dBc | -5.9 dBc | -9.2 dBc | model | `model` |
-| pulse gap at the switch gates, -40 C / 85 C | >= 150 ps | 310 / 351 ps | 492 / 517 ps | 208 / 241 ps | extracted | `pulse_gap` |
+| lowpass, 2 MHz against 100 MHz | >= 35 dB | 46.0 dB | 46.3 dB | 45.3 dB | extracted | `lowpass` |
+| 60 MHz setting, 60 MHz against 100 MHz | >= 30 dB | 46.9 dB | 48.9 dB | 50.3 dB | extracted | `bandpass60` |
+| 60 MHz setting, 60 MHz against its 140 MHz image | >= 35 dB | 48.7 dB | 47.8 dB | 46.2 dB | extracted | `bandpass60` |
+| 150 MHz setting, 150 MHz against 100 MHz | >= 35 dB | 46.4 dB | 46.3 dB | 53.1 dB | extracted | `scan150` |
+| 150 MHz setting, 150 MHz against its table's worst stopband frequency (15.6 MHz) | >= 35 dB | 40.2 dB | 38.9 dB | 41.8 dB | extracted | `scan150` |
+| lowpass, 2 MHz against its table's worst stopband frequency (120.7 MHz) | >= 35 dB | 45.2 dB | 47.4 dB | 45.2 dB | extracted | `lowpass` |
+| model against transistors, lowpass stopband rejection at 120.7 MHz | <= 3 dB | 0.14 dB | 1.95 dB | 0.31 dB | model and extracted | `lowpass` |
+| worst whole-stopband rejection of every setting | >= 40 dB (project row) | 42.2 dB | 41.7 dB | 41.3 dB | model | `model` |
+| stretch: the same | >= 45 dB | 42.2 dB | 41.7 dB | 41.3 dB | model | `model` |
+| stretch: LO third-harmonic image, worst setting where it is an image | <= -30 dBc | -43.3 dBc | -42.8 dBc | -40.4 dBc | model | `model` |
+| the same, where it folds inside the guard band (the 100 MHz setting) | printed | -8.1 dBc | -5.9 dBc | -9.3 dBc | model | `model` |
+| pulse gap at the switch gates, -40 C / 85 C | >= 150 ps | 314 / 353 ps | 495 / 520 ps | 209 / 242 ps | extracted | `pulse_gap` |
 | switch-gate pulses outside their phase | 0 | 0 | 0 | 0 | extracted | `pulse_gap` |
-| DAC A and B pulse-width difference, worst of 10 mismatch samples | <= 46 ps | 40.6 ps | | | extracted | `pulse_gap` |
+| DAC A and B pulse-width difference, worst of 10 mismatch samples | <= 46 ps | 7.8 ps | | |
+| the same on nominal devices at 48 and 52 % input duty cycle with 200 ps edges, worse of the two | <= 46 ps | 0.70 ps | 0.61 ps | 0.51 ps | extracted | `pulse_gap` | extracted | `pulse_gap` |
 | output noise at 85 C, estimate from .noise plus kT/C | <= 80 uV | 62.1 uV | 59.0 uV | 65.4 uV | schematic | `noise` |
 | conductance DNL, worst of 30 mismatch samples | <= 0.5 LSB | 0.042 LSB | | | extracted | `rdac_dnl` |
-| power at 400 MS/s | <= 10 mW | 3.89 mW | | | extracted | `power` |
+| power at 400 MS/s | <= 10 mW | 4.07 mW | | | extracted | `power` |
 | read-out memory, -40 C / 85 C | <= 100 ppm | 0.003 / 0.022 | 0.91 / 35.2 | 0.003 / 0.28 | schematic | `sampler_memory` |
+| memory between windows through the DAC output lines, -40 C / 85 C | <= 0.1 % | not finished / 0.038 % | 0.009 / 0.019 % | not finished / 0.053 % | extracted | `line_memory` |
 | cap-set agreement, lowpass / 150 MHz | <= 10 % | 3.0 / 3.5 % | 4.3 / 5.6 % | 1.7 / 1.4 % | extracted | `lowpass`, `scan150` |
 | R_unit C1 of the worst unit, -40 C / 85 C | <= 0.6 ns | 0.455 / 0.487 ns | 0.558 / 0.598 ns | 0.357 / 0.382 ns | extracted | `c1_charge` |
 | C1 of branch 5 over 32 times branch 0, -40 C / 85 C | 0.9 to 1.1 | 0.978 / 0.978 | 0.980 / 0.980 | 0.976 / 0.976 | extracted | `c1_charge` |
@@ -67,16 +71,17 @@ both `signoff/becora.toml` (every row and the three planted faults met) and
 | routing and DRC violations of the flow | 0 | 0 | | | routed netlist | `flow` |
 
 The power figure averages the supply currents over the run's last 32 cycles, a whole period of
-both cap sets, and holds 1.60 mW from `vdda`, 1.47 mW from `vddd` (clock converters, switch
-drivers and standard cells) and 0.82 mW for the sequencer, estimated by OpenSTA from its
+both cap sets, and holds 1.62 mW from `vdda`, 1.61 mW from `vddd` (clock converters, switch
+drivers and standard cells) and 0.84 mW for the sequencer, estimated by OpenSTA from its
 synthesized netlist and the activity of the same workload, without a clock tree. The model's
 figure of every setting, its parameters and its sweeps are in the datasheet
 (`doc/datasheet.rst`) and in the notes "Real-number model" and "Model sweeps beyond CI". The
 model is held to the transistors at the lowpass table's worst stopband frequency, the floor of
-its stopband. At the 100 MHz tone, 15 dB under that floor, the two are printed and not held:
-they differ by 2.75, 5.79 and 1.75 dB, and one run at slow moved a cap set's held 100 MHz residue
-by up to 150 uV between windows that saw the same input, about the transient's relative
-tolerance (note "Model against transistors at the fast corner").
+its stopband. At the 100 MHz tone the two are printed and not held: they differ by 0.45, 0.24
+and 0.27 dB on this bank, whose 100 MHz rejection lies near its stopband floor. On the earlier
+bank, 15 dB under that floor, they differed by up to 5.79 dB, and one run at slow moved a cap
+set's held 100 MHz residue by up to 150 uV between windows that saw the same input, about the
+transient's relative tolerance (note "Model against transistors at the fast corner").
 
 ### The drawn RDAC pair
 
@@ -109,30 +114,31 @@ regenerates all 16 byte for byte). The designer judges a table on the model's pu
 the block parameters of every corner at both temperature ends (`make corners`), and searches its
 codes for the whole stopband. The model gives each setting's pass gain and its worst rejection
 over the whole stopband, every frequency from 0 to 200 MHz at least 50 MHz (40 MHz at 60 MHz)
-from the centre and from its mirror, in the CI run of 2878aaf. The last column is the whole
-scanner with the extracted RDAC at the worst tone, corner and temperature that the table's
-header names, beside the model there, from `make stopband-transistors` on the bank as committed
-at c7a29e4; every setting holds the specification's 35 dB, and the model is 6.3 dB optimistic
-on bp50 (note "Model optimistic at the 50 MHz setting's alternation image"):
+from the centre and from its mirror, in the CI run of 2bd7e9a. The last column is the designer's
+worst case over its corner sets, as the table's header gives it. `make stopband-transistors` has
+not been run on this bank, which was generated again after the clock divider and the line reset;
+on the previous bank (revision c7a29e4) every setting held the specification's 35 dB on the
+transistors at its header's worst tone, from 36.2 dB (bp50) to 47.9 dB, with the model 6.3 dB
+optimistic on bp50 (note "Model optimistic at the 50 MHz setting's alternation image"):
 
-| setting | pass gain, tt | worst stopband, tt / slow / fast | transistors at the header's worst tone (model) |
+| setting | pass gain, tt | worst stopband, tt / slow / fast | designer's worst over the corner sets |
 |---|---|---|---|
-| lowpass | 0.810 | 44.7 / 44.5 / 44.5 dB | 45.4 dB (44.2 dB), 76.6 MHz, fast -40 C |
-| bp10 | 0.643 | 45.5 / 45.3 / 44.9 dB | 45.3 dB (44.6 dB), 134.9 MHz, fast -40 C |
-| bp20 | 0.590 | 42.4 / 41.6 / 42.6 dB | 42.7 dB (41.5 dB), 88.2 MHz, slow 85 C |
-| bp30 | 0.603 | 41.8 / 41.0 / 41.5 dB | 40.2 dB (40.9 dB), 105.1 MHz, fast -40 C |
-| bp40 | 0.544 | 42.9 / 43.5 / 42.2 dB | 40.5 dB (41.9 dB), 141.9 MHz, fast -40 C |
-| bp50 | 0.513 | 43.9 / 42.6 / 43.5 dB | 36.2 dB (42.5 dB), 151.4 MHz, slow 85 C |
-| bp60 | 0.509 | 42.8 / 41.9 / 42.0 dB | 44.8 dB (41.6 dB), 190.8 MHz, slow 85 C |
-| bp70 | 0.625 | 45.8 / 45.7 / 45.5 dB | 47.2 dB (45.3 dB), 130.6 MHz, fast -40 C |
-| bp80 | 0.539 | 44.7 / 43.9 / 44.2 dB | 47.9 dB (43.7 dB), 136.7 MHz, slow 85 C |
-| bp90 | 0.572 | 44.1 / 44.0 / 43.7 dB | 43.7 dB (43.5 dB), 168.5 MHz, fast -40 C |
-| bp100 | 0.577 | 44.8 / 44.4 / 44.7 dB | 43.6 dB (44.2 dB), 28.8 MHz, slow 85 C |
-| bp110 | 0.537 | 44.7 / 43.9 / 44.6 dB | 46.6 dB (44.2 dB), 40.8 MHz, fast -40 C |
-| bp120 | 0.499 | 43.0 / 43.0 / 42.7 dB | 42.0 dB (42.5 dB), 8.9 MHz, fast -40 C |
-| bp130 | 0.489 | 43.2 / 42.9 / 42.9 dB | 41.2 dB (42.8 dB), 31 MHz, slow 85 C |
-| bp140 | 0.538 | 44.7 / 44.8 / 44.3 dB | 46.2 dB (44.0 dB), 71.1 MHz, fast -40 C |
-| bp150 | 0.479 | 43.8 / 43.4 / 42.4 dB | 46.2 dB (42.0 dB), 5.3 MHz, fast -40 C |
+| lowpass | 0.823 | 45.1 / 44.8 / 44.9 dB | 44.7 dB at 120.7 MHz, fast -40 C |
+| bp10 | 0.642 | 45.6 / 45.5 / 45.0 dB | 44.8 dB at 134.9 MHz, fast -40 C |
+| bp20 | 0.602 | 42.8 / 42.5 / 42.7 dB | 42.4 dB at 92.7 MHz, fast -40 C |
+| bp30 | 0.521 | 42.4 / 41.7 / 42.8 dB | 41.5 dB at 92.9 MHz, slow 85 C |
+| bp40 | 0.601 | 44.0 / 44.0 / 43.6 dB | 43.2 dB at 172.6 MHz, fast -40 C |
+| bp50 | 0.510 | 42.9 / 42.7 / 42.9 dB | 42.6 dB at 144.4 MHz, slow 85 C |
+| bp60 | 0.508 | 43.0 / 41.9 / 42.1 dB | 41.6 dB at 190.8 MHz, slow 85 C |
+| bp70 | 0.578 | 44.7 / 44.5 / 44.0 dB | 43.8 dB at 11 MHz, fast -40 C |
+| bp80 | 0.616 | 44.5 / 44.3 / 44.2 dB | 44.0 dB at 19.9 MHz, fast -40 C |
+| bp90 | 0.530 | 44.0 / 43.5 / 43.5 dB | 43.4 dB at 0 MHz, fast -40 C |
+| bp100 | 0.575 | 45.4 / 44.8 / 44.9 dB | 44.6 dB at 165.4 MHz, fast -40 C |
+| bp110 | 0.536 | 44.9 / 44.1 / 44.6 dB | 44.2 dB at 40.8 MHz, fast -40 C |
+| bp120 | 0.522 | 43.1 / 43.0 / 43.0 dB | 42.8 dB at 21.9 MHz, slow 85 C |
+| bp130 | 0.566 | 44.8 / 44.8 / 44.2 dB | 44.1 dB at 43.8 MHz, fast -40 C |
+| bp140 | 0.553 | 42.2 / 42.2 / 41.3 dB | 41.5 dB at 49.2 MHz, fast -40 C |
+| bp150 | 0.470 | 42.5 / 42.4 / 42.9 dB | 42.3 dB at 15.6 MHz, slow 85 C |
 
 ### Mismatch and crossed corners
 

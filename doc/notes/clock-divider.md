@@ -192,6 +192,30 @@ pending list as `e7:width_match_slow`. Against the 10 ps that the architecture's
 for the pulse widths, the spread is too wide at every corner, so that budget stays open too
 (`dr9`).
 
+## Image at the duty-cycle limits
+
+`make image-duty` runs `bandpass60` at every corner with the clock input at 48 and 52 % duty and
+200 ps edges (whole scanner, extracted `rdac_pair`, fixed tables of revision 060b9ad). The
+image is the 60 MHz tone against its 140 MHz image, the row `bandpass60_image` (35 dB).
+
+| corner | duty (%) | 60 against 100 MHz (dB) | image (dB) | run |
+|---|---|---|---|---|
+| tt | 48 | 47.22 | 45.78 | `build/sweeps/image_duty` |
+| tt | 52 | 46.91 | 46.44 | `build/sweeps/image_duty` |
+| slow | 48 | 45.02 | 44.80 | `build/sweeps/image_duty` |
+| slow | 52 | 43.24 | 43.30 | `build/sweeps/image_duty` |
+| fast | 48 | 49.83 | 48.97 | `build/sweeps/image_duty_fast` |
+| fast | 52 | 51.31 | 49.75 | `build/sweeps/image_duty_fast` |
+
+The tt and slow rows come from the first run of the target, in which `rst_n` rose with `run`.
+There the first window of each run was as clean as the others (the 100 MHz samples of set 0
+and set 1 within 45 uV of each other), but at fast it was not (section "DAC B while the clock is
+held"), so the fast rows were run again with the committed window benches
+(`signoff sim signoff/becora.toml bandpass60 --corner fast --at duty=0.48,0.52 --at tedge=200p`).
+Every figure holds the 35 dB row with 8 dB or more to spare. The widths alone would put the
+image above 60 dB at these limits (1.9 ps of difference at most), so what limits it is the rest
+of the A/B alternation, as at 50 %.
+
 ## Power and delay
 
 | figure | before, 200 MHz input | with the divider |

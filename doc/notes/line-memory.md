@@ -69,23 +69,21 @@ the bench keeps the default tolerance and the row keeps about twice the scatter 
 
 ## Results
 
-Each row below was printed by `signoff sim signoff/becora.toml line_memory --corner CORNER
---at temp=TEMP --out FOLDER`, with the RDAC pair extracted and the other blocks as schematics.
-The tt row ran with the new clock receiver and divider. The slow and fast rows, the run without
-the reset and the tight-tolerance run used the committed clock receiver from a copy of the
-configuration under `build/try_line/scratch`, because the new clock path was not yet in place
-then. Gate edges are read at `vcm` (0.55 V), below which no switch of the set side conducts. The
-margin runs from the new select's half-supply crossing to the rise of the DAC's own phase.
+Each row below was printed by the `line_memory` bench in CI 2bd7e9a (the row `window_memory`), with
+the RDAC pair extracted and the other blocks as schematics, on the 400 MHz clock input and its
+divider. Gate edges are read at `vcm` (0.55 V), below which no switch of the set side conducts.
+The margin runs from the new select's half-supply crossing to the rise of the DAC's own phase.
 
-| corner | temp (C) | `memory_pct` | `joined_pct` | line residue A / B (%) | reset width (ps) | select off to reset on (ps) | reset off to select on (ps) | margin A / B (ns) | folder |
+| corner | temp (C) | `memory_pct` | `joined_pct` | line residue A / B (%) | reset width (ps) | select off to reset on (ps) | reset off to select on (ps) | margin A / B (ns) | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 0.037 | 0.011 | 0.010 / 0.008 | 479 | 45 | 168 | 1.32 / 1.37 | `build/try_line/tt` |
-| slow | -40 | 0.012 | 0.046 | 0.22 / 0.19 | 625 | 91 | 275 | 0.84 / 0.81 | `build/try_line/slow_m40` |
-| slow | 85 | 0.005 | 0.092 | 0.40 / 0.35 | 699 | 72 | 245 | 0.83 / 0.80 | `build/try_line/slow_85` |
-| fast | -40 | 0.034 | 0.001 | 0.012 / 0.010 | 341 | 28 | 114 | 1.59 / 1.58 | `build/try_line/fast_m40` |
-| fast | 85 | 0.034 | 0.010 | 0.005 / 0.024 | 411 | 24 | 122 | 1.55 / 1.55 | `build/try_line/fast_85` |
+| tt | -40 | not finished when this note was written | | | | | | | |
+| tt | 85 | 0.038 | 0.005 | 0.012 / 0.004 | 513 | 40 | 169 | 1.33 / 1.32 | CI 2bd7e9a |
+| slow | -40 | 0.009 | 0.033 | 0.191 / 0.139 | 624 | 98 | 262 | 0.88 / 0.83 | CI 2bd7e9a |
+| slow | 85 | 0.019 | 0.067 | 0.308 / 0.290 | 701 | 72 | 255 | 0.80 / 0.82 | CI 2bd7e9a |
+| fast | -40 | not finished when this note was written | | | | | | | |
+| fast | 85 | 0.053 | 0.001 | 0.002 / 0.002 | 400 | 24 | 122 | 1.56 / 1.56 | CI 2bd7e9a |
 
-The widths and edges are those of DAC A. DAC B's differ by less than 10 ps.
+The widths and edges are those of DAC A.
 
 The same bench on a copy of `pingpong` without the four line reset switches printed
 `memory_pct` = 3.57 and `joined_pct` = 22.5 at tt and 27 C (`build/try_line/noreset_tt`), with
@@ -101,9 +99,10 @@ The changed driver leaves `pulse_gap` as it was at slow and -40 C: gap 492.03 ps
 (`build/try_line/pg_slow` and `build/try_line/pg_slow_before`). `sampler_memory` printed
 0.003 and 0.022 ppm at tt, as before (`build/try_line/sm`).
 
-One run of the bench took 4.5 to 5.5 CPU-minutes at tt and slow with the committed clock
-receiver, 5.5 to 9 at fast, and 7 at tt with the new clock path, on a machine shared with other
-simulations.
+One run of the bench took 4.5 to 5.5 CPU-minutes at tt and slow with the 200 MHz clock
+receiver, 5.5 to 9 at fast, and 7 at tt with the divider, on a machine shared with other
+simulations. The first runs at slow and fast, before the divider, read 0.005 to 0.034 %
+(`build/try_line`).
 
 ## Timing margin
 
