@@ -83,7 +83,9 @@ The margin runs from the new select's half-supply crossing to the rise of the DA
 | fast | -40 | not finished when this note was written | | | | | | | |
 | fast | 85 | 0.053 | 0.001 | 0.002 / 0.002 | 400 | 24 | 122 | 1.56 / 1.56 | CI 2bd7e9a |
 
-The widths and edges are those of DAC A.
+The widths and edges are those of DAC A. The runs at tt and fast at -40 C had run for more than
+24 CPU-minutes in CI 2bd7e9a without finishing, against about 10 for the others, and their
+cause was not found. The row stands on the pending list until they pass.
 
 The same bench on a copy of `pingpong` without the four line reset switches printed
 `memory_pct` = 3.57 and `joined_pct` = 22.5 at tt and 27 C (`build/try_line/noreset_tt`), with
