@@ -1278,8 +1278,9 @@ one of them stands, except a row that analysis and three recorded attempts show 
        spread arises in ``nonoverlap`` and the drivers, and no matching change is built yet. The
        fast corner was not run.
    * - ``becora:spec:window_memory``
-     - The ``line_memory`` runs at tt and fast at -40 C ran for more than 24 CPU-minutes in CI
-       2bd7e9a without finishing. The other four points read 0.009 to 0.053 % against 0.1 %.
+     - The ``line_memory`` runs at tt and fast at -40 C did not finish in CI 2bd7e9a. At tt the
+       run stopped at the 30-minute limit in its operating point, after source stepping failed.
+       The other four points read 0.009 to 0.053 % against 0.1 %.
    * - ``dr10:select_switch_ss``
      - The select switch is 46.2 ohm with ss transistors at 1.62 V and 85 C (``make crossed``),
        against 40 ohm.

@@ -83,9 +83,10 @@ The margin runs from the new select's half-supply crossing to the rise of the DA
 | fast | -40 | not finished when this note was written | | | | | | | |
 | fast | 85 | 0.053 | 0.001 | 0.002 / 0.002 | 400 | 24 | 122 | 1.56 / 1.56 | CI 2bd7e9a |
 
-The widths and edges are those of DAC A. The runs at tt and fast at -40 C had run for more than
-24 CPU-minutes in CI 2bd7e9a without finishing, against about 10 for the others, and their
-cause was not found. The row stands on the pending list until they pass.
+The widths and edges are those of DAC A. The runs at tt and fast at -40 C did not finish in CI
+2bd7e9a. The one at tt stopped at the 30-minute limit inside its operating point: source stepping
+failed (the bench turns gmin stepping off), and the transient operating point never ended. The
+row stands on the pending list until an operating point that converges at -40 C is in place.
 
 The same bench on a copy of `pingpong` without the four line reset switches printed
 `memory_pct` = 3.57 and `joined_pct` = 22.5 at tt and 27 C (`build/try_line/noreset_tt`), with
