@@ -308,13 +308,16 @@ delay of the logic.
 Results
 -------
 
-The figures below were printed by ``signoff run`` in the CI run of revision 48601bf on a clean
-clone (``bash .ci/run``), unless a row names another run. In the source column, "extracted"
-means a bench with the drawn RDAC pair in it, extracted with capacitance only, and "schematic" a
-bench without it, whose blocks carry junction areas and estimated wire loads. "Model" means the
-real-number model with block parameters simulated at the same corner. Rejection figures are the
-worse of the two cap sets, each tone's phasor taken from one four-window run that holds it at 0
-and at 90 degrees.
+The figures below were printed by ``signoff run`` in the CI run of revision 2bd7e9a on a clean
+clone (``bash .ci/run``), unless a row names another run. A cell that reads "met, not recorded"
+belongs to a row that this run judged met at that corner, but whose figure is not kept in the
+project's records. ``c1_recharge`` and ``c1_branch_scaling`` name CI 48601bf, because neither
+their bench nor the drawn array that it loads has changed since that run. In the source column,
+"extracted" means a bench with the drawn RDAC pair in it, extracted with capacitance only, and
+"schematic" a bench without it, whose blocks carry junction areas and estimated wire loads.
+"Model" means the real-number model with block parameters simulated at the same corner.
+Rejection figures are the worse of the two cap sets, each tone's phasor taken from one
+four-window run that holds it at 0 and at 90 degrees.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -323,7 +326,7 @@ and at 90 degrees.
    * - Run
      - What was run
      - Revision
-   * - CI 48601bf
+   * - CI 7f4dc53
      - ``bash .ci/run`` on a clean clone, which runs ``signoff run`` on ``signoff/becora.toml``
        (SIGNOFF FAIL: ``sequencer_bench`` failed, because its expected samples still followed
        the first-order pulse, and with it the planted logic fault; ``model_agreement`` failed
@@ -343,10 +346,11 @@ and at 90 degrees.
      - 48601bf
    * - CI 2bd7e9a
      - the same, with the 400 MHz clock input and its divider, the line reset, the selects
-       launched half a cycle earlier and the bank generated again. When this datasheet was written the
-       run was still going: every row that had ended was met, and ``line_memory`` at tt and fast
-       at -40 C had run for 20 CPU-minutes without finishing. Rows whose Run names CI 48601bf
-       were not copied from this run
+       launched half a cycle earlier and the bank generated again: SIGNOFF FAIL for
+       ``signoff/becora.toml``, where ``window_memory`` had no value at tt and fast at -40 C
+       (both ``line_memory`` runs stopped in their operating points, on the pending list) and
+       every other row was met, and SIGNOFF PASS for ``signoff/rdac_pair.toml``, in 1 h 23 min
+       on eight cores and 491 CPU-minutes
      - 2bd7e9a
    * - make width-match
      - ``pulse_gap`` with 30 mismatch samples at tt (27 C) and slow (-40 C), 10 ps steps; fast
@@ -394,60 +398,60 @@ Specification rows
      - Run
    * - ``lowpass_rejection``, lowpass setting, 2 MHz against 100 MHz
      - >= 35 dB
-     - 62.1 dB
-     - 57.0 dB
-     - 58.0 dB
+     - 46.0 dB
+     - 46.3 dB
+     - 45.3 dB
      - extracted
      - ``lowpass``
-     - CI 48601bf
+     - CI 2bd7e9a
    * - ``bandpass60_rejection``, 60 MHz setting, 60 MHz against 100 MHz
      - >= 30 dB
-     - 44.8 dB
-     - 46.5 dB
-     - 48.7 dB
+     - 46.9 dB
+     - 48.9 dB
+     - 50.3 dB
      - extracted
      - ``bandpass60``
-     - CI 48601bf
+     - CI 2bd7e9a
    * - ``scan_typical``, 150 MHz setting, 150 MHz against 100 MHz
      - >= 35 dB
-     - 40.9 dB
+     - 46.4 dB
      - not judged
      - not judged
      - extracted
      - ``scan150``
-     - CI 48601bf
+     - CI 2bd7e9a
    * - ``scan_corners``, the same figure at every corner
      - >= 35 dB
-     - 40.9 dB
-     - 42.1 dB
-     - 43.7 dB
+     - 46.4 dB
+     - 46.3 dB
+     - 53.1 dB
      - extracted
      - ``scan150``
-     - CI 48601bf
+     - CI 2bd7e9a
    * - ``dac_dnl``, conductance DNL, worst of 30 mismatch samples
      - <= 0.5 LSB
-     - 0.042 LSB
+     - met, not recorded
      - not judged
      - not judged
      - extracted
      - ``rdac_dnl``
-     - CI 48601bf
+     - CI 2bd7e9a
    * - ``pulse_gap``, gap between the two DACs' switch pulses, -40 C / 85 C
      - >= 150 ps
-     - 310 / 351 ps
-     - 492 / 517 ps
-     - 208 / 241 ps
+     - 314 / 353 ps
+     - 495 / 520 ps
+     - 209 / 242 ps
      - extracted
      - ``pulse_gap``
-     - CI 48601bf
+     - CI 2bd7e9a
    * - ``output_noise``, differential output noise at 85 C, estimate from .noise plus kT/C
      - <= 80 uV
-     - 62.1 uV
-     - 59.0 uV
-     - 65.4 uV
+     - met, not recorded
+     - met, not recorded
+     - met, not recorded
      - schematic
      - ``noise``
-     - CI 48601bf
+     - CI 2bd7e9a
    * - ``power``, at 400 MS/s
      - <= 10 mW
      - 4.07 mW
@@ -455,16 +459,16 @@ Specification rows
      - not judged
      - extracted
      - ``power``
-     - CI 48601bf
+     - CI 2bd7e9a
    * - ``model_agreement``, model against transistors on the lowpass stopband rejection, 2 MHz
        against its table's worst stopband frequency (120.7 MHz)
      - <= 3 dB
-     - 1.12 dB
-     - 1.04 dB
-     - 0.56 dB
+     - 0.14 dB
+     - 1.95 dB
+     - 0.31 dB
      - model and extracted
      - ``lowpass``
-     - CI 48601bf
+     - CI 2bd7e9a
 
 The specification states power at the typical corner, and ``scan_typical`` shows the whole
 scanner at typical alone, so neither is judged at slow or fast. ``dac_dnl`` is a mismatch row
@@ -495,18 +499,18 @@ corner").
      - Run
    * - ``model_stopband``, worst stopband rejection of every setting over 0 to 200 MHz
      - >= 45 dB
-     - 41.8 dB
-     - 41.0 dB
-     - 41.5 dB
+     - 42.2 dB
+     - 41.7 dB
+     - 41.3 dB
      - model
-     - CI 48601bf
+     - CI 2bd7e9a
    * - ``model_h3_image``, image of the third LO harmonic, worst setting where it is an image
      - <= -30 dBc
-     - -43.1 dBc
-     - -41.2 dBc
-     - -41.3 dBc
+     - -43.3 dBc
+     - -42.8 dBc
+     - -40.4 dBc
      - model
-     - CI 48601bf
+     - CI 2bd7e9a
 
 Project rows
 ~~~~~~~~~~~~
@@ -527,12 +531,12 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - Run
    * - ``bandpass60_image``, 60 MHz setting, 60 MHz against its 140 MHz image
      - >= 35 dB
-     - 45.6 dB
-     - 64.9 dB
-     - 44.0 dB
+     - 48.7 dB
+     - 47.8 dB
+     - 46.2 dB
      - extracted
      - ``bandpass60``
-     - CI 48601bf
+     - CI 2bd7e9a
    * - ``pulse_stray``, switch-gate pulses outside their own phase, -40 C / 85 C
      - 0
      - 0 / 0
@@ -540,7 +544,7 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - 0 / 0
      - extracted
      - ``pulse_gap``
-     - CI 48601bf
+     - CI 2bd7e9a
    * - ``pulse_width_duty``, DAC A and B pulse-width difference at 48 % and 52 % input duty
        cycle with 200 ps edges, nominal devices, worse of the two
      - <= 46 ps
@@ -552,44 +556,44 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - CI 2bd7e9a
    * - ``pulse_width_match``, DAC A and B pulse-width difference, worst of 10 mismatch samples
      - <= 46 ps
-     - 40.6 ps
+     - 7.8 ps
      - not judged
      - not judged
      - extracted
      - ``pulse_gap``
-     - CI 48601bf
+     - CI 2bd7e9a
    * - ``lowpass_sets``, passband agreement of the two cap sets, lowpass setting
      - <= 10 %
-     - 3.0 %
-     - 4.3 %
-     - 1.7 %
+     - 0.65 %
+     - 0.16 %
+     - 0.91 %
      - extracted
      - ``lowpass``
-     - CI 48601bf
+     - CI 2bd7e9a
    * - ``scan_sets``, the same at the 150 MHz setting
      - <= 10 %
-     - 3.5 %
-     - 5.6 %
-     - 1.4 %
+     - 0.50 %
+     - 0.25 %
+     - 1.01 %
      - extracted
      - ``scan150``
-     - CI 48601bf
+     - CI 2bd7e9a
    * - ``lowpass_reset``, residue of each cap set's reset while running, lowpass setting
      - <= 1 mV
-     - below 0.05 uV
-     - 0.1 uV
-     - 0.1 uV
+     - met, not recorded
+     - met, not recorded
+     - met, not recorded
      - extracted
      - ``lowpass``
-     - CI 48601bf
+     - CI 2bd7e9a
    * - ``scan_reset``, the same at the 150 MHz setting
      - <= 1 mV
-     - below 0.05 uV
-     - 0.1 uV
-     - 0.1 uV
+     - met, not recorded
+     - met, not recorded
+     - met, not recorded
      - extracted
      - ``scan150``
-     - CI 48601bf
+     - CI 2bd7e9a
    * - ``window_memory``, change of a fresh window's held cap-set voltage per volt of the
        sample before it, through the DAC output lines, -40 C / 85 C
      - <= 0.1 %
@@ -601,12 +605,12 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - CI 2bd7e9a
    * - ``readout_memory``, change of a held sample per volt of the one before it, -40 C / 85 C
      - <= 100 ppm
-     - 0.003 / 0.022 ppm
-     - 0.91 / 35.2 ppm
-     - 0.003 / 0.28 ppm
+     - met, not recorded
+     - met, not recorded
+     - met, not recorded
      - schematic
      - ``sampler_memory``
-     - CI 48601bf
+     - CI 2bd7e9a
    * - ``c1_recharge``, R_unit C1 of the worst unit, -40 C / 85 C
      - <= 0.6 ns
      - 0.455 / 0.487 ns
@@ -614,7 +618,7 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - 0.357 / 0.382 ns
      - extracted
      - ``c1_charge``
-     - CI 48601bf
+     - CI 48601bf, same circuit
    * - ``c1_branch_scaling``, C1 of branch 5 over 32 times that of branch 0, -40 C / 85 C
      - 0.9 to 1.1
      - 0.978 / 0.978
@@ -622,42 +626,42 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - 0.976 / 0.976
      - extracted
      - ``c1_charge``
-     - CI 48601bf
+     - CI 48601bf, same circuit
    * - ``lowpass_stopband``, lowpass setting, 2 MHz against its table's worst stopband frequency
        (120.7 MHz)
      - >= 35 dB
+     - 45.2 dB
      - 47.4 dB
-     - 48.8 dB
-     - 45.3 dB
+     - 45.2 dB
      - extracted
      - ``lowpass``
-     - CI 48601bf
+     - CI 2bd7e9a
    * - ``scan_stopband``, 150 MHz setting, 150 MHz against its table's worst stopband frequency
        (15.6 MHz)
      - >= 35 dB
-     - 43.3 dB
-     - 45.2 dB
-     - 42.9 dB
+     - 40.2 dB
+     - 38.9 dB
+     - 41.8 dB
      - extracted
      - ``scan150``
-     - CI 48601bf
+     - CI 2bd7e9a
    * - ``settings_stopband``, worst rejection over the whole stopband of every setting
      - >= 40 dB
-     - 41.8 dB
-     - 41.0 dB
-     - 41.5 dB
+     - 42.2 dB
+     - 41.7 dB
+     - 41.3 dB
      - model
      - ``model``
-     - CI 48601bf
+     - CI 2bd7e9a
    * - Least V_SD of the follower current sources with a full-scale tone, printed and held by
        no row
      - >= 0.2 V
-     - 0.80 V
-     - 0.41 V
-     - 1.18 V
+     - not recorded
+     - not recorded
+     - not recorded
      - extracted
      - ``lowpass``
-     - CI 48601bf
+     - CI 2bd7e9a
 
 The limit of ``pulse_width_match`` is the difference at which the image that the widths alone
 cause stays 6 dB above the 35 dB of ``bandpass60_image``. The headroom limit is a budget of the
@@ -691,6 +695,18 @@ Mismatch and crossed corners
      - 39.8 to 44.6 dB at tt, 39.3 to 43.7 dB at fast, against the 35 dB of the nominal row
      - make bandpass60-mismatch
      - extracted
+
+Under mismatch the held output carries a differential offset from the followers and the
+sampler. It differs between the two cap sets and stays the same from window to window. In the
+three samples at tt and the three at fast of ``make bandpass60-mismatch`` (revision 0c4d8c9,
+extracted) it was 384 to 1172 uV on the larger set. The slow corner was not run. Stopband
+responses are a few hundred microvolts, and a 100 MHz tone falls on DC of the 12.5 MS/s
+output, so the offset must be measured with no input and taken off each set's samples before a
+rejection or a band power is formed. Left in, it took the 60 MHz setting's 60 MHz against
+100 MHz down to 34.3 dB and its 140 MHz image to 33.1 dB in the bench's first mismatch records
+(revision 8faa1a6, design note "Whole scanner under mismatch"). The window benches take it off
+for every mismatch sample, and every rejection figure under mismatch in this datasheet is taken
+that way.
 
 Each block's shortest bench was also run at six corners that cross the locked pairings of
 process, supply, temperature and passives (``make crossed``, schematic). Every row held at every
@@ -1137,8 +1153,8 @@ The plot below shows each setting's response from the model, relative to its own
 the transistor points of the three whole-scanner benches at tt in the colour of their setting. A
 pass point lies at 0 dB by definition, and a stop point at minus the bench's rejection. The plot
 was drawn by ``make plots PLOT_RUN=...`` (``doc/plots.py settings``) from the ``model`` bench's
-sweep at tt and the ``values.csv`` of the CI run of 7f4dc53, whose bank and benches are those
-of this release.
+sweep at tt and the ``values.csv`` of the CI run of 7f4dc53. That run had the bank as it stood
+before the clock divider, and the plot has not been drawn again for the present bank.
 
 .. figure:: settings_response.png
    :width: 800
@@ -1227,7 +1243,7 @@ Power
 -----
 
 Power is taken at tt by the ``power`` bench, the whole scanner running the 150 MHz setting at
-400 MS/s on the extracted RDAC pair, in CI 7f4dc53, averaged over the last 32 cycles of the
+400 MS/s on the extracted RDAC pair, in CI 2bd7e9a, averaged over the last 32 cycles of the
 run (two windows, a whole period of both cap sets).
 
 .. list-table::

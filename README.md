@@ -34,11 +34,13 @@ wire loads, and the sequencer is co-simulated behind kit standard cells. In the 
 "extracted" means a bench with the drawn RDAC pair in it, "schematic" one without it, and
 "model" the real-number model with block parameters simulated at the same corner on the
 extracted array. Rejection figures are the worse of the two cap sets, each tone's phasor taken
-from one four-window run that holds it at 0 and at 90 degrees. When this README was written the run had
-not ended: every row of `signoff/becora.toml` that had been judged was met, and two runs of
-`line_memory` (tt and fast at -40 C) had taken 20 CPU-minutes without finishing. The earlier run
-of 48601bf ended in SIGNOFF PASS for both configurations. Items still open stand on the pending
-list that CI prints.
+from one four-window run that holds it at 0 and at 90 degrees. The run ended in SIGNOFF FAIL for
+`signoff/becora.toml`, where `window_memory` had no value at tt and fast at -40 C (both
+`line_memory` runs stopped in their operating points) and every other row was met, and in
+SIGNOFF PASS for `signoff/rdac_pair.toml`. A cell that reads "met, not recorded" belongs to a row
+that the run judged met, but whose figure is not kept in the project's records. The two C1 rows
+are of the run of 48601bf, because neither their bench nor the drawn array has changed since.
+Items still open, `window_memory` among them, stand on the pending list that CI prints.
 
 | figure | limit | tt | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
@@ -55,19 +57,19 @@ list that CI prints.
 | the same, where it folds inside the guard band (the 100 MHz setting) | printed | -8.1 dBc | -5.9 dBc | -9.3 dBc | model | `model` |
 | pulse gap at the switch gates, -40 C / 85 C | >= 150 ps | 314 / 353 ps | 495 / 520 ps | 209 / 242 ps | extracted | `pulse_gap` |
 | switch-gate pulses outside their phase | 0 | 0 | 0 | 0 | extracted | `pulse_gap` |
-| DAC A and B pulse-width difference, worst of 10 mismatch samples | <= 46 ps | 7.8 ps | | |
-| the same on nominal devices at 48 and 52 % input duty cycle with 200 ps edges, worse of the two | <= 46 ps | 0.70 ps | 0.61 ps | 0.51 ps | extracted | `pulse_gap` | extracted | `pulse_gap` |
-| output noise at 85 C, estimate from .noise plus kT/C | <= 80 uV | 62.1 uV | 59.0 uV | 65.4 uV | schematic | `noise` |
-| conductance DNL, worst of 30 mismatch samples | <= 0.5 LSB | 0.042 LSB | | | extracted | `rdac_dnl` |
+| DAC A and B pulse-width difference, worst of 10 mismatch samples | <= 46 ps | 7.8 ps | | | extracted | `pulse_gap` |
+| the same on nominal devices at 48 and 52 % input duty cycle with 200 ps edges, worse of the two | <= 46 ps | 0.70 ps | 0.61 ps | 0.51 ps | extracted | `pulse_gap` |
+| output noise at 85 C, estimate from .noise plus kT/C | <= 80 uV | met, not recorded | met, not recorded | met, not recorded | schematic | `noise` |
+| conductance DNL, worst of 30 mismatch samples | <= 0.5 LSB | met, not recorded | | | extracted | `rdac_dnl` |
 | power at 400 MS/s | <= 10 mW | 4.07 mW | | | extracted | `power` |
-| read-out memory, -40 C / 85 C | <= 100 ppm | 0.003 / 0.022 | 0.91 / 35.2 | 0.003 / 0.28 | schematic | `sampler_memory` |
+| read-out memory, -40 C / 85 C | <= 100 ppm | met, not recorded | met, not recorded | met, not recorded | schematic | `sampler_memory` |
 | memory between windows through the DAC output lines, -40 C / 85 C | <= 0.1 % | not finished / 0.038 % | 0.009 / 0.019 % | not finished / 0.053 % | extracted | `line_memory` |
-| cap-set agreement, lowpass / 150 MHz | <= 10 % | 3.0 / 3.5 % | 4.3 / 5.6 % | 1.7 / 1.4 % | extracted | `lowpass`, `scan150` |
+| cap-set agreement, lowpass / 150 MHz | <= 10 % | 0.65 / 0.50 % | 0.16 / 0.25 % | 0.91 / 1.01 % | extracted | `lowpass`, `scan150` |
 | R_unit C1 of the worst unit, -40 C / 85 C | <= 0.6 ns | 0.455 / 0.487 ns | 0.558 / 0.598 ns | 0.357 / 0.382 ns | extracted | `c1_charge` |
 | C1 of branch 5 over 32 times branch 0, -40 C / 85 C | 0.9 to 1.1 | 0.978 / 0.978 | 0.980 / 0.980 | 0.976 / 0.976 | extracted | `c1_charge` |
-| least V_SD of the follower current sources, full-scale tone | >= 0.2 V | 0.80 V | 0.41 V | 1.18 V | extracted | `lowpass` |
+| least V_SD of the follower current sources, full-scale tone | >= 0.2 V | not recorded | not recorded | not recorded | extracted | `lowpass` |
 | sequencer bench and reset test, failed checks | 0 | 0 | | | RTL and model | `sequencer` |
-| sequencer setup and hold slack, routed, 5 % derate | >= 0 ns | setup 0.111 ns (slow), hold 0.312 ns (fast) | | | routed netlist | `flow` |
+| sequencer setup and hold slack, routed, 5 % derate | >= 0 ns | setup 0.145 ns (slow), hold 0.306 ns (fast) | | | routed netlist | `flow` |
 | routing and DRC violations of the flow | 0 | 0 | | | routed netlist | `flow` |
 
 The power figure averages the supply currents over the run's last 32 cycles, a whole period of
