@@ -308,16 +308,13 @@ delay of the logic.
 Results
 -------
 
-The figures below were printed by ``signoff run`` in the CI run of revision 2bd7e9a on a clean
-clone (``bash .ci/run``), unless a row names another run. A cell that reads "met, not recorded"
-belongs to a row that this run judged met at that corner, but whose figure is not kept in the
-project's records. ``c1_recharge`` and ``c1_branch_scaling`` name CI 48601bf, because neither
-their bench nor the drawn array that it loads has changed since that run. In the source column,
-"extracted" means a bench with the drawn RDAC pair in it, extracted with capacitance only, and
-"schematic" a bench without it, whose blocks carry junction areas and estimated wire loads.
-"Model" means the real-number model with block parameters simulated at the same corner.
-Rejection figures are the worse of the two cap sets, each tone's phasor taken from one
-four-window run that holds it at 0 and at 90 degrees.
+The figures below were printed by ``signoff run`` in the CI run of revision 1471322 on a clean
+clone (``bash .ci/run``), unless a row names another run. Its circuits, tap tables and benches
+are those of revision 2bd7e9a. In the source column, "extracted" means a bench with the drawn
+RDAC pair in it, extracted with capacitance only, and "schematic" a bench without it, whose
+blocks carry junction areas and estimated wire loads. "Model" means the real-number model with
+block parameters simulated at the same corner. Rejection figures are the worse of the two cap
+sets, each tone's phasor taken from one four-window run that holds it at 0 and at 90 degrees.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -352,6 +349,13 @@ four-window run that holds it at 0 and at 90 degrees.
        every other row was met, and SIGNOFF PASS for ``signoff/rdac_pair.toml``, in 1 h 23 min
        on eight cores and 491 CPU-minutes
      - 2bd7e9a
+   * - CI 1471322
+     - the same circuits, tap tables and benches as CI 2bd7e9a: SIGNOFF OPEN for
+       ``signoff/becora.toml``, where ``window_memory`` alone had no value, at tt and fast at
+       -40 C (both ``line_memory`` runs stopped at the 30-minute limit, on the pending list),
+       and every other row and the three planted faults were met, and SIGNOFF PASS for
+       ``signoff/rdac_pair.toml``, in 61 min 19 s on eight cores and 313 CPU-minutes
+     - 1471322
    * - make width-match
      - ``pulse_gap`` with 30 mismatch samples at tt (27 C) and slow (-40 C), 10 ps steps; fast
        not run (design note "Clock divider")
@@ -403,7 +407,7 @@ Specification rows
      - 45.3 dB
      - extracted
      - ``lowpass``
-     - CI 2bd7e9a
+     - CI 1471322
    * - ``bandpass60_rejection``, 60 MHz setting, 60 MHz against 100 MHz
      - >= 30 dB
      - 46.9 dB
@@ -411,7 +415,7 @@ Specification rows
      - 50.3 dB
      - extracted
      - ``bandpass60``
-     - CI 2bd7e9a
+     - CI 1471322
    * - ``scan_typical``, 150 MHz setting, 150 MHz against 100 MHz
      - >= 35 dB
      - 46.4 dB
@@ -419,7 +423,7 @@ Specification rows
      - not judged
      - extracted
      - ``scan150``
-     - CI 2bd7e9a
+     - CI 1471322
    * - ``scan_corners``, the same figure at every corner
      - >= 35 dB
      - 46.4 dB
@@ -427,15 +431,15 @@ Specification rows
      - 53.1 dB
      - extracted
      - ``scan150``
-     - CI 2bd7e9a
+     - CI 1471322
    * - ``dac_dnl``, conductance DNL, worst of 30 mismatch samples
      - <= 0.5 LSB
-     - met, not recorded
+     - 0.042 LSB
      - not judged
      - not judged
      - extracted
      - ``rdac_dnl``
-     - CI 2bd7e9a
+     - CI 1471322
    * - ``pulse_gap``, gap between the two DACs' switch pulses, -40 C / 85 C
      - >= 150 ps
      - 314 / 353 ps
@@ -443,15 +447,15 @@ Specification rows
      - 209 / 242 ps
      - extracted
      - ``pulse_gap``
-     - CI 2bd7e9a
+     - CI 1471322
    * - ``output_noise``, differential output noise at 85 C, estimate from .noise plus kT/C
      - <= 80 uV
-     - met, not recorded
-     - met, not recorded
-     - met, not recorded
+     - 62.1 uV
+     - 59.0 uV
+     - 65.4 uV
      - schematic
      - ``noise``
-     - CI 2bd7e9a
+     - CI 1471322
    * - ``power``, at 400 MS/s
      - <= 10 mW
      - 4.07 mW
@@ -459,7 +463,7 @@ Specification rows
      - not judged
      - extracted
      - ``power``
-     - CI 2bd7e9a
+     - CI 1471322
    * - ``model_agreement``, model against transistors on the lowpass stopband rejection, 2 MHz
        against its table's worst stopband frequency (120.7 MHz)
      - <= 3 dB
@@ -468,7 +472,7 @@ Specification rows
      - 0.31 dB
      - model and extracted
      - ``lowpass``
-     - CI 2bd7e9a
+     - CI 1471322
 
 The specification states power at the typical corner, and ``scan_typical`` shows the whole
 scanner at typical alone, so neither is judged at slow or fast. ``dac_dnl`` is a mismatch row
@@ -503,14 +507,14 @@ corner").
      - 41.7 dB
      - 41.3 dB
      - model
-     - CI 2bd7e9a
+     - CI 1471322
    * - ``model_h3_image``, image of the third LO harmonic, worst setting where it is an image
      - <= -30 dBc
      - -43.3 dBc
      - -42.8 dBc
      - -40.4 dBc
      - model
-     - CI 2bd7e9a
+     - CI 1471322
 
 Project rows
 ~~~~~~~~~~~~
@@ -536,7 +540,7 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - 46.2 dB
      - extracted
      - ``bandpass60``
-     - CI 2bd7e9a
+     - CI 1471322
    * - ``pulse_stray``, switch-gate pulses outside their own phase, -40 C / 85 C
      - 0
      - 0 / 0
@@ -544,7 +548,7 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - 0 / 0
      - extracted
      - ``pulse_gap``
-     - CI 2bd7e9a
+     - CI 1471322
    * - ``pulse_width_duty``, DAC A and B pulse-width difference at 48 % and 52 % input duty
        cycle with 200 ps edges, nominal devices, worse of the two
      - <= 46 ps
@@ -553,15 +557,15 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - 0.51 ps
      - extracted
      - ``pulse_gap``
-     - CI 2bd7e9a
+     - CI 1471322
    * - ``pulse_width_match``, DAC A and B pulse-width difference, worst of 10 mismatch samples
      - <= 46 ps
-     - 7.8 ps
+     - 25.2 ps
      - not judged
      - not judged
      - extracted
      - ``pulse_gap``
-     - CI 2bd7e9a
+     - CI 1471322
    * - ``lowpass_sets``, passband agreement of the two cap sets, lowpass setting
      - <= 10 %
      - 0.65 %
@@ -569,7 +573,7 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - 0.91 %
      - extracted
      - ``lowpass``
-     - CI 2bd7e9a
+     - CI 1471322
    * - ``scan_sets``, the same at the 150 MHz setting
      - <= 10 %
      - 0.50 %
@@ -577,23 +581,23 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - 1.01 %
      - extracted
      - ``scan150``
-     - CI 2bd7e9a
+     - CI 1471322
    * - ``lowpass_reset``, residue of each cap set's reset while running, lowpass setting
      - <= 1 mV
-     - met, not recorded
-     - met, not recorded
-     - met, not recorded
+     - below 0.05 uV
+     - 0.1 uV
+     - 0.3 uV
      - extracted
      - ``lowpass``
-     - CI 2bd7e9a
+     - CI 1471322
    * - ``scan_reset``, the same at the 150 MHz setting
      - <= 1 mV
-     - met, not recorded
-     - met, not recorded
-     - met, not recorded
+     - below 0.05 uV
+     - 0.1 uV
+     - 0.1 uV
      - extracted
      - ``scan150``
-     - CI 2bd7e9a
+     - CI 1471322
    * - ``window_memory``, change of a fresh window's held cap-set voltage per volt of the
        sample before it, through the DAC output lines, -40 C / 85 C
      - <= 0.1 %
@@ -602,15 +606,15 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - not finished / 0.053 %
      - extracted
      - ``line_memory``
-     - CI 2bd7e9a
+     - CI 1471322
    * - ``readout_memory``, change of a held sample per volt of the one before it, -40 C / 85 C
      - <= 100 ppm
-     - met, not recorded
-     - met, not recorded
-     - met, not recorded
+     - 0.003 / 0.022 ppm
+     - 0.91 / 35.2 ppm
+     - 0.003 / 0.28 ppm
      - schematic
      - ``sampler_memory``
-     - CI 2bd7e9a
+     - CI 1471322
    * - ``c1_recharge``, R_unit C1 of the worst unit, -40 C / 85 C
      - <= 0.6 ns
      - 0.455 / 0.487 ns
@@ -618,7 +622,7 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - 0.357 / 0.382 ns
      - extracted
      - ``c1_charge``
-     - CI 48601bf, same circuit
+     - CI 1471322
    * - ``c1_branch_scaling``, C1 of branch 5 over 32 times that of branch 0, -40 C / 85 C
      - 0.9 to 1.1
      - 0.978 / 0.978
@@ -626,7 +630,7 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - 0.976 / 0.976
      - extracted
      - ``c1_charge``
-     - CI 48601bf, same circuit
+     - CI 1471322
    * - ``lowpass_stopband``, lowpass setting, 2 MHz against its table's worst stopband frequency
        (120.7 MHz)
      - >= 35 dB
@@ -635,7 +639,7 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - 45.2 dB
      - extracted
      - ``lowpass``
-     - CI 2bd7e9a
+     - CI 1471322
    * - ``scan_stopband``, 150 MHz setting, 150 MHz against its table's worst stopband frequency
        (15.6 MHz)
      - >= 35 dB
@@ -644,7 +648,7 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - 41.8 dB
      - extracted
      - ``scan150``
-     - CI 2bd7e9a
+     - CI 1471322
    * - ``settings_stopband``, worst rejection over the whole stopband of every setting
      - >= 40 dB
      - 42.2 dB
@@ -652,16 +656,16 @@ These rows are the project's own, held beside the specification's in ``signoff/b
      - 41.3 dB
      - model
      - ``model``
-     - CI 2bd7e9a
+     - CI 1471322
    * - Least V_SD of the follower current sources with a full-scale tone, printed and held by
        no row
      - >= 0.2 V
-     - not recorded
-     - not recorded
-     - not recorded
+     - 0.80 V
+     - 0.41 V
+     - 1.18 V
      - extracted
      - ``lowpass``
-     - CI 2bd7e9a
+     - CI 1471322
 
 The limit of ``pulse_width_match`` is the difference at which the image that the widths alone
 cause stays 6 dB above the 35 dB of ``bandpass60_image``. The headroom limit is a budget of the
@@ -1243,7 +1247,7 @@ Power
 -----
 
 Power is taken at tt by the ``power`` bench, the whole scanner running the 150 MHz setting at
-400 MS/s on the extracted RDAC pair, in CI 2bd7e9a, averaged over the last 32 cycles of the
+400 MS/s on the extracted RDAC pair, in CI 1471322, averaged over the last 32 cycles of the
 run (two windows, a whole period of both cap sets).
 
 .. list-table::

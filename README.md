@@ -26,21 +26,20 @@ Periodically Time Varying Circuit" (J. Yang, M.S. thesis, UCLA, 2018), chapters 
 
 ## Results
 
-The figures below were printed by `signoff run` in a `.ci/run` of revision 2bd7e9a on a clean
-clone, where each bench runs at tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast
-(ff, 1.98 V, 85 C, low R and C). `rdac_pair` is simulated from its drawn layout, extracted with
+The figures below were printed by `signoff run` in a `.ci/run` of revision 1471322 on a clean
+clone, whose circuits, tap tables and benches are those of revision 2bd7e9a. Each bench runs at
+tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and
+C). `rdac_pair` is simulated from its drawn layout, extracted with
 capacitance only. Every other analog block is its schematic with junction areas and estimated
 wire loads, and the sequencer is co-simulated behind kit standard cells. In the source column,
 "extracted" means a bench with the drawn RDAC pair in it, "schematic" one without it, and
 "model" the real-number model with block parameters simulated at the same corner on the
 extracted array. Rejection figures are the worse of the two cap sets, each tone's phasor taken
-from one four-window run that holds it at 0 and at 90 degrees. The run ended in SIGNOFF FAIL for
-`signoff/becora.toml`, where `window_memory` had no value at tt and fast at -40 C (both
-`line_memory` runs stopped in their operating points) and every other row was met, and in
-SIGNOFF PASS for `signoff/rdac_pair.toml`. A cell that reads "met, not recorded" belongs to a row
-that the run judged met, but whose figure is not kept in the project's records. The two C1 rows
-are of the run of 48601bf, because neither their bench nor the drawn array has changed since.
-Items still open, `window_memory` among them, stand on the pending list that CI prints.
+from one four-window run that holds it at 0 and at 90 degrees. The run ended in SIGNOFF OPEN for
+`signoff/becora.toml`, where `window_memory` alone had no value, at tt and fast at -40 C (both
+`line_memory` runs stopped at their 30-minute limit), and every other row and the three planted
+faults were met, and in SIGNOFF PASS for `signoff/rdac_pair.toml`. Items still open,
+`window_memory` among them, stand on the pending list that CI prints.
 
 | figure | limit | tt | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
@@ -57,17 +56,17 @@ Items still open, `window_memory` among them, stand on the pending list that CI 
 | the same, where it folds inside the guard band (the 100 MHz setting) | printed | -8.1 dBc | -5.9 dBc | -9.3 dBc | model | `model` |
 | pulse gap at the switch gates, -40 C / 85 C | >= 150 ps | 314 / 353 ps | 495 / 520 ps | 209 / 242 ps | extracted | `pulse_gap` |
 | switch-gate pulses outside their phase | 0 | 0 | 0 | 0 | extracted | `pulse_gap` |
-| DAC A and B pulse-width difference, worst of 10 mismatch samples | <= 46 ps | 7.8 ps | | | extracted | `pulse_gap` |
+| DAC A and B pulse-width difference, worst of 10 mismatch samples | <= 46 ps | 25.2 ps | | | extracted | `pulse_gap` |
 | the same on nominal devices at 48 and 52 % input duty cycle with 200 ps edges, worse of the two | <= 46 ps | 0.70 ps | 0.61 ps | 0.51 ps | extracted | `pulse_gap` |
-| output noise at 85 C, estimate from .noise plus kT/C | <= 80 uV | met, not recorded | met, not recorded | met, not recorded | schematic | `noise` |
-| conductance DNL, worst of 30 mismatch samples | <= 0.5 LSB | met, not recorded | | | extracted | `rdac_dnl` |
+| output noise at 85 C, estimate from .noise plus kT/C | <= 80 uV | 62.1 uV | 59.0 uV | 65.4 uV | schematic | `noise` |
+| conductance DNL, worst of 30 mismatch samples | <= 0.5 LSB | 0.042 LSB | | | extracted | `rdac_dnl` |
 | power at 400 MS/s | <= 10 mW | 4.07 mW | | | extracted | `power` |
-| read-out memory, -40 C / 85 C | <= 100 ppm | met, not recorded | met, not recorded | met, not recorded | schematic | `sampler_memory` |
+| read-out memory, -40 C / 85 C | <= 100 ppm | 0.003 / 0.022 | 0.91 / 35.2 | 0.003 / 0.28 | schematic | `sampler_memory` |
 | memory between windows through the DAC output lines, -40 C / 85 C | <= 0.1 % | not finished / 0.038 % | 0.009 / 0.019 % | not finished / 0.053 % | extracted | `line_memory` |
 | cap-set agreement, lowpass / 150 MHz | <= 10 % | 0.65 / 0.50 % | 0.16 / 0.25 % | 0.91 / 1.01 % | extracted | `lowpass`, `scan150` |
 | R_unit C1 of the worst unit, -40 C / 85 C | <= 0.6 ns | 0.455 / 0.487 ns | 0.558 / 0.598 ns | 0.357 / 0.382 ns | extracted | `c1_charge` |
 | C1 of branch 5 over 32 times branch 0, -40 C / 85 C | 0.9 to 1.1 | 0.978 / 0.978 | 0.980 / 0.980 | 0.976 / 0.976 | extracted | `c1_charge` |
-| least V_SD of the follower current sources, full-scale tone | >= 0.2 V | not recorded | not recorded | not recorded | extracted | `lowpass` |
+| least V_SD of the follower current sources, full-scale tone | >= 0.2 V | 0.80 V | 0.41 V | 1.18 V | extracted | `lowpass` |
 | sequencer bench and reset test, failed checks | 0 | 0 | | | RTL and model | `sequencer` |
 | sequencer setup and hold slack, routed, 5 % derate | >= 0 ns | setup 0.145 ns (slow), hold 0.306 ns (fast) | | | routed netlist | `flow` |
 | routing and DRC violations of the flow | 0 | 0 | | | routed netlist | `flow` |
@@ -169,6 +168,8 @@ The records are in `doc/notes/crossed-corners.md` and `doc/notes/unit-switch-at-
 | 2878aaf | 55 min 5 s, beside a sweep at the lowest priority | 305 CPU-minutes (18,165 s and 152 s) | the `becora` configuration's rows |
 | 48601bf | 42 min 41 s | 305 CPU-minutes (18,153 s and 140 s) | the `becora` configuration's rows, 38.9 min |
 | 4ae9896 | 44 min 38 s | 329 CPU-minutes (19,579 s and 157 s) | the `becora` configuration's rows, 40.8 min |
+| 2bd7e9a | 1 h 23 min | 491 CPU-minutes (29,303 s and 186 s) | the `becora` configuration's rows |
+| 1471322 | 61 min 19 s | 313 CPU-minutes (18,628 s and 138 s) | the `becora` configuration's rows, 58.6 min |
 
 All are above the 30-minute aim and the 200 CPU-minutes that keep CI within its limit on a
 two-core machine, and all but 48601bf and 4ae9896 above the 45-minute ceiling. The runs up to b308c14 ended
@@ -188,7 +189,9 @@ its table's worst stopband tone, so the three window benches simulate 637 clock 
 against 667.5 before. Its largest transients took 528 to 763 CPU-seconds. In 48601bf the
 lowpass bench added its table's worst stopband tone, one more four-window run a corner, and the
 largest transient of each whole-scanner command took 490 to 723 CPU-seconds (248 for the power
-run).
+run). 2bd7e9a added the clock divider, the line reset and `line_memory`, whose runs at tt and fast
+at -40 C stop at their 30-minute limit. 1471322 has the same circuits and benches, and why
+2bd7e9a took 178 CPU-minutes more was not examined.
 
 On an idle core a whole-scanner transient costs 6.2 (stopband) to 7.6 (passband) CPU-seconds a
 clock cycle, 77 % of it the device equations, and its loading and expansion take under 5
