@@ -1298,9 +1298,9 @@ one of them stands, except a row that analysis and three recorded attempts show 
        spread arises in ``nonoverlap`` and the drivers, and no matching change is built yet. The
        fast corner was not run.
    * - ``becora:spec:window_memory``
-     - The ``line_memory`` runs at tt and fast at -40 C did not finish in CI 2bd7e9a. At tt the
-       run stopped at the 30-minute limit in its operating point, after source stepping failed.
-       The other four points read 0.009 to 0.053 % against 0.1 %.
+     - The ``line_memory`` runs at tt and fast at -40 C stopped at their 30-minute limit in CI
+       2bd7e9a and in CI 1471322. In 2bd7e9a the run at tt was still in its operating point,
+       after source stepping failed. The other four points read 0.009 to 0.053 % against 0.1 %.
    * - ``dr10:select_switch_ss``
      - The select switch is 46.2 ohm with ss transistors at 1.62 V and 85 C (``make crossed``),
        against 40 ohm.
@@ -1309,8 +1309,9 @@ one of them stands, except a row that analysis and three recorded attempts show 
        slow, against 3 %.
    * - ``ci:window_transient``
      - A whole-scanner transient holds both phases of a tone in four windows, 75.5 clock cycles
-       (108.5 for the port-written run). In CI 48601bf the largest of each command took 490 to
-       723 CPU-seconds against 210.
+       (108.5 for the port-written run). In CI 2bd7e9a the largest of each command took 619 to
+       656 CPU-seconds against 210, and CI 1471322 took 61 min 19 s and 313 CPU-minutes against
+       the 45-minute ceiling.
    * - ``model:dac_timing``
      - The model is 6.3 dB optimistic on the 50 MHz setting at its worst stopband tone (151.4
        MHz, slow, 85 C: 36.2 dB on the transistors, 42.5 dB in the model), where the two DACs'
